@@ -1,0 +1,105 @@
+Varith gain stage alone
+
+vdd vdd 0 {vdd}
+vsense vdd vdd_gain 0
+
+* bias stand-in
+xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+ibn vdd vbn 1u
+
+* input at the OTA's OUT level through 1 kOhm
+vin drive 0 dc 1.2 pulse(1.2 1.2 10u 1n 1n 1 2)
+rin drive in 1k
+
+xgain vdd_gain 0 vbn in out vr_gain
+
+cload out 0 5p
+rload out 0 10meg
+
+.control
+set num_threads=1
+option noinit
+
+* read the supply
+op
+let supply = v(vdd)
+set supply_text = "$&supply"
+setplot const
+destroy all
+
+* Bisect the input level for VOUT = 0.9 V. VOUT falls as IN rises.
+echo "gain: finding the input level for VOUT = 0.9 V"
+let low = $supply_text - 1.2
+let high = $supply_text - 0.2
+let step = 0
+while step < 32
+  let middle = (low + high)/2
+  alter vin dc = middle
+  op
+  let vnow = v(out)
+  set text = "$&vnow"
+  setplot const
+  destroy all
+  let vnow = $text
+  if vnow > 0.9
+    let low = middle
+  else
+    let high = middle
+  end
+  let step = step + 1
+end
+let vin_mid = (low + high)/2
+print vin_mid
+
+* sweep the input around the middle
+echo "gain: DC sweep for gain and linear range"
+let sweep_low = vin_mid - 0.08
+let sweep_high = vin_mid + 0.08
+set sweep_low_text = "$&sweep_low"
+set sweep_high_text = "$&sweep_high"
+dc vin $sweep_low_text $sweep_high_text 0.2m
+let slope = -deriv(v(out))
+let distance = abs(v(out) - 0.9)
+let nearest = vecmin(distance)
+let gain = vecmax(slope*(distance eq nearest))
+let supply_ua = 1e6*vecmax(i(vsense)*(distance eq nearest))
+print gain supply_ua
+
+* The ends of the linear range are where the gain falls 10 % below its value
+* at 0.9 V.
+let relative = slope/gain
+meas dc vout_high find v(out) when relative=0.9 cross=1
+meas dc vout_low find v(out) when relative=0.9 cross=last
+set gain_text = "$&gain"
+setplot const
+destroy all
+let gain = $gain_text
+
+* Step VOUT down by about 0.3 V through the middle, at 5 pF then 50 pF.
+* settle_us is the time after the edge until VOUT stays within 1 % of the step.
+let step_size = 0.3/gain
+let vin_before = vin_mid - step_size/2
+let vin_after = vin_mid + step_size/2
+set before_text = "$&vin_before"
+set after_text = "$&vin_after"
+alter @vin[pulse] = [ $before_text $after_text 10u 1n 1n 1 2 ]
+alter vin dc = $before_text
+
+echo "gain: step with 5 pF"
+tran 10n 40u 0 20n
+let final = v(out)[length(v(out)) - 1]
+let error = abs(v(out) - final)/0.3
+let settle_us = 1e6*(vecmax(time*(error gt 0.01)) - 10u)
+print settle_us
+setplot const
+destroy all
+
+echo "gain: step with 50 pF"
+alter cload c = 50p
+tran 50n 200u 0 100n
+let final = v(out)[length(v(out)) - 1]
+let error = abs(v(out) - final)/0.3
+let settle_50pf_us = 1e6*(vecmax(time*(error gt 0.01)) - 10u)
+print settle_50pf_us
+.endc
+.end

@@ -1,0 +1,144 @@
+Varith OTA with pnp inputs and gain-stage load
+
+* supply, vr_ota and vr_gain draw through vsense
+vdd vdd 0 {vdd}
+vsense vdd vdd_blocks 0
+
+* bias stand-in, one reference device each
+xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+ibn vdd vbn 1u
+xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+ibp vbp 0 1u
+
+* sensing pair, bases on their own quiet lines
+xq_hot eh bh 0 vr_pnp
+xq_ref er_pnp br 0 vr_pnp
+vbh bh 0 0
+vbr br 0 0
+
+* input offset source in series with ER
+vos er_pnp er dc 0 pulse(0 0 10u 1n 1n 1 2)
+
+xota vdd_blocks 0 vbp vbn eh er dh out vr_ota
+
+* balanced DAC stand-in
+ia vdd out 1.5u
+ib vdd dh 1.5u
+cia out 0 0.3p
+cib dh 0 0.3p
+
+xgain vdd_blocks 0 vbn out vout vr_gain
+
+* VOUT load and comparator input estimate
+cload vout 0 5p
+rload vout 0 10meg
+ccomp vout 0 50f
+
+.control
+set num_threads=1
+option noinit
+echo "ota: balancing VOUT at 0.9 V with vos"
+
+* Bisect the series offset on ER until VOUT sits at VREF. Without trim the
+* chain's own offset would leave VOUT at a rail.
+let low = -0.02
+let high = 0.02
+let step = 0
+while step < 32
+  let middle = (low + high)/2
+  alter vos dc = middle
+  op
+  let vnow = v(vout)
+  set text = "$&vnow"
+  setplot const
+  destroy all
+  let vnow = $text
+  if vnow > 0.9
+    let low = middle
+  else
+    let high = middle
+  end
+  let step = step + 1
+end
+
+* report the balanced point
+let vos_balance = (low + high)/2
+alter vos dc = vos_balance
+op
+let offset_mv = 1000*(v(eh) - v(er))
+let v_dh = v(dh)
+let v_out = v(out)
+let v_vout = v(vout)
+let vds_tail_v = v(xota.tail)
+let vds_pair_v = min(v(dh), v(out)) - v(xota.tail)
+let supply_ua = 1e6*i(vsense)
+print offset_mv v_dh v_out v_vout vds_tail_v vds_pair_v supply_ua
+setplot const
+destroy all
+
+* step the input by +/-50 uV
+echo "ota: input steps of +/-50 uV"
+alter vos dc = vos_balance + 50u
+op
+let out_now = v(out)
+let vout_now = v(vout)
+set out_text = "$&out_now"
+set vout_text = "$&vout_now"
+setplot const
+destroy all
+let out_up = $out_text
+let vout_up = $vout_text
+alter vos dc = vos_balance - 50u
+op
+let out_now = v(out)
+let vout_now = v(vout)
+set out_text = "$&out_now"
+set vout_text = "$&vout_now"
+setplot const
+destroy all
+let out_down = $out_text
+let vout_down = $vout_text
+
+* The chain inverts, so chain_gain is dVOUT/d(ER - EH), which is positive.
+let ota_gain = (out_up - out_down)/100u
+let chain_gain = (vout_down - vout_up)/100u
+print ota_gain chain_gain
+
+* warm and cool the hot pnp alone
+echo "ota: hot pnp dtemp of +/-0.025 C"
+alter vos dc = vos_balance
+alter @q.xq_hot.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[dtemp] = 0.025
+op
+let vout_now = v(vout)
+set vout_text = "$&vout_now"
+setplot const
+destroy all
+let vout_warm = $vout_text
+alter @q.xq_hot.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[dtemp] = -0.025
+op
+let vout_now = v(vout)
+set vout_text = "$&vout_now"
+setplot const
+destroy all
+let vout_cool = $vout_text
+let sens_v_per_c = (vout_warm - vout_cool)/0.05
+print sens_v_per_c
+
+* Step the input so that VOUT falls by about 0.3 V through VREF. settle_us is
+* the time after the edge until VOUT stays within 1 % of the step.
+echo "ota: chain step response"
+alter @q.xq_hot.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[dtemp] = 0
+let step_size = 0.3/chain_gain
+let vos_before = vos_balance - step_size/2
+let vos_after = vos_balance + step_size/2
+set before_text = "$&vos_before"
+set after_text = "$&vos_after"
+alter @vos[pulse] = [ $before_text $after_text 10u 1n 1n 1 2 ]
+alter vos dc = $before_text
+tran 10n 40u 0 20n
+let final = v(vout)[length(v(vout)) - 1]
+let error = abs(v(vout) - final)/0.3
+let settle_us = 1e6*(vecmax(time*(error gt 0.01)) - 10u)
+print settle_us
+.endc
+.end

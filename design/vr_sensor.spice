@@ -1,0 +1,64 @@
+* Varith sensor core
+
+* Pin order: supplies, hot ground, reference, clock, trim bits from the logic, comparator to the logic, output
+.subckt vr_sensor VDD VSS VSS_HOT VREF CLK D7 D6 D5 D4 D3 D2 D1 D0 CMP VOUT
+
+* Sensing pair
+* The hot pnp's collector is the substrate under the hot block (VSS_HOT), but its
+* base returns on its own line to the OTA's ground point, so the hot block's
+* ground current never flows in it.
+xq_hot EH BH VSS_HOT vr_pnp
+xq_ref ER BR VSS vr_pnp
+
+* Quiet base lines, 1 um metal1 over 225 um each
+rbase_hot BH VSS sky130_fd_pr__res_generic_m1 w=1 l=225
+rbase_ref BR VSS sky130_fd_pr__res_generic_m1 w=1 l=225
+
+* Emitter lines to the OTA
+remit_hot EH EH_OTA sky130_fd_pr__res_generic_m1 w=1 l=225
+remit_ref ER ER_OTA sky130_fd_pr__res_generic_m1 w=1 l=225
+cwire_eh EH VSS 40f
+cwire_er ER VSS 40f
+
+* Bias
+xbias VDD VSS VBP VBN vr_bias
+cwire_vbp VBP VSS 60f
+cwire_vbn VBN VSS 60f
+
+* Amplifier chain
+xota VDD VSS VBP VBN EH_OTA ER_OTA DH OUT vr_ota
+xgain VDD VSS VBN OUT VOUT vr_gain
+cwire_dh DH VSS 30f
+cwire_out OUT VSS 30f
+cwire_vout VOUT VSS 50f
+
+* Calibration DAC
+xdac VDD VSS VBP T0 T1 T2 T3 T4 T5 T6 T7 OUT DH vr_dac
+
+* Logic output cells and trim lines
+* These stand for the synthesised logic's own output buffers.
+xbuf7 D7 VSS VSS VDD VDD T7 sky130_fd_sc_hd__buf_1
+xbuf6 D6 VSS VSS VDD VDD T6 sky130_fd_sc_hd__buf_1
+xbuf5 D5 VSS VSS VDD VDD T5 sky130_fd_sc_hd__buf_1
+xbuf4 D4 VSS VSS VDD VDD T4 sky130_fd_sc_hd__buf_1
+xbuf3 D3 VSS VSS VDD VDD T3 sky130_fd_sc_hd__buf_1
+xbuf2 D2 VSS VSS VDD VDD T2 sky130_fd_sc_hd__buf_1
+xbuf1 D1 VSS VSS VDD VDD T1 sky130_fd_sc_hd__buf_1
+xbuf0 D0 VSS VSS VDD VDD T0 sky130_fd_sc_hd__buf_1
+cwire_t0 T0 VSS 20f
+cwire_t1 T1 VSS 20f
+cwire_t2 T2 VSS 20f
+cwire_t3 T3 VSS 20f
+cwire_t4 T4 VSS 20f
+cwire_t5 T5 VSS 20f
+cwire_t6 T6 VSS 20f
+cwire_t7 T7 VSS 20f
+
+* Comparator
+* It decides while the bench clock is low, so the trial settles for half a period.
+xclkinv CLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__inv_1
+xcomp VDD VSS CLKB VOUT VREF CMPR vr_comp
+xbufcmp CMPR VSS VSS VDD VDD CMP sky130_fd_sc_hd__buf_1
+cwire_vref VREF VSS 30f
+
+.ends vr_sensor

@@ -1,0 +1,94 @@
+Design review
+=============
+
+This table keeps the faults that were found in the Varith plan before the circuit was designed, together with the cases of a second review of the plan. Each row gives the failing case, its severity, the fix, and the test or run that covers it. A row whose test belongs to a later stage says so, and its part stands in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At tt and ΔT = +5 °C the balance lies near u = 173. With the signed code driven straight to the DAC, the first trial put full negative current on it, the search ended at code +127 with no margin, and reset left the DAC at full scale.
+     - fatal
+     - The search runs on the offset-binary value u, which ``trim`` drives to the DAC. ``code`` reports u − 128, ``load`` takes a two's-complement code, and reset and ``start`` set u = 128.
+     - Icarus testbench ``tests/logic/vr_cal_tb.sv`` (codes −128, 0 and +127 give u = 0, 128 and 255; reset gives 128), run by ``make check``. The ``cal`` bench at tt, ΔT = 0.
+   * - 2
+     - With the DAC injecting on the wrong OTA drain, every trial raised VOUT and the search ended at a rail at every corner.
+     - serious
+     - EH drives the pair device on the mirror's diode side (DH), ER's device drives OUT. IA feeds OUT and IB feeds DH, so a larger u lowers VOUT.
+     - Own row ``lsb_step``: ``sense`` prints the VOUT step for one code up at the calibrated point, which must lie between −0.3 and −0.05 V.
+   * - 3
+     - Icarus can't simulate the Verilog-A model with its thermal node, so a logic bench around the model in Icarus can't run.
+     - serious
+     - The self-checking logic bench runs in ngspice with the logic through d_cosim and the model through OSDI. The reset test runs in Icarus alone.
+     - Rows ``logic_bench`` and ``logic_reset``, in a later stage (pending).
+   * - 4
+     - A pfet_01v8 mirror load needs about 1.1 V of VSG at ss_cold, which left the lvt pair 0.2 V of VDS at 1.62 V.
+     - serious
+     - The OTA's mirror load and the gain stage's input device are pfet_01v8_lvt.
+     - ``ota`` bench prints the pair's and the tail's VDS at each corner. The run at the crossings of the ranges (slow and hot at 1.62 V, fast and cold at 1.98 V) comes with the corner work.
+   * - 5
+     - The hot block's 4.47 mA (changing by 0.71 mA in mode RF) through a shared 0.4 Ω ground would put up to 1.8 mV, about 1 °C, on a local base.
+     - serious
+     - vr_pnp has its own base port, and ``design/vr_sensor.spice`` returns each base on a quiet metal line to the OTA's ground point. The hot pnp's collector sits on the hot block's ground.
+     - Own row ``ground``: VOUT moves by at most 0.015 °C equivalent when the hot block's ground current steps by 0.71 mA or is cut.
+   * - 6
+     - A good block's largest power drop (1.7 mW, 0.2 °C) drove VOUT out of its linear range at 3 V/°C.
+     - serious
+     - The chain gain is held to 400 to 1050, so S stays under 2 V/°C.
+     - Own row ``drop_gain``: ``cal`` prints the gain error of a −0.25 °C step from the calibrated point, at most 10 %. The model's replay of the drop comes with the model (pending).
+   * - 7
+     - 75 ``cal`` runs, the DAC's mismatch runs, the flow and the layouts came to about 55 minutes on two cores, and about 90 with a fault aimed at the residual row.
+     - serious
+     - ``cal`` starts from its operating point, and planted circuit faults aim at rows of three runs or fewer.
+     - CPU times of one ``cal`` run at tt and at ss_cold and of the whole CI run, recorded in the README.
+   * - 8
+     - A further +0.05 °C step from the calibrated point pushed VOUT past its linear range at ff_hot, so S was measured on the clipped curve.
+     - minor
+     - S is taken from two operating points at ΔT ± 0.025 °C around the calibrated point, with the final code held.
+     - ``cal`` and ``sense`` as built.
+   * - 9
+     - The kit's pnp gives 1.72 mV/°C at −20 °C, below the planned 1.8 mV/°C.
+     - minor
+     - The slope budget is 1.70 to 1.95 mV/°C and the noise budget follows the slope of each corner.
+     - ``pnp`` bench at each corner.
+   * - 10
+     - The offset budget counted only the input pair, so σ came to about 1.55 mV, not 1.3 mV.
+     - minor
+     - σ ≤ 1.6 mV with pair area ≥ 40 µm², lvt load ≥ 200 µm² and emitter sources ≥ 60 µm². The DAC span still covers 3σ and ±5 °C at −20 °C.
+     - Row ``convergence`` over 8 seeds at three corners.
+   * - 11
+     - The noise sources left out the pnp's own flicker noise, 8 to 10 µV of a 12 to 15 µV total.
+     - minor
+     - The noise budget is 17 µV, and every poly resistor must show its noise in ``.noise``.
+     - Row ``noise``.
+   * - 12
+     - About 25 pF of DAC gates on VBP gives 25 to 35 µs of start-up at ss_cold.
+     - minor
+     - The start-up budget is 35 µs with every real load on VBP and VBN.
+     - Row ``startup``, whose bench instantiates the OTA, the DAC and the gain stage as the bias's loads.
+   * - 13
+     - The supply budget counted the DAC's current twice.
+     - minor
+     - The DAC's current returns through the tail, so the budget is 35 µA at typical.
+     - Row ``power``.
+   * - R1
+     - The step from u = 127 to 128 swaps 127 units for 128. With σ(I)/I = 1.5 % its σ is 0.24 LSB, so a 3σ part has a 1.72 LSB step, about 0.22 °C, plus 0.022 °C of comparator offset, if balance lies just below u = 128. The locked rows sample too few points to meet it and ``dac`` printed only the smallest step.
+     - serious
+     - The widest step gets its own row. The half-LSB end step, which would halve the residual, is not built yet.
+     - Own row ``dac_widest_step``: ``dac`` prints the widest step in mean steps, at most 1.35 over 8 samples at three corners.
+   * - R2
+     - A start-up branch that turns off too early lets the bias fall back to zero current. The current is then within 2 % of its final value at once, and the start-up row passes on a dead sensor.
+     - serious
+     - The ``startup`` bench solves the conducting operating point separately, checks it against the design current, and counts settling against that point. A current that never reaches it prints the whole simulated time after the ramp, so the row fails.
+     - Row ``startup`` and its planted fault, a start-up branch that can never fire.
+   * - R3
+     - A tester's 50 pF on VOUT, behind about 100 kΩ of gain-stage output resistance, settles with a 5 µs time constant, so a trial is judged before VOUT has settled and the search can end three codes off.
+     - serious
+     - Still open: ``cal`` loads VOUT with 5 pF and 10 MΩ as planned. A realistic tester load needs a lower output resistance or a slower clock.
+     - Listed in ``signoff/pending`` under ``vout_tester_load``.

@@ -1,0 +1,211 @@
+# Whole-sensor decks for the command benches
+
+package require Tcl 8.6
+namespace eval sensorbench {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable vref 0.9
+    # Hot block: 4.47 mA through a shared 0.4 Ohm ground at xq_hot
+    variable hot_current 4.47e-3
+    variable hot_ground_ohm 0.4
+}
+
+# Read the settings that signoff gives a command bench.
+proc sensorbench::environment {} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "sensorbench: $name is not set; run the bench through signoff"
+        }
+    }
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![file readable $::env($name)]} {
+            error "sensorbench: $name names $::env($name), which cannot be read"
+        }
+    }
+    set delta_t 0
+    if {[info exists ::env(SIGNOFF_DELTA_T)] && $::env(SIGNOFF_DELTA_T) ne ""} {
+        set delta_t $::env(SIGNOFF_DELTA_T)
+    }
+    if {![string is double -strict $delta_t] || ![string is double -strict $::env(SIGNOFF_VDD)]} {
+        error "sensorbench: delta_t '$delta_t' or vdd '$::env(SIGNOFF_VDD)' is not a number"
+    }
+    return [dict create header [file normalize $::env(SIGNOFF_HEADER)] \
+        netlist [file normalize $::env(SIGNOFF_NETLIST)] \
+        folder [file normalize $::env(SIGNOFF_DIR)] \
+        vdd $::env(SIGNOFF_VDD) delta_t $delta_t]
+}
+
+# Find the dtemp parameter of the hot pnp inside the vr_pnp cell of a netlist.
+proc sensorbench::dtemp_path {netlist} {
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    set inside 0
+    foreach line [split $text "\n"] {
+        set line [string trim $line]
+        if {[regexp -nocase {^\*{0,2}\.subckt\s+vr_pnp\s} $line]} {
+            set inside 1
+            continue
+        }
+        if {$inside && [regexp -nocase {^\*{0,2}\.ends} $line]} {
+            break
+        }
+        if {$inside && [regexp -nocase {^(x\S+)\s.*\s(sky130_fd_pr__pnp_05v5_\S+)} $line -> instance model]} {
+            set instance [string tolower $instance]
+            set model [string tolower $model]
+            return "@q.xsensor.xq_hot.$instance.q$model\[dtemp\]"
+        }
+    }
+    error "sensorbench: no kit pnp inside vr_pnp in $netlist"
+}
+
+# Lines common to every deck: models, cells, supply, reference, ground and load.
+proc sensorbench::common {settings} {
+    variable root
+    variable vref
+    variable hot_current
+    variable hot_ground_ohm
+    set cells $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+    return [join [list \
+        ".include [dict get $settings header]" \
+        ".include [dict get $settings netlist]" \
+        ".include $cells" \
+        ".include $root/design/vr_sensor.spice" \
+        "" \
+        "* Supply, reference through 1 kOhm, hot block ground" \
+        "vdd vdd 0 [dict get $settings vdd]" \
+        "vref vref_source 0 dc $vref ac 1" \
+        "rref vref_source vref 1k" \
+        "rhot vss_hot 0 $hot_ground_ohm" \
+        "ihot 0 vss_hot dc $hot_current" \
+        "" \
+        "* Tester load" \
+        "cload vout 0 5p" \
+        "rload vout 0 10meg" \
+        "" \
+        "xsensor vdd 0 vss_hot vref clk d7 d6 d5 d4 d3 d2 d1 d0 cmp vout vr_sensor"] "\n"]
+}
+
+# Constant levels of win_hi, win_lo and code_in, most significant bit first.
+proc sensorbench::levels {win_lo win_hi code_in} {
+    set names {}
+    foreach value [list $win_hi $win_lo $code_in] {
+        for {set bit 7} {$bit >= 0} {incr bit -1} {
+            lappend names [expr {(($value & 0xff) >> $bit) & 1 ? "high" : "low"}]
+        }
+    }
+    return [join $names " "]
+}
+
+# Deck of the search: the logic in Icarus through d_cosim, 100 kHz clock.
+proc sensorbench::search_deck {settings image} {
+    set vdd [dict get $settings vdd]
+    set half [expr {$vdd / 2.0}]
+    set path [sensorbench::dtemp_path [dict get $settings netlist]]
+    set lines [list "Varith calibration search" [sensorbench::common $settings] ""]
+    set inputs {dwh7 dwh6 dwh5 dwh4 dwh3 dwh2 dwh1 dwh0 dwl7 dwl6 dwl5 dwl4 dwl3 dwl2 dwl1 dwl0}
+    lappend inputs dci7 dci6 dci5 dci4 dci3 dci2 dci1 dci0 dload dcmp dstart drst dclk
+    lappend lines \
+        "* Clock through 1 kOhm, first rising edge at 5 us" \
+        "vclk clk_source 0 pulse(0 $vdd 5u 1n 1n 5u 10u)" \
+        "rclk clk_source clk 1k" \
+        "" \
+        "* Reset until 1 us, start across the first edge" \
+        "vrst rst_n 0 pwl(0 0 1u 0 1.001u $vdd)" \
+        "vstart start 0 pwl(0 0 2u 0 2.001u $vdd 8u $vdd 8.001u 0)" \
+        "vlow low 0 0" \
+        "vhigh high 0 $vdd" \
+        "" \
+        "* Logic: window -100 to +100, no load" \
+        "aadc \[[sensorbench::levels -100 100 0] low cmp start rst_n clk\] \[$inputs\] to_logic" \
+        ".model to_logic adc_bridge(in_low=$half in_high=$half)" \
+        "alogic \[$inputs\] \[dwin ddone dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0\] search" \
+        ".model search d_cosim simulation=\"ivlng\" sim_args=\[\"./$image\"\]" \
+        "adac \[dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0 ddone\] \[d7 d6 d5 d4 d3 d2 d1 d0 done\] from_logic" \
+        ".model from_logic dac_bridge(out_low=0 out_high=$vdd)" \
+        "rdone done 0 1meg" \
+        "" \
+        ".control" \
+        "set num_threads=1" \
+        "save v(vout) v(vref) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(done) i(vdd) v(xsensor.er) v(xsensor.vbn)" \
+        "alter $path = [dict get $settings delta_t]" \
+        "tran 0.1u 100u" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata search.txt v(vout) v(vref) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(done) i(vdd) v(xsensor.er) v(xsensor.vbn)" \
+        ".endc" \
+        ".end"
+    return [join $lines "\n"]
+}
+
+# Deck of the held code: the logic's outputs replaced by fixed levels, the clock high
+# (comparator in reset), operating points at each listed temperature difference.
+proc sensorbench::hold_deck {settings trim delta_ts {extra {}}} {
+    set vdd [dict get $settings vdd]
+    set path [sensorbench::dtemp_path [dict get $settings netlist]]
+    set lines [list "Varith held trim code" [sensorbench::common $settings] ""]
+    lappend lines "* Clock high, so the comparator rests" "vclk clk_source 0 $vdd" "rclk clk_source clk 1k" ""
+    lappend lines "* Trim $trim"
+    for {set bit 7} {$bit >= 0} {incr bit -1} {
+        set level [expr {(($trim >> $bit) & 1) ? $vdd : 0}]
+        lappend lines "vd$bit d$bit 0 $level"
+    }
+    lappend lines "" ".control" "set num_threads=1"
+    set index 0
+    foreach delta_t $delta_ts {
+        lappend lines "alter $path = $delta_t" "op" \
+            "let result = v(vout)" "echo RESULT vout_$index \$&result" \
+            "let result = v(xsensor.er)" "echo RESULT er_$index \$&result" \
+            "let result = v(xsensor.vbn)" "echo RESULT vbn_$index \$&result" \
+            "let result = -i(vdd)" "echo RESULT idd_$index \$&result"
+        incr index
+    }
+    lappend lines {*}$extra ".endc" ".end"
+    return [join $lines "\n"]
+}
+
+# Write a deck into a folder and return its path.
+proc sensorbench::write {folder name text} {
+    file mkdir $folder
+    set path [file join $folder $name]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
+
+# Compile the logic into the run folder for d_cosim.
+proc sensorbench::compile_logic {folder} {
+    variable root
+    set image vr_cal_cosim.vvp
+    exec iverilog -g2012 -o [file join $folder $image] \
+        [file join $root rtl vr_cal.sv] [file join $root benches vr_cal_cosim.sv]
+    return $image
+}
+
+# Control lines of a DC search: the largest trim whose VOUT stays above VREF.
+# They leave the result in the vector trim and the bit sources set to it.
+proc sensorbench::search_control {vdd vref} {
+    set lines [list "let vdd = $vdd" "let vref = $vref" "let trim = 0" "let weight = 128" \
+        "while weight >= 1" "let trial = trim + weight"]
+    lappend lines {*}[sensorbench::set_bits trial]
+    lappend lines "op" "if v(vout) > vref" "let trim = trial" "end" "let weight = weight/2" "end"
+    lappend lines {*}[sensorbench::set_bits trim]
+    lappend lines "echo RESULT trim \$&trim"
+    return $lines
+}
+
+# Control lines that put the value of a vector on the bit sources vd7 to vd0.
+proc sensorbench::set_bits {vector} {
+    set lines [list "let rest = $vector"]
+    foreach bit {7 6 5 4 3 2 1 0} {
+        set weight [expr {1 << $bit}]
+        lappend lines "let level = floor(rest/$weight)*vdd" "alter vd$bit = level" \
+            "let rest = rest - $weight*floor(rest/$weight)"
+    }
+    return $lines
+}
+
+# Control lines that take one operating point and report VOUT under a name.
+proc sensorbench::vout_at {path delta_t name} {
+    return [list "alter $path = $delta_t" "op" "let result = v(vout)" "echo RESULT $name \$&result"]
+}

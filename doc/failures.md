@@ -1,0 +1,30 @@
+# Design failures
+
+Each entry is a first cut that did not work, the cause that simulation showed, and the fix that was made.
+
+## Chain gain too low (vr_ota, vr_gain)
+The first cut gave a chain gain of 251 (OTA 29, gain stage 8.6) against 400 to 1050. The output resistance of the gain stage's L=1 pfet and its L=2 sink, about 400 kΩ together, loaded the load resistor, and the W/L=40 input pfet gave too little gm. The input pfet was widened to W/L=180, its source resistor reduced, and the OTA's gain resistor between DH and OUT raised. Run: `ota` bench at tt.
+
+## Gain stage linear range short at both ends (vr_gain)
+VOUT stayed linear only up to 1.28 V at ss_cold, where the source resistor's drop left the input pfet too little VSD at 1.62 V, and only down to 0.41 V at ff_hot, where the pfet's current and gm fell with VOUT. The wider input pfet lowered its saturation voltage and raised gm, and a 10 µA sink of VBN copies holds its current. The stage now takes 13.8 µA instead of 10 µA. Run: `gain` bench at ss_cold and ff_hot.
+
+## Bench bisection lost its plot under signoff (ota bench)
+A bisection in the control block that referred to `op.vector` stopped with "no such plot op", because ngspice numbers its plots across the whole session. Values now pass through `let` vectors read with `$&`, and `.noise` results are reached with `setplot previous`. The same numbering made `setplot noise1` fail in the `sense` bench.
+
+## Noise analysis exited without a message (sense bench)
+`noise v(vout) vref ...` made ngspice exit with status 1 and no error line while the VREF source had no AC value. The source now carries `ac 1`, which changes nothing in the operating points or the transient.
+
+## Start-up current injected into VBN (vr_bias)
+The first start-up device ran from VBP into VBN. At ss_cold the injected current raised VBN, the shut-off device turned the start-up off before VBP had fallen, and the core crawled up at about 0.16 µA against 25 pF, still not started after 60 µs. The start-up device now pulls VBP straight to VSS. Run: `startup` bench stand-in with 25 pF on VBP, ss_cold.
+
+## Weak pull-up hit a kit model bin with negative Pclm (vr_bias)
+A single pfet W=0.42 L=20 as the start-up pull-up fell into a kit ss model bin whose negative Pclm is fatal in ngspice. Two W=0.42 L=15 devices in series replace it, which also lowers the bleed current to 0.36 µA. Run: `startup` bench at ss_cold.
+
+## Comparator decisions depended on the previous result (vr_comp)
+With the NAND latch directly on the StrongARM's outputs, the load on each output depended on the latch state, which gave hysteresis. Inverter pairs now buffer both outputs. Run: `comp` bench at tt.
+
+## Kickback offset of the comparator (vr_comp)
+INN, fed through 1 kΩ with 30 fF of wire, took far more kickback than INP with its 5 pF, which gave −17.8 mV of systematic offset (−5.3 mV with 1 pF on INN, +0.16 mV with 5 pF). vr_comp now holds 5 pF of MIM capacitance on INN. Run: `comp` bench at tt.
+
+## Comparator bench step too coarse (comp bench)
+A 20 ns maximum time step misjudged decisions 10 mV from the threshold. The bench now steps at 2 ns at most. Run: `comp` bench at tt.

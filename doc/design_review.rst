@@ -26,7 +26,7 @@ This table keeps the faults that were found in the Varith plan before the circui
      - Icarus can't simulate the Verilog-A model with its thermal node, so a logic bench around the model in Icarus can't run.
      - serious
      - The self-checking logic bench runs in ngspice with the logic through d_cosim and the model through OSDI. The reset test runs in Icarus alone.
-     - Rows ``logic_bench`` and ``logic_reset``, in a later stage (pending).
+     - Row ``logic_reset`` (Icarus reset test with every input unknown, ``logic`` bench). Row ``logic_bench`` comes with the model in a later stage (pending).
    * - 4
      - A pfet_01v8 mirror load needs about 1.1 V of VSG at ss_cold, which left the lvt pair 0.2 V of VDS at 1.62 V.
      - serious

@@ -73,10 +73,10 @@ test settle-11 {the post script flags a bias that never starts} -body {
     list $status [regexp -line {^note: .*lower bound} $output] [regexp -line {^settle_us = 70\.000$} $output]
 } -result {0 1 1}
 
-test settle-12 {the post script fails on an operating point in the off state} -body {
+test settle-12 {an operating point in the off state prints the whole time after the ramp} -body {
     lassign [run_post settle_op_off.txt settle_exponential.txt] status output
-    list $status [string match {*outside 1.0 to 5.0 uA*} $output]
-} -result {1 1}
+    list $status [string match {*outside 1.0 to 5.0 uA*} $output] [regexp -line {^settle_us = 50\.000$} $output]
+} -result {0 1 1}
 
 test settle-13 {the post script fails on a garbled ramp} -body {
     lassign [run_post settle_op_good.txt settle_garbled.txt] status output

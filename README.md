@@ -33,6 +33,7 @@ Every figure below comes from the schematic (transistor level, junction areas an
 | Gain error of a −0.25 °C step (`cal`, own row) | ≤ 10 % | 1.9 | 1.46 | 3.93 | met |
 | Hot block ground current (`ground`, own row) | ≤ 0.015 °C | 0.00026 | 0.0003 | 0.00024 | met |
 | DAC widest step, 8 seeds (`dac`, own row) | ≤ 1.35 LSB | 1.195 | 1.175 | 1.187 | met |
+| Unknown logic outputs after reset (`logic`, Icarus) | 0 | 0 | | | met |
 
 Where a row has seeds, the column gives its worst sample. The residual misses where a trial drives VOUT to a rail and the chain has not settled again when the comparator decides, 5 µs later (see the failure notes). Every row and part that is not met or not built yet is listed in `signoff/pending`, which `make test` prints.
 
@@ -67,6 +68,7 @@ The schematics are in `design/*.sch` and are netlisted into `build/` by the Make
 | `ground` | Tcl command | `ground_error_c` for the hot block's ground current in a shared 0.4 Ω. |
 | `dac` | deck | `min_step_lsb`, `max_step_lsb` over all 256 codes. |
 | `startup` | deck | `settle_us`, against a separately solved conducting operating point. |
+| `logic` | Tcl command | `reset_unknowns`, the output bits left unknown by a reset with every input unknown, in Icarus. |
 | `pnp`, `ota`, `gain`, `comp` | decks | Block figures for design work and the model. |
 
 Each run of `cal` is one mismatch sample. Its two ngspice runs (the search, then the held code) read the same netlist with the same seed, and the bench refuses the run when the emitter ER or the bias VBN moved between them by more than 20 µV.

@@ -28,3 +28,15 @@ INN, fed through 1 kΩ with 30 fF of wire, took far more kickback than INP with 
 
 ## Comparator bench step too coarse (comp bench)
 A 20 ns maximum time step misjudged decisions 10 mV from the threshold. The bench now steps at 2 ns at most. Run: `comp` bench at tt.
+
+## DAC units on VBP ran too hot (vr_dac)
+A W=0.42 L=20 pfet on VBP gave about 58 nA instead of 12 nA, because narrow kit devices run about 2.7 times hotter than W/L predicts. Reaching 12 nA that way needed about 70 pF of gate on VBP. Each unit is now a stack of three W=0.42 L=20 devices whose gates sit on a local diode bank of 84 stacks, fed 1 µA from a VBP copy. Run: `dac` bench at tt.
+
+## DAC bench too slow with one operating point per code (dac bench)
+Solving each of the 256 codes with its own `op` reordered the matrix every time and took about 150 s of CPU a run. One DC sweep of the code, with an event-driven probe on the supply so that each point starts from the one before, brings a run to about 20 s. Run: `dac` bench at tt.
+
+## Slow DAC bias start-up (vr_dac)
+With 0.25 µA into the local diode bank, the unit-gate node took about 140 µs to settle after power-up. The bank now takes 1 µA, which settles in 43 to 45 µs, still over the 35 µs start-up budget, so it is listed as open. Run: a transient of vr_dac alone with an ideal VBP, tt and ss.
+
+## Residual missed where a trial saturates VOUT (sensor)
+In 1 of 72 mismatch samples the residual was 0.267 °C. A trial that drives VOUT to a rail leaves the OTA's high-impedance OUT node, loaded by the gain stage's large input device, still settling when the comparator decides 5 µs later. The next bit is then judged on a VOUT that is still low, is wrongly dropped, and every later bit is kept. Seen in the `cal` run at tt, ΔT = 5 °C (trial u = 160 at 0.889 V at the decision, settling to about 0.93 V). Open, see `signoff/pending`.

@@ -1,16 +1,8 @@
 # Whole-circuit calibration bench
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root lib wrdata.tcl]
-source [file join $root lib measure.tcl]
-source [file join $root lib spicerun.tcl]
 source [file join $root lib sensorbench.tcl]
-
-set settings [sensorbench::environment]
-set folder [dict get $settings folder]
-set vdd [dict get $settings vdd]
-set delta_t [dict get $settings delta_t]
-puts "cal: vdd $vdd V, delta_t $delta_t C, folder $folder"
+sensorbench::begin cal
 
 # Run the search with the logic in Icarus
 set image [sensorbench::compile_logic $folder]
@@ -66,5 +58,7 @@ puts [format "sample_er_v = %.7f" [dict get $final er]]
 puts [format "sample_vbn_v = %.7f" [dict get $final vbn]]
 
 # Report the CPU time of this run and its simulations, from the kernel's counters
-set fields [lrange [split [string trim [exec cat /proc/self/stat]] " "] 13 16]
+set channel [open /proc/[pid]/stat r]
+set fields [lrange [split [string trim [read $channel]] " "] 13 16]
+close $channel
 puts [format "cpu_s = %.1f" [expr {([tcl::mathop::+ {*}$fields]) / 100.0}]]

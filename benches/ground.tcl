@@ -1,17 +1,13 @@
 # Hot block ground current at the calibrated point
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root lib measure.tcl]
-source [file join $root lib spicerun.tcl]
 source [file join $root lib sensorbench.tcl]
+sensorbench::begin ground
 
-set settings [sensorbench::environment]
-set folder [dict get $settings folder]
-set vdd [dict get $settings vdd]
-set path [sensorbench::dtemp_path [dict get $settings netlist]]
+set path [sensorbench::dtemp_path $netlist]
 set on $sensorbench::hot_current
 set changed [expr {$on - 0.71e-3}]
-puts "ground: vdd $vdd V, hot block $on A, stepping to $changed A and to 0"
+puts "ground: hot block $on A, stepping to $changed A and to 0"
 
 # Calibrate with the hot block on, then change only its ground current
 set control [sensorbench::search_control $vdd $sensorbench::vref]

@@ -1,17 +1,10 @@
 # Sensitivity, output step and noise at the calibrated point
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root lib wrdata.tcl]
-source [file join $root lib measure.tcl]
-source [file join $root lib spicerun.tcl]
 source [file join $root lib sensorbench.tcl]
+sensorbench::begin sense
 
-set settings [sensorbench::environment]
-set folder [dict get $settings folder]
-set vdd [dict get $settings vdd]
-set delta_t [dict get $settings delta_t]
-set path [sensorbench::dtemp_path [dict get $settings netlist]]
-puts "sense: vdd $vdd V, delta_t $delta_t C"
+set path [sensorbench::dtemp_path $netlist]
 
 # Find the calibrated trim by a DC search, then step around it
 set control [sensorbench::search_control $vdd $sensorbench::vref]

@@ -1,6 +1,9 @@
 # Whole-sensor decks for the command benches
 
 package require Tcl 8.6
+foreach library {wrdata measure spicerun} {
+    source [file join [file dirname [file normalize [info script]]] $library.tcl]
+}
 namespace eval sensorbench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable vref 0.9
@@ -32,6 +35,19 @@ proc sensorbench::environment {} {
         netlist [file normalize $::env(SIGNOFF_NETLIST)] \
         folder [file normalize $::env(SIGNOFF_DIR)] \
         vdd $::env(SIGNOFF_VDD) delta_t $delta_t]
+}
+
+# Read the settings and unpack them into the caller's variables.
+proc sensorbench::begin {bench} {
+    set settings [sensorbench::environment]
+    dict for {name value} $settings {
+        upvar 1 $name target_$name
+        set target_$name $value
+    }
+    upvar 1 settings copy
+    set copy $settings
+    puts "$bench: vdd [dict get $settings vdd] V, delta_t [dict get $settings delta_t] C,\
+        folder [dict get $settings folder]"
 }
 
 # Find the dtemp parameter of the hot pnp inside the vr_pnp cell of a netlist.

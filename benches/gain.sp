@@ -101,5 +101,17 @@ let final = v(out)[length(v(out)) - 1]
 let error = abs(v(out) - final)/0.3
 let settle_50pf_us = 1e6*(vecmax(time*(error gt 0.01)) - 10u)
 print settle_50pf_us
+setplot const
+destroy all
+
+* Pull IN from VDD through 100 kOhm, a few uA like the saturated OTA, so that the
+* floor clamp holds VOUT and IN
+echo "gain: floor clamp with IN pulled to VDD"
+alter rin = 100k
+alter vin dc = $supply_text
+op
+let vout_floor_v = v(out)
+let in_floor_v = v(in)
+print vout_floor_v in_floor_v
 .endc
 .end

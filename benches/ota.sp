@@ -140,5 +140,38 @@ let final = v(vout)[length(v(vout)) - 1]
 let error = abs(v(vout) - final)/0.3
 let settle_us = 1e6*(vecmax(time*(error gt 0.01)) - 10u)
 print settle_us
+setplot const
+destroy all
+
+* Release the chain from a rail to 0.1 V beyond VREF and take the error at the
+* comparator's decision, 5 us later. The search does this after every trial that
+* saturated VOUT.
+echo "ota: recovery from the low rail"
+let vos_rail = vos_balance + 5m
+let vos_near = vos_balance - 0.1/chain_gain
+set rail_text = "$&vos_rail"
+set near_text = "$&vos_near"
+alter @vos[pulse] = [ $rail_text $near_text 10u 1n 1n 1 2 ]
+alter vos dc = $rail_text
+tran 10n 40u 0 20n
+let final = v(vout)[length(v(vout)) - 1]
+meas tran vout_low_release_v find v(vout) at=15u
+let recover_low_mv = 1000*(vout_low_release_v - final)
+print recover_low_mv
+setplot const
+destroy all
+
+echo "ota: recovery from the high rail"
+let vos_rail = vos_balance - 5m
+let vos_near = vos_balance + 0.1/chain_gain
+set rail_text = "$&vos_rail"
+set near_text = "$&vos_near"
+alter @vos[pulse] = [ $rail_text $near_text 10u 1n 1n 1 2 ]
+alter vos dc = $rail_text
+tran 10n 40u 0 20n
+let final = v(vout)[length(v(vout)) - 1]
+meas tran vout_high_release_v find v(vout) at=15u
+let recover_high_mv = 1000*(vout_high_release_v - final)
+print recover_high_mv
 .endc
 .end

@@ -417,3 +417,24 @@ C {devices/lab_pin.sym} 800 1830 0 0 {name=l94 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 1800 0 1 {name=l95 sig_type=std_logic lab=VSS}
 T {RL15 W=1 L=50} 820 1780 0 0 0.2 0.2 {}
 T {unit} 820 1805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 120 0 0 {name=MC[4:0]
+L=2
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 90 0 0 {name=l190 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 380 120 0 1 {name=l191 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 420 150 0 0 {name=l192 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 420 120 0 0 {name=l193 sig_type=std_logic lab=VSS}
+T {MC[4:0] W=4 L=2 nf=1} 440 100 0 0 0.2 0.2 {}
+T {floor clamp, VBN reference copies} 440 125 0 0 0.2 0.2 {}
+T {Keeps IN off VDD while OUT sits at its floor. Otherwise the DAC takes over 10 us to recover.} 440 140 0 0 0.2 0.2 {}

@@ -38,5 +38,5 @@ Solving each of the 256 codes with its own `op` reordered the matrix every time 
 ## Slow DAC bias start-up (vr_dac)
 With 0.25 µA into the local diode bank, the unit-gate node took about 140 µs to settle after power-up. The bank now takes 1 µA, which settles in 43 to 45 µs, still over the 35 µs start-up budget, so it is listed as open. Run: a transient of vr_dac alone with an ideal VBP, tt and ss.
 
-## Residual missed where a trial saturates VOUT (sensor)
-In 1 of 72 mismatch samples the residual was 0.267 °C. A trial that drives VOUT to a rail leaves the OTA's high-impedance OUT node, loaded by the gain stage's large input device, still settling when the comparator decides 5 µs later. The next bit is then judged on a VOUT that is still low, is wrongly dropped, and every later bit is kept. Seen in the `cal` run at tt, ΔT = 5 °C (trial u = 160 at 0.889 V at the decision, settling to about 0.93 V). Open, see `signoff/pending`.
+## Residual missed after a trial that saturates VOUT (sensor, vr_gain)
+In 1 of 72 mismatch samples the residual was 0.267 °C (`signoff run` of the first whole circuit, tt, ΔT = 5 °C). A trial that drove VOUT to 0 V let the OTA push OUT to about 0.2 V below VDD. That squeezed the DAC's IA-side unit stacks and moved their shared unit-gate node, which holds about 70 pF against a 1 µA diode bank and recovers with a time constant of about 5 µs. The next trial was still 156 mV short when the comparator decided, its bit was dropped, and every later bit was kept. The OUT node's own time constant was suspected first, but a small-signal check (poles at 0.24 µs and 0.72 µs) and a run with an ideal DAC in place of vr_dac (under 2 mV of error) ruled it out. vr_gain now has a floor clamp of five nfet_01v8 W=4 L=2 from IN to VOUT with their gates on VBN. It conducts only when VOUT falls to about 0.1 V, below the linear range, and holds IN near 1.37 V at tt, which cuts the error at the decision to about 24 mV. Runs: `cal` at tt, ss_cold and ff_hot with 8 samples, worst residual 0.155, 0.146 and 0.173 °C.

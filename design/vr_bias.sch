@@ -241,3 +241,16 @@ C {devices/lab_pin.sym} 820 430 2 0 {name=l46 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 400 2 0 {name=l47 sig_type=std_logic lab=VSS}
 T {M8 W=1 L=0.5} 870 380 0 0 0.2 0.2 {}
 T {pulls VBP down fast against the DAC gates, std vt as the convention fixes} 870 400 0 0 0.15 0.15 {}
+T {Wire loads, estimated from the routing length} 1150 -200 0 0 0.3 0.3 {}
+C {devices/capa.sym} 1170 -120 0 0 {name=CW0 m=1 value=20f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1170 -150 0 0 {name=lw0a sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 1170 -90 0 0 {name=lw0b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1290 -120 0 0 {name=CW1 m=1 value=20f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1290 -150 0 0 {name=lw1a sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1290 -90 0 0 {name=lw1b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1410 -120 0 0 {name=CW2 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1410 -150 0 0 {name=lw2a sig_type=std_logic lab=DEGEN}
+C {devices/lab_pin.sym} 1410 -90 0 0 {name=lw2b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1530 -120 0 0 {name=CW3 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1530 -150 0 0 {name=lw3a sig_type=std_logic lab=START}
+C {devices/lab_pin.sym} 1530 -90 0 0 {name=lw3b sig_type=std_logic lab=VSS}

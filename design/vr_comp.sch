@@ -572,3 +572,25 @@ C {devices/lab_pin.sym} 2400 420 2 0 {name=l115 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 2400 480 2 0 {name=l116 sig_type=std_logic lab=VSS}
 T {C4 W=25 L=25} 2470 430 0 0 0.2 0.2 {}
 T {5 pF in all, matches the VOUT load on INP so kickback is common mode} 2470 450 0 0 0.15 0.15 {}
+T {Wire loads, estimated from the routing length} 2750 -200 0 0 0.3 0.3 {}
+C {devices/capa.sym} 2770 -120 0 0 {name=CW0 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2770 -150 0 0 {name=lw0a sig_type=std_logic lab=OP}
+C {devices/lab_pin.sym} 2770 -90 0 0 {name=lw0b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2890 -120 0 0 {name=CW1 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2890 -150 0 0 {name=lw1a sig_type=std_logic lab=ON}
+C {devices/lab_pin.sym} 2890 -90 0 0 {name=lw1b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3010 -120 0 0 {name=CW2 m=1 value=3f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3010 -150 0 0 {name=lw2a sig_type=std_logic lab=PI}
+C {devices/lab_pin.sym} 3010 -90 0 0 {name=lw2b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3130 -120 0 0 {name=CW3 m=1 value=3f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3130 -150 0 0 {name=lw3a sig_type=std_logic lab=NI}
+C {devices/lab_pin.sym} 3130 -90 0 0 {name=lw3b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3250 -120 0 0 {name=CW4 m=1 value=3f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3250 -150 0 0 {name=lw4a sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 3250 -90 0 0 {name=lw4b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3370 -120 0 0 {name=CW5 m=1 value=3f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3370 -150 0 0 {name=lw5a sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 3370 -90 0 0 {name=lw5b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3490 -120 0 0 {name=CW6 m=1 value=3f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3490 -150 0 0 {name=lw6a sig_type=std_logic lab=OUTB}
+C {devices/lab_pin.sym} 3490 -90 0 0 {name=lw6b sig_type=std_logic lab=VSS}

@@ -17,25 +17,25 @@ Varith is a calibrated differential temperature sensor for SKY130 at 1.8 V (1.62
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, junction areas and estimated wire loads in, no layout yet). They were made by `signoff run signoff/varith.toml` on 2026-12-22, which simulates every bench at the corners tt (1.8 V, 27 °C), ss_cold (1.62 V, −20 °C) and ff_hot (1.98 V, 85 °C), with 8 fixed mismatch seeds where a row asks for them. The noise figure is an estimate from `.noise` with the clock stopped, since ngspice has no periodic noise analysis.
+Every figure below comes from the schematic (transistor level, junction areas and estimated wire loads in, no layout yet). They were made by `signoff run signoff/varith.toml` in the CI run of 2026-12-22 (`.ci/run` on a clean clone), which simulates every bench at the corners tt (1.8 V, 27 °C), ss_cold (1.62 V, −20 °C) and ff_hot (1.98 V, 85 °C), with 8 fixed mismatch seeds where a row asks for them. The noise figure is an estimate from `.noise` with the clock stopped, since ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | Sensitivity (`sense`) | ≥ 0.5 V/°C | 1.254 | 1.050 | 1.319 | met |
-| Noise, 10 Hz to 100 kHz (`sense`) | ≤ 0.02 °C rms | 0.0081 | 0.0081 | 0.0079 | met (stretch 0.01 met) |
+| Noise, 10 Hz to 100 kHz (`sense`) | ≤ 0.02 °C rms | 0.0080 | 0.0081 | 0.0079 | met (stretch 0.01 met) |
 | Residual, nominal devices (`cal`) | ≤ 0.2 °C | 0.011 | 0.029 | 0.094 | met |
-| Residual, 8 seeds at ΔT = −5, 0, 5 °C (`cal`) | ≤ 0.2 °C | 0.267 | 0.133 | 0.167 | missed in 1 of 72 |
-| Code margin, 8 seeds at ΔT = −5, 0, 5 °C (`cal`) | ≥ 1 code | 82 | 77 | 88 | met |
-| Supply power during the search (`cal`) | ≤ 350 µW | 48.2 | | | met |
+| Residual, 8 seeds at ΔT = −5, 0, 5 °C (`cal`) | ≤ 0.2 °C | 0.155 | 0.146 | 0.173 | met (stretch 0.1 missed in 23 of 72) |
+| Code margin, 8 seeds at ΔT = −5, 0, 5 °C (`cal`) | ≥ 1 code | 89 | 86 | 92 | met |
+| Supply power during the search (`cal`) | ≤ 350 µW | 54.4 | | | met |
 | DAC smallest step, 8 seeds (`dac`) | > 0 LSB | 0.825 | 0.810 | 0.836 | met |
-| Bias start-up after the supply ramp (`startup`) | ≤ 50 µs | 0.001 | 0.001 | 0 | met |
+| Bias start-up after the supply ramp (`startup`) | ≤ 50 µs | 0.0 | 0.002 | 0.0 | met |
 | VOUT step for one code up (`sense`, own row) | −0.3 to −0.05 V | −0.187 | −0.141 | −0.220 | met |
 | Gain error of a −0.25 °C step (`cal`, own row) | ≤ 10 % | 1.9 | 1.46 | 3.93 | met |
 | Hot block ground current (`ground`, own row) | ≤ 0.015 °C | 0.00026 | 0.0003 | 0.00024 | met |
 | DAC widest step, 8 seeds (`dac`, own row) | ≤ 1.35 LSB | 1.195 | 1.175 | 1.187 | met |
 | Unknown logic outputs after reset (`logic`, Icarus) | 0 | 0 | | | met |
 
-Where a row has seeds, the column gives its worst sample. The residual misses where a trial drives VOUT to a rail and the chain has not settled again when the comparator decides, 5 µs later (see the failure notes). Every row and part that is not met or not built yet is listed in `signoff/pending`, which `make test` prints.
+Where a row has seeds, the column gives its worst sample. The bias settles within the 10 µs supply ramp, so its start-up time after the ramp is near zero. At ff_hot one code step is about 0.18 °C, which leaves little margin on the residual and misses the 0.1 °C stretch. The model, the logic bench around it, the logic's flow and the layout are not built yet. Every row and part that is not met or not built yet is listed in `signoff/pending`, which `make test` prints.
 
 ## Getting started
 
@@ -77,10 +77,11 @@ Each run of `cal` is one mismatch sample. Its two ngspice runs (the search, then
 
 | Run | CPU time | Wall time |
 |---|---|---|
-| One `cal` run at tt | about 50 s | |
-| One `cal` run at ss_cold | | |
-| Whole `signoff run signoff/varith.toml` | 97 min | 14.5 min on 8 cores |
-| Whole CI (`.ci/run`) | | |
+| One `cal` run at tt | 59 s | |
+| One `cal` run at ss_cold | 54 s | |
+| Whole CI (`.ci/run` on a clean clone, tests and `signoff run`) | 85 min | 13.8 min on 8 cores |
+
+The `cal` times are the `cpu_s` figures that the bench printed in that CI run, with eight runs sharing the machine. By its CPU time, a machine with two cores would need about 45 minutes for the whole CI run; that was not run.
 
 ## Documents
 

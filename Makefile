@@ -11,7 +11,7 @@ all: calibrate
 
 # Calibrate the whole sensor once at the typical corner
 calibrate: netlists
-	signoff sim signoff/varith.toml cal --corner tt
+	signoff sim signoff/varith.toml cal --corner tt --samples 0
 
 netlists: $(NETLISTS)
 

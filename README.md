@@ -43,7 +43,7 @@ You need the sky130A PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code mode
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the cells and calibrates the whole sensor once at tt, printing the code, VOUT and the residual (`signoff sim signoff/varith.toml cal --corner tt`). |
+| `make` | Netlists the cells and calibrates the whole sensor once at tt, printing the code, VOUT and the residual on nominal devices (`signoff sim signoff/varith.toml cal --corner tt --samples 0`, about a minute). |
 | `make test` | Runs the Tcl and Icarus tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. CI (`.ci/run`) calls it. |
 | `signoff sim signoff/varith.toml BENCH --corner CORNER` | Runs one bench at one corner while you work on a block. |
 

@@ -171,8 +171,7 @@ proc sensorbench::hold_deck {settings trim delta_ts {extra {}}} {
         lappend lines "alter $path = $delta_t" "op" \
             "let result = v(vout)" "echo RESULT vout_$index \$&result" \
             "let result = v(xsensor.er)" "echo RESULT er_$index \$&result" \
-            "let result = v(xsensor.vbn)" "echo RESULT vbn_$index \$&result" \
-            "let result = -i(vdd)" "echo RESULT idd_$index \$&result"
+            "let result = v(xsensor.vbn)" "echo RESULT vbn_$index \$&result"
         incr index
     }
     lappend lines {*}$extra ".endc" ".end"

@@ -26,8 +26,8 @@ proc spicerun::run {deck} {
         error "spicerun: ngspice failed on $deck: $message (log $log)"
     }
     foreach pattern {{^Error} {^ERROR} {[Ee]rror: } {[Tt]imestep too small} {doAnalyses: } {simulation\(s\) aborted}} {
-        if {[regexp -line -- $pattern $text line]} {
-            error "spicerun: $deck: [string trim [lindex [split [string range $text [string first $line $text] end] \n] 0]] (log $log)"
+        if {[regexp -line -- ".*$pattern.*" $text line]} {
+            error "spicerun: $deck: [string trim $line] (log $log)"
         }
     }
     return $text

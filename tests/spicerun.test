@@ -37,4 +37,23 @@ test levels-1 {window and code levels, most significant bit first} -body {
     sensorbench::levels -100 100 1
 } -result {low high high low low high low low high low low high high high low low low low low low low low low high}
 
+# Write a small deck into a scratch folder and return its path.
+proc scratch_deck {name body} {
+    set folder [makeDirectory spicerun_$name]
+    set path [file join $folder $name.sp]
+    set channel [open $path w]
+    puts $channel "spicerun $name\nv1 a 0 1\nr1 a 0 1k\n.control\n$body\n.endc\n.end"
+    close $channel
+    return $path
+}
+
+test run-1 {a clean run returns its log with the results} -body {
+    set log [spicerun::run [scratch_deck clean "op\nlet result = v(a)\necho RESULT va \$&result"]]
+    expr {[dict get [spicerun::results $log {va}] va] == 1.0}
+} -result 1
+
+test run-2 {a simulator error in the log fails the run} -body {
+    spicerun::run [scratch_deck broken "op\nlet result = v(nowhere)\necho RESULT va \$&result"]
+} -returnCodes error -match glob -result {spicerun: *rror*}
+
 cleanupTests

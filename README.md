@@ -17,7 +17,7 @@ Varith is a calibrated differential temperature sensor for SKY130 at 1.8 V (1.62
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, junction areas and estimated wire loads in, no layout yet). They were made by `signoff run signoff/varith.toml` in the CI run of 2026-12-22 (`.ci/run` on a clean clone), which simulates every bench at the corners tt (1.8 V, 27 °C), ss_cold (1.62 V, −20 °C) and ff_hot (1.98 V, 85 °C), with 8 fixed mismatch seeds where a row asks for them. The noise figure is an estimate from `.noise` with the clock stopped, since ngspice has no periodic noise analysis.
+Every figure below comes from the schematic (transistor level, junction areas and estimated wire loads in, no layout yet). They were made by `signoff run signoff/varith.toml` in the CI run of 2026-12-23 (`.ci/run` on a clean clone beside the project), which simulates every bench at the corners tt (1.8 V, 27 °C), ss_cold (1.62 V, −20 °C) and ff_hot (1.98 V, 85 °C), with 8 fixed mismatch seeds where a row asks for them. The noise figure is an estimate from `.noise` with the clock stopped, since ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -77,9 +77,9 @@ Each run of `cal` is one mismatch sample. Its two ngspice runs (the search, then
 
 | Run | CPU time | Wall time |
 |---|---|---|
-| One `cal` run at tt | 59 s | |
-| One `cal` run at ss_cold | 54 s | |
-| Whole CI (`.ci/run` on a clean clone, tests and `signoff run`) | 85 min | 13.8 min on 8 cores |
+| One `cal` run at tt | 54 s | |
+| One `cal` run at ss_cold | 53 s | |
+| Whole CI (`.ci/run` on a clean clone, tests and `signoff run`) | 86 min | 13.4 min on 8 cores |
 
 The `cal` times are the `cpu_s` figures that the bench printed in that CI run, with eight runs sharing the machine. By its CPU time, a machine with two cores would need about 45 minutes for the whole CI run; that was not run.
 

@@ -6,8 +6,8 @@ sensorbench::begin sense
 
 set path [sensorbench::dtemp_path $netlist]
 
-# Find the calibrated trim by a DC search, then step around it
-set control [sensorbench::search_control $vdd $sensorbench::vref]
+# Find the calibrated trim by a DC search at delta_t, then step around it
+set control [list "alter $path = $delta_t" {*}[sensorbench::search_control $vdd $sensorbench::vref]]
 lappend control {*}[sensorbench::vout_at $path [expr {$delta_t + 0.025}] vout_plus]
 lappend control {*}[sensorbench::vout_at $path [expr {$delta_t - 0.025}] vout_minus]
 lappend control {*}[sensorbench::vout_at $path $delta_t vout_trim]

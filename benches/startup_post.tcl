@@ -39,20 +39,21 @@ if {[catch {
 }
 puts "startup_post: [llength $times] samples to [lindex $times end] s"
 
-# Measure settling into 2 % of the operating point
-if {[catch {settle::time $times $current $op_ua $ramp_end} result]} {
-    puts stderr "startup_post: $result"
-    exit 1
-}
-set settle_us [expr {[dict get $result seconds] * 1e6}]
-
 # Without a conducting state of the design current there is nothing to settle to,
 # so the whole time after the ramp is printed and the row fails.
 if {!$op_good} {
     set settle_us [expr {([lindex $times end] - $ramp_end) * 1e6}]
     puts "note: the conducting operating point draws $op_ua uA, outside $op_min_ua to $op_max_ua uA, so settle_us is the simulated time after the ramp"
-} elseif {![dict get $result settled]} {
-    puts "note: the bias current never settled within 2 % of $op_ua uA (it ends at [lindex $current end] uA), so settle_us is the simulated time after the ramp, a lower bound"
+} else {
+    # Measure settling into 2 % of the operating point
+    if {[catch {settle::time $times $current $op_ua $ramp_end} result]} {
+        puts stderr "startup_post: $result"
+        exit 1
+    }
+    set settle_us [expr {[dict get $result seconds] * 1e6}]
+    if {![dict get $result settled]} {
+        puts "note: the bias current never settled within 2 % of $op_ua uA (it ends at [lindex $current end] uA), so settle_us is the simulated time after the ramp, a lower bound"
+    }
 }
 puts "bias_final_ua = [lindex $current end]"
 puts [format "settle_us = %.3f" $settle_us]

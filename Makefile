@@ -4,8 +4,11 @@ CELLS := vr_pnp vr_ota vr_dac vr_gain vr_comp vr_bias
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN := vr_pnp vr_ota vr_gain vr_dac
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all calibrate netlists test check signoff clean
+.PHONY: all calibrate netlists layouts crossings test check signoff clean
 
 all: calibrate
 
@@ -20,6 +23,21 @@ build/%.spice: design/%.sch design/%.sym
 	@mkdir -p build $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# Draw one cell with Magic's device generators
+layouts: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@ || { echo "magic wrote no layout for $*"; exit 1; }
+
+# Run each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_rlow,ff_hot_rhigh
+crossings: netlists
+	@mkdir -p build/crossings
+	signoff sim signoff/crossings/crossings.toml pnp ota gain comp dac startup sense recovery \
+	    --corner $(CROSSINGS) -j 4 --out build/crossings/run 2>&1 | tee build/crossings/summary.log
 
 test: check signoff
 

@@ -21,18 +21,19 @@ if {[lindex [wrdata::vector $waves v(done)] end] < 0.8 * $vdd} {
 set trim [measure::trim_value $bits $vdd]
 puts "cal: search ended at trim $trim (code [measure::code $trim])"
 
-# Average the settled output while the comparator rests, and the supply over the search
-set window {97e-6 99.9e-6}
+# Average the sample's own levels in the last trial, before the pin joins VO
+# and its charge disturbs them, and the supply over the search
+set window {80e-6 84.5e-6}
 set final [dict create]
-foreach {key name} {vout v(vout) vref v(vref) er v(xsensor.er) vbn v(xsensor.vbn)} {
+foreach {key name} {er v(xsensor.er) vbn v(xsensor.vbn)} {
     dict set final $key [measure::mean_between $time [wrdata::vector $waves $name] {*}$window]
 }
 set supply_a [expr {-[measure::mean_between $time [wrdata::vector $waves i(vdd)] 5e-6 85e-6]}]
 
-# Hold the code and take the small-signal and large-step points
+# Hold the code with done high and read the pin at its operating points
 set steps [list $delta_t [expr {$delta_t + 0.025}] [expr {$delta_t - 0.025}] [expr {$delta_t - 0.25}]]
 set log [spicerun::run [sensorbench::write $folder hold.sp [sensorbench::hold_deck $settings $trim $steps]]]
-set held [spicerun::results $log {vout_0 vout_1 vout_2 vout_3 er_0 vbn_0}]
+set held [spicerun::results $log {vout_0 vout_1 vout_2 vout_3 vref_0 er_0 vbn_0}]
 
 # Refuse a run whose two parts saw different mismatch samples
 set shift [expr {1e6 * max(abs([dict get $held er_0] - [dict get $final er]),
@@ -42,11 +43,11 @@ if {$shift > 20} {
 }
 
 set sensitivity [measure::sens_v_per_c [dict get $held vout_1] [dict get $held vout_2] 0.025]
-set residual [measure::residual_c [dict get $final vout] [dict get $final vref] $sensitivity]
+set residual [measure::residual_c [dict get $held vout_0] [dict get $held vref_0] $sensitivity]
 set drop [measure::drop_error_pct [dict get $held vout_0] [dict get $held vout_3] -0.25 $sensitivity]
 
-puts [format "vout_v = %.6f" [dict get $final vout]]
-puts [format "vref_v = %.6f" [dict get $final vref]]
+puts [format "vout_v = %.6f" [dict get $held vout_0]]
+puts [format "vref_v = %.6f" [dict get $held vref_0]]
 puts [format "sens_v_per_c = %.4f" $sensitivity]
 puts "code = [measure::code $trim]"
 puts "code_margin = [measure::code_margin $trim]"

@@ -42,9 +42,8 @@ vstep inp_src ref_src pwl(
 + 880.001u 18.5m 890u 18.5m 890.001u 19m 900u 19m 900.001u 19.5m 910u 19.5m 910.001u 20m 920u 20m
 + 920.001u 20.5m 930u 20.5m 930.001u 21m 940u 21m 940.001u 21.5m 950u 21.5m 950.001u 22m 960u 22m
 + 960.001u 22.5m 970u 22.5m 970.001u 23m 980u 23m 980.001u 23.5m 990u 23.5m 990.001u 24m)
-rinp inp_src inp 1k
-cvout inp 0 5p
-rvout inp 0 10meg
+* VO's source impedance, the gain stage's output; vr_comp holds VO's 5 pF itself
+rinp inp_src inp 100k
 
 * Comparator and its load
 xcomp comp_vdd 0 clkb inp inn out vr_comp

@@ -11,10 +11,15 @@ ibn vdd vbn 1u
 vin drive 0 dc 1.2 pulse(1.2 1.2 10u 1n 1n 1 2)
 rin drive in 1k
 
-xgain vdd_gain 0 vbn in out vr_gain
+* Output switch open while the search runs
+ven en 0 dc 0
+xgain vdd_gain 0 vbn en in out pin vr_gain
 
+* Comparator's 5 pF on VO, tester on the pin
 cload out 0 5p
-rload out 0 10meg
+cpin pin 0 50p
+rpin pin 0 10meg
+ipin pin 0 dc 0
 
 .control
 set num_threads=1
@@ -94,15 +99,29 @@ print settle_us
 setplot const
 destroy all
 
-echo "gain: step with 50 pF"
-alter cload c = 50p
+echo "gain: step at the pin with the switch closed"
+alter ven dc = $supply_text
 tran 50n 200u 0 100n
-let final = v(out)[length(v(out)) - 1]
-let error = abs(v(out) - final)/0.3
-let settle_50pf_us = 1e6*(vecmax(time*(error gt 0.01)) - 10u)
-print settle_50pf_us
+let final = v(pin)[length(v(pin)) - 1]
+let error = abs(v(pin) - final)/0.3
+let settle_pin_us = 1e6*(vecmax(time*(error gt 0.01)) - 10u)
+print settle_pin_us
 setplot const
 destroy all
+
+* Draw 1 uA from the pin and sweep VO across its linear range, so the drop
+* across the closed switch gives its resistance.
+echo "gain: output switch resistance from 0.4 to 1.3 V"
+alter ipin dc = 1u
+dc vin $sweep_low_text $sweep_high_text 1m
+let inside = (v(out) ge 0.4) and (v(out) le 1.3)
+let switch_kohm = 1e-3*(v(out) - v(pin))/1u
+let switch_kohm_max = vecmax(switch_kohm*inside)
+print switch_kohm_max
+setplot const
+destroy all
+alter ven dc = 0
+alter ipin dc = 0
 
 * Pull IN from VDD through 100 kOhm, a few uA like the saturated OTA, so that the
 * floor clamp holds VOUT and IN

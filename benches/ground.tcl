@@ -18,7 +18,7 @@ foreach {name current} [list vout_changed $changed vout_off 0] {
     lappend control "alter ihot = $current" "op" "let result = v(vout)" "echo RESULT $name \$&result"
 }
 
-set deck [sensorbench::hold_deck $settings 128 {} $control]
+set deck [sensorbench::hold_deck $settings 128 {} $control 0]
 set log [spicerun::run [sensorbench::write $folder ground.sp $deck]]
 set found [spicerun::results $log {trim vout_plus vout_minus vout_on vout_changed vout_off}]
 

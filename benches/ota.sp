@@ -27,12 +27,13 @@ ib vdd dh 1.5u
 cia out 0 0.3p
 cib dh 0 0.3p
 
-xgain vdd_blocks 0 vbn out vout vr_gain
+xgain vdd_blocks 0 vbn vdd_blocks out vout vout_pin vr_gain
 
-* VOUT load and comparator input estimate
+* Comparator's 5 pF on VO, switch closed, tester on the pin
 cload vout 0 5p
-rload vout 0 10meg
 ccomp vout 0 50f
+cpin vout_pin 0 50p
+rpin vout_pin 0 10meg
 
 .control
 set num_threads=1

@@ -2,7 +2,8 @@ Varith pnp emitter slope
 .param dt=1
 xq_hot e b 0 vr_pnp
 vb b 0 0
-i1 0 e 4u
+vdd vdd 0 {vdd}
+i1 vdd e 4u
 .control
 op
 

@@ -14,13 +14,16 @@ xq_hot eh 0 0 vr_pnp
 xq_ref er 0 0 vr_pnp
 xota vdd 0 vbp vbn eh er dh out vr_ota
 
-* DAC at mid code, as after reset
-xdac vdd 0 vbp 0 0 0 0 0 0 0 vdd out dh vr_dac
+* DAC at mid code, as after reset, its output currents read by 0 V sources
+xdac vdd 0 vbp 0 0 0 0 0 0 0 vdd 0 ia ib vr_dac
+via ia out 0
+vib ib dh 0
 
-* Gain stage and its output load
-xgain vdd 0 vbn out vout vr_gain
-cvout vout 0 5p
-rvout vout 0 10meg
+* Gain stage with the switch open, the comparator's 5 pF on VO, tester on the pin
+xgain vdd 0 vbn 0 out vo pin vr_gain
+cvo vo 0 5p
+cpin pin 0 50p
+rpin pin 0 10meg
 
 * Conducting state for the operating point
 .nodeset v(vbp)={vdd-1.2} v(vbn)=0.6
@@ -33,13 +36,19 @@ set wr_vecnames
 * Solve the conducting state
 op
 let bias_op_ua = i(vbias)*1e6
-print bias_op_ua
-wrdata startup_op.txt bias_op_ua
+let dac_op_ua = (i(via) + i(vib))*1e6
+let out_op_v = v(out)
+print bias_op_ua dac_op_ua out_op_v
+wrdata startup_op.txt bias_op_ua dac_op_ua out_op_v
 
 * Ramp the supply from zero
+* Gear integration keeps the DAC's current free of trapezoidal ringing.
+option method=gear
 tran 20n 80u
 let bias_ua = i(vbias)*1e6
-wrdata startup_tran.txt bias_ua
+let dac_ua = (i(via) + i(vib))*1e6
+let out_v = v(out)
+wrdata startup_tran.txt bias_ua dac_ua out_v
 meas tran bias_end_ua find bias_ua at=80u
 .endc
 .end

@@ -1,4 +1,4 @@
-# Bias start-up time
+# Sensor start-up time
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib wrdata.tcl]
@@ -6,11 +6,16 @@ source [file join $root lib settle.tcl]
 
 set ramp_end 10e-6
 
-# The cell draws 2.3 uA at tt (two 1 uA branches and the start-up pull-up) and
-# 1.7 to 3.3 uA at the corners. An operating point outside 1 to 5 uA is the
-# off state or a false solution, and no settling time can be measured against it.
-set op_min_ua 1.0
-set op_max_ua 5.0
+# Quantities that must settle: name, operating point column, ramp column and the
+# window that a conducting operating point must lie in. The bias cell draws 2.3 uA
+# at tt (1.7 to 3.3 uA at the corners) and the DAC about 2.2 uA (255 units of
+# 8.7 nA). A point outside its window is the off state or a false solution, and
+# no settling time can be measured against it.
+set quantities {
+    bias bias_op_ua bias_ua 1.0 5.0 uA
+    dac dac_op_ua dac_ua 1.0 4.0 uA
+    out out_op_v out_v 0.3 1.9 V
+}
 
 if {![info exists env(SIGNOFF_DIR)]} {
     puts stderr "startup_post: SIGNOFF_DIR is not set"
@@ -18,42 +23,43 @@ if {![info exists env(SIGNOFF_DIR)]} {
 }
 set folder $env(SIGNOFF_DIR)
 
-# Read the conducting operating point
+# Read the operating point and the supply ramp
 if {[catch {
-    set op_ua [lindex [wrdata::vector [wrdata::read [file join $folder startup_op.txt]] bias_op_ua] 0]
-} message]} {
-    puts stderr "startup_post: $message"
-    exit 1
-}
-puts "startup_post: operating point $op_ua uA"
-set op_good [expr {$op_ua >= $op_min_ua && $op_ua <= $op_max_ua}]
-
-# Read the supply ramp
-if {[catch {
-    set data [wrdata::read [file join $folder startup_tran.txt]]
-    set times [wrdata::vector $data time]
-    set current [wrdata::vector $data bias_ua]
+    set point [wrdata::read [file join $folder startup_op.txt]]
+    set ramp [wrdata::read [file join $folder startup_tran.txt]]
+    set times [wrdata::vector $ramp time]
 } message]} {
     puts stderr "startup_post: $message"
     exit 1
 }
 puts "startup_post: [llength $times] samples to [lindex $times end] s"
 
-# Without a conducting state of the design current there is nothing to settle to,
-# so the whole time after the ramp is printed and the row fails.
-if {!$op_good} {
-    set settle_us [expr {([lindex $times end] - $ramp_end) * 1e6}]
-    puts "note: the conducting operating point draws $op_ua uA, outside $op_min_ua to $op_max_ua uA, so settle_us is the simulated time after the ramp"
-} else {
-    # Measure settling into 2 % of the operating point
-    if {[catch {settle::time $times $current $op_ua $ramp_end} result]} {
-        puts stderr "startup_post: $result"
+# Settle each quantity into 2 % of its operating point
+set whole [expr {([lindex $times end] - $ramp_end) * 1e6}]
+set worst 0.0
+foreach {name op_column column low high unit} $quantities {
+    if {[catch {
+        set target [lindex [wrdata::vector $point $op_column] 0]
+        set values [wrdata::vector $ramp $column]
+    } message]} {
+        puts stderr "startup_post: $message"
         exit 1
     }
-    set settle_us [expr {[dict get $result seconds] * 1e6}]
-    if {![dict get $result settled]} {
-        puts "note: the bias current never settled within 2 % of $op_ua uA (it ends at [lindex $current end] uA), so settle_us is the simulated time after the ramp, a lower bound"
+    puts "startup_post: $name operating point $target $unit"
+    if {$target < $low || $target > $high} {
+        puts "note: the $name operating point is $target $unit, outside $low to $high $unit, so settle_us is the simulated time after the ramp"
+        set micro $whole
+    } else {
+        if {[catch {settle::time $times $values $target $ramp_end} result]} {
+            puts stderr "startup_post: $result"
+            exit 1
+        }
+        set micro [expr {[dict get $result seconds] * 1e6}]
+        if {![dict get $result settled]} {
+            puts "note: $name never settled within 2 % of $target $unit (it ends at [lindex $values end]), so its time is the simulated time after the ramp, a lower bound"
+        }
     }
+    puts [format "%s_settle_us = %.3f" $name $micro]
+    set worst [expr {max($worst, $micro)}]
 }
-puts "bias_final_ua = [lindex $current end]"
-puts [format "settle_us = %.3f" $settle_us]
+puts [format "settle_us = %.3f" $worst]

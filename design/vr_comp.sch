@@ -556,22 +556,22 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=
 C {devices/lab_pin.sym} 2400 -30 2 0 {name=l109 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 2400 30 2 0 {name=l110 sig_type=std_logic lab=VSS}
 T {C1 W=25 L=25} 2470 -20 0 0 0.2 0.2 {}
-T {5 pF in all, matches the VOUT load on INP so kickback is common mode} 2470 0 0 0 0.15 0.15 {}
+T {5 pF in all, the twin of the INP capacitors} 2470 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 150 0 0 {name=C2 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 120 2 0 {name=l111 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 2400 180 2 0 {name=l112 sig_type=std_logic lab=VSS}
 T {C2 W=25 L=25} 2470 130 0 0 0.2 0.2 {}
-T {5 pF in all, matches the VOUT load on INP so kickback is common mode} 2470 150 0 0 0.15 0.15 {}
+T {5 pF in all, the twin of the INP capacitors} 2470 150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 300 0 0 {name=C3 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 270 2 0 {name=l113 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 2400 330 2 0 {name=l114 sig_type=std_logic lab=VSS}
 T {C3 W=25 L=25} 2470 280 0 0 0.2 0.2 {}
-T {5 pF in all, matches the VOUT load on INP so kickback is common mode} 2470 300 0 0 0.15 0.15 {}
+T {5 pF in all, the twin of the INP capacitors} 2470 300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 450 0 0 {name=C4 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 420 2 0 {name=l115 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 2400 480 2 0 {name=l116 sig_type=std_logic lab=VSS}
 T {C4 W=25 L=25} 2470 430 0 0 0.2 0.2 {}
-T {5 pF in all, matches the VOUT load on INP so kickback is common mode} 2470 450 0 0 0.15 0.15 {}
+T {5 pF in all, the twin of the INP capacitors} 2470 450 0 0 0.15 0.15 {}
 T {Wire loads, estimated from the routing length} 2750 -200 0 0 0.3 0.3 {}
 C {devices/capa.sym} 2770 -120 0 0 {name=CW0 m=1 value=5f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 2770 -150 0 0 {name=lw0a sig_type=std_logic lab=OP}
@@ -594,3 +594,20 @@ C {devices/lab_pin.sym} 3370 -90 0 0 {name=lw5b sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 3490 -120 0 0 {name=CW6 m=1 value=3f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 3490 -150 0 0 {name=lw6a sig_type=std_logic lab=OUTB}
 C {devices/lab_pin.sym} 3490 -90 0 0 {name=lw6b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=C5 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2600 -30 2 0 {name=l120 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 2600 30 2 0 {name=l121 sig_type=std_logic lab=VSS}
+T {C5 W=25 L=25} 2640 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 150 0 0 {name=C6 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2600 120 2 0 {name=l122 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 2600 180 2 0 {name=l123 sig_type=std_logic lab=VSS}
+T {C6 W=25 L=25} 2640 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 300 0 0 {name=C7 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2600 270 2 0 {name=l124 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 2600 330 2 0 {name=l125 sig_type=std_logic lab=VSS}
+T {C7 W=25 L=25} 2640 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 450 0 0 {name=C8 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2600 420 2 0 {name=l126 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 2600 480 2 0 {name=l127 sig_type=std_logic lab=VSS}
+T {C8 W=25 L=25} 2640 430 0 0 0.2 0.2 {}
+T {5 pF on INP too, so the kickback of a decision is common mode and VO keeps a 0.5 us pole behind the gain stage} 2640 600 0 0 0.15 0.15 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 60 -20 60 220 {}
-L 4 60 220 -60 220 {}
-L 4 -60 220 -60 -20 {}
+L 4 60 -20 60 240 {}
+L 4 60 240 -60 240 {}
+L 4 -60 240 -60 -20 {}
 L 7 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=VDD dir=inout}
 T {VDD} -55 -6 0 0 0.2 0.2 {}
@@ -44,6 +44,9 @@ T {T6} -55 174 0 0 0.2 0.2 {}
 L 7 -80 200 -60 200 {}
 B 5 -82.5 197.5 -77.5 202.5 {name=T7 dir=inout}
 T {T7} -55 194 0 0 0.2 0.2 {}
+L 7 -80 220 -60 220 {}
+B 5 -82.5 217.5 -77.5 222.5 {name=R dir=inout}
+T {R} -55 214 0 0 0.2 0.2 {}
 L 7 60 0 80 0 {}
 B 5 77.5 -2.5 82.5 2.5 {name=IA dir=inout}
 T {IA} 55 -6 0 1 0.2 0.2 {}
@@ -51,4 +54,4 @@ L 7 60 20 80 20 {}
 B 5 77.5 17.5 82.5 22.5 {name=IB dir=inout}
 T {IB} 55 14 0 1 0.2 0.2 {}
 T {@symname} -55 -40 0 0 0.25 0.25 {}
-T {@name} -55 225 0 0 0.2 0.2 {}
+T {@name} -55 245 0 0 0.2 0.2 {}

@@ -10,6 +10,8 @@ C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=VBN}
 C {devices/iopin.sym} -300 120 0 0 {name=p4 lab=IN}
 C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=OUT}
+C {devices/iopin.sym} -300 200 0 0 {name=p6 lab=EN}
+C {devices/iopin.sym} -300 240 0 0 {name=p7 lab=VOUT}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RS
 W=1
 L=8
@@ -437,7 +439,7 @@ C {devices/lab_pin.sym} 420 150 0 0 {name=l192 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 420 120 0 0 {name=l193 sig_type=std_logic lab=VSS}
 T {MC[4:0] W=4 L=2 nf=1} 440 100 0 0 0.2 0.2 {}
 T {floor clamp, VBN reference copies} 440 125 0 0 0.2 0.2 {}
-T {Keeps IN off VDD while OUT sits at its floor. Otherwise the DAC takes over 10 us to recover.} 440 140 0 0 0.2 0.2 {}
+T {Holds IN, the OTA's OUT, about 0.4 V under VDD while OUT sits at its floor, so the DAC's IA stacks stay saturated and the OTA recovers within half a clock period.} 440 140 0 0 0.2 0.2 {}
 T {Wire loads, estimated from the routing length} 1100 -110 0 0 0.3 0.3 {}
 C {devices/capa.sym} 1120 -30 0 0 {name=CW0 m=1 value=5f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1120 -60 0 0 {name=lw0a sig_type=std_logic lab=SP}
@@ -445,3 +447,78 @@ C {devices/lab_pin.sym} 1120 0 0 0 {name=lw0b sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 1240 -30 0 0 {name=CW1 m=1 value=20f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1240 -60 0 0 {name=lw1a sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=lw1b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 120 0 0 {name=MTN
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 90 0 1 {name=l1001 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 1620 150 0 1 {name=l1002 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1580 120 2 0 {name=l1003 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 1620 120 0 1 {name=l1004 sig_type=std_logic lab=VSS}
+T {output switch, lvt: on below about 1.1 V at ss_cold} 1645 110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 120 0 0 {name=MTP
+W=6
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 150 0 1 {name=l1005 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 1920 90 0 1 {name=l1006 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1880 120 2 0 {name=l1007 sig_type=std_logic lab=en_bar}
+C {devices/lab_pin.sym} 1920 120 0 1 {name=l1008 sig_type=std_logic lab=VDD}
+T {lvt: on above about 0.5 V at ss_cold, under 20 kOhm with MTN from 0.4 to 1.3 V} 1945 110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 400 0 0 {name=MEP
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 430 0 1 {name=l1009 sig_type=std_logic lab=en_bar}
+C {devices/lab_pin.sym} 1620 370 0 1 {name=l1010 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1580 400 2 0 {name=l1011 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 1620 400 0 1 {name=l1012 sig_type=std_logic lab=VDD}
+T {EN inverter} 1645 390 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 520 0 0 {name=MEN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 490 0 1 {name=l1013 sig_type=std_logic lab=en_bar}
+C {devices/lab_pin.sym} 1620 550 0 1 {name=l1014 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1580 520 2 0 {name=l1015 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 1620 520 0 1 {name=l1016 sig_type=std_logic lab=VSS}

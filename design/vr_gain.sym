@@ -7,24 +7,30 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -50 -60 50 {}
-L 4 -60 50 60 50 {}
-L 4 60 50 60 -50 {}
+L 4 -60 -50 -60 70 {}
+L 4 -60 70 60 70 {}
+L 4 60 70 60 -50 {}
 L 4 60 -50 -60 -50 {}
 L 7 -60 -30 -80 -30 {}
 L 7 -60 -10 -80 -10 {}
 L 7 -60 10 -80 10 {}
 L 7 -60 30 -80 30 {}
+L 7 -60 50 -80 50 {}
 L 7 60 -30 80 -30 {}
+L 7 60 -10 80 -10 {}
 B 5 -82.5 -32.5 -77.5 -27.5 {name=VDD dir=inout}
 B 5 -82.5 27.5 -77.5 32.5 {name=VSS dir=inout}
 B 5 -82.5 -12.5 -77.5 -7.5 {name=VBN dir=inout}
+B 5 -82.5 47.5 -77.5 52.5 {name=EN dir=inout}
 B 5 -82.5 7.5 -77.5 12.5 {name=IN dir=inout}
 B 5 77.5 -32.5 82.5 -27.5 {name=OUT dir=inout}
+B 5 77.5 -12.5 82.5 -7.5 {name=VOUT dir=inout}
 T {VDD} -55 -34 0 0 0.2 0.2 {}
 T {VBN} -55 -14 0 0 0.2 0.2 {}
 T {IN} -55 6 0 0 0.2 0.2 {}
 T {VSS} -55 26 0 0 0.2 0.2 {}
+T {EN} -55 46 0 0 0.2 0.2 {}
 T {OUT} 55 -34 0 1 0.2 0.2 {}
+T {VOUT} 55 -14 0 1 0.2 0.2 {}
 T {@symname} -55 -70 0 0 0.25 0.25 {}
-T {@name} -55 55 0 0 0.2 0.2 {}
+T {@name} -55 75 0 0 0.2 0.2 {}

@@ -721,25 +721,3 @@ C {devices/lab_pin.sym} 2400 2070 0 0 {name=l163 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 2380 2040 0 1 {name=l164 sig_type=std_logic lab=VSS}
 T {RG17 W=0.35 L=100} 2420 2020 0 0 0.2 0.2 {}
 T {narrow for area} 2420 2045 0 0 0.2 0.2 {}
-T {Wire loads, estimated from the routing length} 2700 -110 0 0 0.3 0.3 {}
-C {devices/capa.sym} 2720 -30 0 0 {name=CW0 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2720 -60 0 0 {name=lw0a sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 2720 0 0 0 {name=lw0b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2840 -30 0 0 {name=CW1 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2840 -60 0 0 {name=lw1a sig_type=std_logic lab=SH}
-C {devices/lab_pin.sym} 2840 0 0 0 {name=lw1b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2960 -30 0 0 {name=CW2 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2960 -60 0 0 {name=lw2a sig_type=std_logic lab=SO}
-C {devices/lab_pin.sym} 2960 0 0 0 {name=lw2b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3080 -30 0 0 {name=CW3 m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 3080 -60 0 0 {name=lw3a sig_type=std_logic lab=DH}
-C {devices/lab_pin.sym} 3080 0 0 0 {name=lw3b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3200 -30 0 0 {name=CW4 m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 3200 -60 0 0 {name=lw4a sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 3200 0 0 0 {name=lw4b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3320 -30 0 0 {name=CW5 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 3320 -60 0 0 {name=lw5a sig_type=std_logic lab=EH}
-C {devices/lab_pin.sym} 3320 0 0 0 {name=lw5b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3440 -30 0 0 {name=CW6 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 3440 -60 0 0 {name=lw6a sig_type=std_logic lab=ER}
-C {devices/lab_pin.sym} 3440 0 0 0 {name=lw6b sig_type=std_logic lab=VSS}

@@ -1,7 +1,7 @@
 * Varith sensor core
 
-* Pin order: supplies, hot ground, reference, clock, trim bits from the logic, comparator to the logic, output
-.subckt vr_sensor VDD VSS VSS_HOT VREF CLK D7 D6 D5 D4 D3 D2 D1 D0 CMP VOUT
+* Pin order: supplies, hot ground, reference, clock, trim bits and done from the logic, comparator to the logic, output
+.subckt vr_sensor VDD VSS VSS_HOT VREF CLK D7 D6 D5 D4 D3 D2 D1 D0 DONE CMP VOUT
 
 * Sensing pair
 * The hot pnp's collector is the substrate under the hot block (VSS_HOT), but its
@@ -27,13 +27,14 @@ cwire_vbn VBN VSS 60f
 
 * Amplifier chain
 xota VDD VSS VBP VBN EH_OTA ER_OTA DH OUT vr_ota
-xgain VDD VSS VBN OUT VOUT vr_gain
+xgain VDD VSS VBN HOLD OUT VO VOUT vr_gain
 cwire_dh DH VSS 30f
 cwire_out OUT VSS 30f
+cwire_vo VO VSS 30f
 cwire_vout VOUT VSS 50f
 
 * Calibration DAC
-xdac VDD VSS VBP T0 T1 T2 T3 T4 T5 T6 T7 OUT DH vr_dac
+xdac VDD VSS VBP T0 T1 T2 T3 T4 T5 T6 T7 HOLD OUT DH vr_dac
 
 * Logic output cells and trim lines
 * These stand for the synthesised logic's own output buffers.
@@ -54,10 +55,15 @@ cwire_t5 T5 VSS 20f
 cwire_t6 T6 VSS 20f
 cwire_t7 T7 VSS 20f
 
+* Done, buffered to the DAC's rounding unit and the output switch
+xbufdone DONE VSS VSS VDD VDD HOLD sky130_fd_sc_hd__buf_1
+cwire_hold HOLD VSS 20f
+
 * Comparator
 * It decides while the bench clock is low, so the trial settles for half a period.
+* It reads VO, which the tester's load on the pin never reaches during the search.
 xclkinv CLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__inv_1
-xcomp VDD VSS CLKB VOUT VREF CMPR vr_comp
+xcomp VDD VSS CLKB VO VREF CMPR vr_comp
 xbufcmp CMPR VSS VSS VDD VDD CMP sky130_fd_sc_hd__buf_1
 cwire_vref VREF VSS 30f
 

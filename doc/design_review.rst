@@ -90,5 +90,30 @@ This table keeps the faults that were found in the Varith plan before the circui
    * - R3
      - A tester's 50 pF on VOUT, behind about 100 kΩ of gain-stage output resistance, settles with a 5 µs time constant, so a trial is judged before VOUT has settled and the search can end three codes off.
      - serious
-     - Still open: ``cal`` loads VOUT with 5 pF and 10 MΩ as planned. A realistic tester load needs a lower output resistance or a slower clock.
-     - Listed in ``signoff/pending`` under ``vout_tester_load``.
+     - The comparator reads the internal node VO, and an output switch in vr_gain joins VO to the pin only once ``done`` is high (findings 15, 17 and 18).
+     - Every whole-circuit bench loads the pin with 50 pF and 10 MΩ. Own row ``pin_settle``.
+   * - 14
+     - The search leaves VOUT up to the local step above VREF, and one rounding unit removes half the mean step. With the widest step at 1.2 mean steps the remainder is 0.7 steps, 0.148 °C with the comparator at ff_hot's 0.18 °C step, against the 0.1 °C stretch.
+     - serious
+     - The DAC's unit is 8.6 nA at tt, so its span is about ±25 mV input-referred, and a rounding unit joins IA while ``done`` is high. The residual budget is the widest step less half the mean step, plus the comparator's offset and the pin's droop.
+     - Rows ``residual`` and ``residual_stretch`` over 8 seeds at three corners, own row ``dac_widest_step``. ``sense`` prints the step.
+   * - 15
+     - Moving the comparator to VO removed its kickback balance: VO alone carries 0.1 to 0.2 pF behind 100 kΩ against 5 pF on INN, about 10 to 18 mV of offset.
+     - serious
+     - vr_comp holds 5 pF of MIM on INP as well as on INN, which also gives VO a pole near 0.5 µs.
+     - ``comp`` bench with 100 kΩ on INP, its mismatch samples at ss_cold and ff_hot in the README. Row ``residual``.
+   * - 16
+     - No diode bank can settle the DAC's unit-gate node within 2 µs after a trial that saturates VOUT, since its time constant stays near 1.2 µs with 12 nA units.
+     - serious
+     - vr_gain's floor clamp holds the OTA's OUT about 0.4 V under VDD while VO sits at its floor, so the IA-side stacks stay saturated. In place of a larger diode bank, an nfet_01v8_lvt follower inside the loop of 17 reference stacks drives the unit-gate node, which then settles within a microsecond of a disturbance and within 15 µs of power-up.
+     - Own row ``dac_recovery`` (``recovery`` bench, at most 0.1 step at the decision after a saturating trial, three corners). Row ``startup``, whose bench times the DAC's current and the OTA's output as well as the bias.
+   * - 17
+     - A standard-Vt output switch is near cut-off at VREF at ss_cold and 1.62 V, about 400 kΩ, so the tester's 10 MΩ takes 43 mV and the pin needs about 150 µs.
+     - serious
+     - The switch is nfet_01v8_lvt W=4 L=0.15 and pfet_01v8_lvt W=6 L=0.35.
+     - ``gain`` bench prints ``switch_kohm_max`` from 0.4 to 1.3 V at each corner (3.8 kΩ at ss_cold). The crossings run.
+   * - 18
+     - Reading the settled pin inside the search transient would double the CPU time of ``cal``.
+     - serious
+     - The residual comes from an operating point of the held code with ``done`` high, and the search transient ends at 88 µs, 3 µs after ``done``.
+     - ``cal`` as built, its CPU time in the README. Own row ``pin_settle`` at ss_cold with the pin starting at 0 V.

@@ -7,6 +7,10 @@ foreach library {wrdata measure spicerun} {
 namespace eval sensorbench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable vref 0.9
+    # Done rises at the tenth rising clock edge, 85 us. The search takes steps of
+    # 0.5 us at most between the clock's breakpoints, which leaves every decision
+    # near VREF as it is at 0.1 us and saves about a sixth of the CPU time.
+    variable search_end 88u
     # Hot block: 4.47 mA through a shared 0.4 Ohm ground at xq_hot
     variable hot_current 4.47e-3
     variable hot_ground_ohm 0.4
@@ -94,11 +98,11 @@ proc sensorbench::common {settings} {
         "rhot vss_hot 0 $hot_ground_ohm" \
         "ihot 0 vss_hot dc $hot_current" \
         "" \
-        "* Tester load" \
-        "cload vout 0 5p" \
+        "* Production tester on the pin" \
+        "cload vout 0 50p" \
         "rload vout 0 10meg" \
         "" \
-        "xsensor vdd 0 vss_hot vref clk d7 d6 d5 d4 d3 d2 d1 d0 cmp vout vr_sensor"] "\n"]
+        "xsensor vdd 0 vss_hot vref clk d7 d6 d5 d4 d3 d2 d1 d0 done cmp vout vr_sensor"] "\n"]
 }
 
 # Constant levels of win_hi, win_lo and code_in, most significant bit first.
@@ -114,6 +118,7 @@ proc sensorbench::levels {win_lo win_hi code_in} {
 
 # Deck of the search: the logic in Icarus through d_cosim, 100 kHz clock.
 proc sensorbench::search_deck {settings image} {
+    variable search_end
     set vdd [dict get $settings vdd]
     set half [expr {$vdd / 2.0}]
     set path [sensorbench::dtemp_path [dict get $settings netlist]]
@@ -138,16 +143,15 @@ proc sensorbench::search_deck {settings image} {
         ".model search d_cosim simulation=\"ivlng\" sim_args=\[\"./$image\"\]" \
         "adac \[dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0 ddone\] \[d7 d6 d5 d4 d3 d2 d1 d0 done\] from_logic" \
         ".model from_logic dac_bridge(out_low=0 out_high=$vdd)" \
-        "rdone done 0 1meg" \
         "" \
         ".control" \
         "set num_threads=1" \
-        "save v(vout) v(vref) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(done) i(vdd) v(xsensor.er) v(xsensor.vbn)" \
+        "save v(xsensor.vo) v(vref) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(done) i(vdd) v(xsensor.er) v(xsensor.vbn)" \
         "alter $path = [dict get $settings delta_t]" \
-        "tran 0.1u 100u" \
+        "tran 0.1u $search_end 0 0.5u" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "wrdata search.txt v(vout) v(vref) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(done) i(vdd) v(xsensor.er) v(xsensor.vbn)" \
+        "wrdata search.txt v(xsensor.vo) v(vref) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(done) i(vdd) v(xsensor.er) v(xsensor.vbn)" \
         ".endc" \
         ".end"
     return [join $lines "\n"]
@@ -155,7 +159,8 @@ proc sensorbench::search_deck {settings image} {
 
 # Deck of the held code: the logic's outputs replaced by fixed levels, the clock high
 # (comparator in reset), operating points at each listed temperature difference.
-proc sensorbench::hold_deck {settings trim delta_ts {extra {}}} {
+# Done is high, so the rounding unit is on and the switch joins VO to the pin.
+proc sensorbench::hold_deck {settings trim delta_ts {extra {}} {done 1}} {
     set vdd [dict get $settings vdd]
     set path [sensorbench::dtemp_path [dict get $settings netlist]]
     set lines [list "Varith held trim code" [sensorbench::common $settings] ""]
@@ -165,11 +170,13 @@ proc sensorbench::hold_deck {settings trim delta_ts {extra {}}} {
         set level [expr {(($trim >> $bit) & 1) ? $vdd : 0}]
         lappend lines "vd$bit d$bit 0 $level"
     }
+    lappend lines "vdone done 0 [expr {$done ? $vdd : 0}]"
     lappend lines "" ".control" "set num_threads=1"
     set index 0
     foreach delta_t $delta_ts {
         lappend lines "alter $path = $delta_t" "op" \
             "let result = v(vout)" "echo RESULT vout_$index \$&result" \
+            "let result = v(vref)" "echo RESULT vref_$index \$&result" \
             "let result = v(xsensor.er)" "echo RESULT er_$index \$&result" \
             "let result = v(xsensor.vbn)" "echo RESULT vbn_$index \$&result"
         incr index
@@ -197,14 +204,15 @@ proc sensorbench::compile_logic {folder} {
     return $image
 }
 
-# Control lines of a DC search: the largest trim whose VOUT stays above VREF.
-# They leave the result in the vector trim and the bit sources set to it.
+# Control lines of a DC search: the largest trim whose VO stays above VREF, with
+# done low as in the search. They leave the result in the vector trim, the bit
+# sources set to it and done high, as after the search.
 proc sensorbench::search_control {vdd vref} {
     set lines [list "let vdd = $vdd" "let vref = $vref" "let trim = 0" "let weight = 128" \
         "while weight >= 1" "let trial = trim + weight"]
     lappend lines {*}[sensorbench::set_bits trial]
-    lappend lines "op" "if v(vout) > vref" "let trim = trial" "end" "let weight = weight/2" "end"
-    lappend lines {*}[sensorbench::set_bits trim]
+    lappend lines "op" "if v(xsensor.vo) > vref" "let trim = trial" "end" "let weight = weight/2" "end"
+    lappend lines {*}[sensorbench::set_bits trim] "alter vdone = vdd"
     lappend lines "echo RESULT trim \$&trim"
     return $lines
 }

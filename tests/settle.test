@@ -83,4 +83,25 @@ test settle-13 {the post script fails on a garbled ramp} -body {
     list $status [string match {*is not a number*} $output]
 } -result {1 1}
 
+test settle-14 {the worst of three picks the DAC when it settles last} -body {
+    lassign [run_post settle_op_good.txt settle_dac_last.txt] status output
+    regexp -line {^dac_settle_us = (\S+)$} $output -> dac
+    regexp -line {^out_settle_us = (\S+)$} $output -> out
+    regexp -line {^settle_us = (\S+)$} $output -> worst
+    list $status [expr {abs($dac - 5.0 * log(50)) < 0.05}] [expr {$out < $dac}] [expr {$worst == $dac}]
+} -result {0 1 1 1}
+
+test settle-15 {the worst of three picks the OTA output when it settles last} -body {
+    lassign [run_post settle_op_good.txt settle_out_last.txt] status output
+    regexp -line {^dac_settle_us = (\S+)$} $output -> dac
+    regexp -line {^out_settle_us = (\S+)$} $output -> out
+    regexp -line {^settle_us = (\S+)$} $output -> worst
+    list $status [expr {abs($out - 5.0 * log(50)) < 0.05}] [expr {$dac < $out}] [expr {$worst == $out}]
+} -result {0 1 1 1}
+
+test settle-16 {an operating point without the DAC's current fails} -body {
+    lassign [run_post settle_op_bias_only.txt settle_ringing.txt] status output
+    list $status [string match {*dac_op_ua*} $output]
+} -result {1 1}
+
 cleanupTests

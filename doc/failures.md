@@ -36,7 +36,16 @@ A W=0.42 L=20 pfet on VBP gave about 58 nA instead of 12 nA, because narrow kit 
 Solving each of the 256 codes with its own `op` reordered the matrix every time and took about 150 s of CPU a run. One DC sweep of the code, with an event-driven probe on the supply so that each point starts from the one before, brings a run to about 20 s. Run: `dac` bench at tt.
 
 ## Slow DAC bias start-up (vr_dac)
-With 0.25 µA into the local diode bank, the unit-gate node took about 140 µs to settle after power-up. The bank now takes 1 µA, which settles in 43 to 45 µs, still over the 35 µs start-up budget, so it is listed as open. Run: a transient of vr_dac alone with an ideal VBP, tt and ss.
+With 0.25 µA into the local diode bank, the unit-gate node took about 140 µs to settle after power-up. With 1 µA it settled in 43 to 45 µs, still over the 35 µs start-up budget. A bank fast enough would have needed about 150 diode stacks, which adds about 450 devices to every whole-circuit run. The bank is now 17 reference stacks in a loop with an nfet_01v8_lvt follower that drives unit_gate and four 1 µA sinks that pull it down at power-up, with 2.2 pF of MIM on the loop's high-impedance node. The DAC's current now settles 9.2 µs after the supply ramp at tt and 14.8 µs at ss_cold. Runs: `startup` at tt and ss_cold.
+
+## DAC unit current below its target (vr_dac)
+The reference sink of seven W=2 L=4 nfets in series under 16 reference stacks gave 7.9 nA a unit at tt, not 8.7 nA, because the stacked devices' body effect lowers the current below 1/7 of the mirror's. Six in series under 17 stacks give 8.6 nA. Run: a DAC operating point at tt.
 
 ## Residual missed after a trial that saturates VOUT (sensor, vr_gain)
 In 1 of 72 mismatch samples the residual was 0.267 °C (`signoff run` of the first whole circuit, tt, ΔT = 5 °C). A trial that drove VOUT to 0 V let the OTA push OUT to about 0.2 V below VDD. That squeezed the DAC's IA-side unit stacks and moved their shared unit-gate node, which holds about 70 pF against a 1 µA diode bank and recovers with a time constant of about 5 µs. The next trial was still 156 mV short when the comparator decided, its bit was dropped, and every later bit was kept. The OUT node's own time constant was suspected first, but a small-signal check (poles at 0.24 µs and 0.72 µs) and a run with an ideal DAC in place of vr_dac (under 2 mV of error) ruled it out. vr_gain now has a floor clamp of five nfet_01v8 W=4 L=2 from IN to VOUT with their gates on VBN. It conducts only when VOUT falls to about 0.1 V, below the linear range, and holds IN near 1.37 V at tt, which cuts the error at the decision to about 24 mV. Runs: `cal` at tt, ss_cold and ff_hot with 8 samples, worst residual 0.155, 0.146 and 0.173 °C.
+
+## The DAC's currents rang in the recovery bench (recovery bench)
+The first recovery runs read the DAC's differential current through 0 V sources and gave errors of 3 to 12 code steps, with IB flowing backwards. The node voltages were steady, but trapezoidal integration made the capacitive currents through the sources alternate in sign from one time step to the next, and a point measure caught one phase. With gear integration and reltol 1e-4 the same run gives 0.0006 steps. Run: `recovery` at tt.
+
+## Sample check read the pin's charge transient (cal bench)
+With the tester's 50 pF on the pin, the check that both parts of a `cal` run see one mismatch sample failed by 360 µV, because it averaged ER and VBN after `done`, while the pin was still charging from 0 V and pulling VO down. The check now averages them in the last trial, from 80 to 84.5 µs, before the switch closes. Run: `cal` at tt.

@@ -8,7 +8,7 @@ DRAWN := vr_pnp vr_ota vr_gain vr_dac
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all calibrate netlists layouts crossings test check signoff clean
+.PHONY: all calibrate netlists layouts pictures crossings test check signoff clean
 
 all: calibrate
 
@@ -38,6 +38,14 @@ crossings: netlists
 	@mkdir -p build/crossings
 	signoff sim signoff/crossings/crossings.toml pnp ota gain comp dac startup sense recovery \
 	    --corner $(CROSSINGS) -j 4 --out build/crossings/run 2>&1 | tee build/crossings/summary.log
+
+# Place the drawn cells and the pnp pair, then render the layout pictures in doc/
+build/layout/vr_floorplan.gds: layout/vr_floorplan.tcl $(LAYOUTS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@ || { echo "magic wrote no floorplan"; exit 1; }
+
+pictures: $(LAYOUTS) build/layout/vr_floorplan.gds
+	klayout -zz -r doc/pictures.py
 
 test: check signoff
 

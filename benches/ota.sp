@@ -27,9 +27,9 @@ ib vdd dh 1.5u
 cia out 0 0.3p
 cib dh 0 0.3p
 
-xgain vdd_blocks 0 vbn vdd_blocks out vout vout_pin vr_gain
+xgain vdd_blocks 0 vbn 0 out vout vout_pin vr_gain
 
-* Comparator's 5 pF on VO, switch closed, tester on the pin
+* Comparator's 5 pF on VO, switch open as in the search, tester on the pin
 cload vout 0 5p
 ccomp vout 0 50f
 cpin vout_pin 0 50p
@@ -105,30 +105,10 @@ let ota_gain = (out_up - out_down)/100u
 let chain_gain = (vout_down - vout_up)/100u
 print ota_gain chain_gain
 
-* warm and cool the hot pnp alone
-echo "ota: hot pnp dtemp of +/-0.025 C"
-alter vos dc = vos_balance
-alter @q.xq_hot.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[dtemp] = 0.025
-op
-let vout_now = v(vout)
-set vout_text = "$&vout_now"
-setplot const
-destroy all
-let vout_warm = $vout_text
-alter @q.xq_hot.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[dtemp] = -0.025
-op
-let vout_now = v(vout)
-set vout_text = "$&vout_now"
-setplot const
-destroy all
-let vout_cool = $vout_text
-let sens_v_per_c = (vout_warm - vout_cool)/0.05
-print sens_v_per_c
-
 * Step the input so that VOUT falls by about 0.3 V through VREF. settle_us is
 * the time after the edge until VOUT stays within 1 % of the step.
 echo "ota: chain step response"
-alter @q.xq_hot.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[dtemp] = 0
+alter vos dc = vos_balance
 let step_size = 0.3/chain_gain
 let vos_before = vos_balance - step_size/2
 let vos_after = vos_balance + step_size/2

@@ -1,15 +1,21 @@
 Varith pnp emitter slope
-.param dt=1
 xq_hot e b 0 vr_pnp
 vb b 0 0
 vdd vdd 0 {vdd}
 i1 vdd e 4u
-.control
-op
+btemp now 0 v=temper
 
-alter @q.xq_hot.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[dtemp]=1
+.control
+set num_threads=1
+
+* Read the corner's own temperature
 op
-let slope_mv_per_c = 1000*(op1.v(e) - op2.v(e))
+let low = v(now) - 1
+let high = v(now) + 1
+
+* Sweep one degree either side of it, since the pnp's device path differs once drawn
+dc temp $&low $&high 1
+let slope_mv_per_c = 1000*(v(e)[0] - v(e)[2])/2
 print slope_mv_per_c
 .endc
 .end

@@ -6,15 +6,17 @@ source [file join $root lib settle.tcl]
 
 set ramp_end 10e-6
 
-# Quantities that must settle: name, operating point column, ramp column and the
-# window that a conducting operating point must lie in. The bias cell draws 2.3 uA
-# at tt (1.7 to 3.3 uA at the corners) and the DAC about 2.2 uA (255 units of
-# 8.7 nA). A point outside its window is the off state or a false solution, and
-# no settling time can be measured against it.
+# Quantities that must settle: name, operating point column, ramp column, the
+# window that a conducting operating point must lie in, and the settling band.
+# The bias cell draws 2.3 uA at tt (1.7 to 3.3 uA at the corners) and the DAC
+# about 2.2 uA (255 units of 8.7 nA). A point outside its window is the off state
+# or a false solution, and no settling time can be measured against it. The DAC
+# and the OTA's OUT settle to half a code step: one unit of the DAC's total, and
+# 4 mV at OUT, where one step is 7 to 9 mV ahead of the gain stage.
 set quantities {
-    bias bias_op_ua bias_ua 1.0 5.0 uA
-    dac dac_op_ua dac_ua 1.0 4.0 uA
-    out out_op_v out_v 0.3 1.9 V
+    bias bias_op_ua bias_ua 1.0 5.0 uA relative 0.02
+    dac dac_op_ua dac_ua 1.0 4.0 uA relative 0.0039
+    out out_op_v out_v 0.3 1.9 V absolute 0.004
 }
 
 if {![info exists env(SIGNOFF_DIR)]} {
@@ -34,10 +36,10 @@ if {[catch {
 }
 puts "startup_post: [llength $times] samples to [lindex $times end] s"
 
-# Settle each quantity into 2 % of its operating point
+# Settle each quantity into its band around its operating point
 set whole [expr {([lindex $times end] - $ramp_end) * 1e6}]
 set worst 0.0
-foreach {name op_column column low high unit} $quantities {
+foreach {name op_column column low high unit kind width} $quantities {
     if {[catch {
         set target [lindex [wrdata::vector $point $op_column] 0]
         set values [wrdata::vector $ramp $column]
@@ -50,13 +52,14 @@ foreach {name op_column column low high unit} $quantities {
         puts "note: the $name operating point is $target $unit, outside $low to $high $unit, so settle_us is the simulated time after the ramp"
         set micro $whole
     } else {
-        if {[catch {settle::time $times $values $target $ramp_end} result]} {
+        set band [expr {$kind eq "absolute" ? $width / abs($target) : $width}]
+        if {[catch {settle::time $times $values $target $ramp_end $band} result]} {
             puts stderr "startup_post: $result"
             exit 1
         }
         set micro [expr {[dict get $result seconds] * 1e6}]
         if {![dict get $result settled]} {
-            puts "note: $name never settled within 2 % of $target $unit (it ends at [lindex $values end]), so its time is the simulated time after the ramp, a lower bound"
+            puts "note: $name never settled within its band around $target $unit (it ends at [lindex $values end]), so its time is the simulated time after the ramp, a lower bound"
         }
     }
     puts [format "%s_settle_us = %.3f" $name $micro]

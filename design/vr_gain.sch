@@ -440,13 +440,6 @@ C {devices/lab_pin.sym} 420 120 0 0 {name=l193 sig_type=std_logic lab=VSS}
 T {MC[4:0] W=4 L=2 nf=1} 440 100 0 0 0.2 0.2 {}
 T {floor clamp, VBN reference copies} 440 125 0 0 0.2 0.2 {}
 T {Holds IN, the OTA's OUT, about 0.4 V under VDD while OUT sits at its floor, so the DAC's IA stacks stay saturated and the OTA recovers within half a clock period.} 440 140 0 0 0.2 0.2 {}
-T {Wire loads, estimated from the routing length} 1100 -110 0 0 0.3 0.3 {}
-C {devices/capa.sym} 1120 -30 0 0 {name=CW0 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1120 -60 0 0 {name=lw0a sig_type=std_logic lab=SP}
-C {devices/lab_pin.sym} 1120 0 0 0 {name=lw0b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1240 -30 0 0 {name=CW1 m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1240 -60 0 0 {name=lw1a sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1240 0 0 0 {name=lw1b sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 120 0 0 {name=MTN
 W=4
 L=0.15

@@ -10,13 +10,16 @@
 xq_hot EH BH VSS_HOT vr_pnp
 xq_ref ER BR VSS vr_pnp
 
-* Quiet base lines, 1 um metal1 over 225 um each
-rbase_hot BH VSS sky130_fd_pr__res_generic_m1 w=1 l=225
-rbase_ref BR VSS sky130_fd_pr__res_generic_m1 w=1 l=225
+* Quiet base lines, from the floorplan: 0.31 um metal1 out of the pnp's
+* collector ring, then 1 um metal1 to the OTA's side
+rneck_hot BH BH_LINE sky130_fd_pr__res_generic_m1 w=0.31 l=1.74
+rneck_ref BR BR_LINE sky130_fd_pr__res_generic_m1 w=0.31 l=1.74
+rbase_hot BH_LINE VSS sky130_fd_pr__res_generic_m1 w=1 l=169.5
+rbase_ref BR_LINE VSS sky130_fd_pr__res_generic_m1 w=1 l=169.5
 
-* Emitter lines to the OTA
-remit_hot EH EH_OTA sky130_fd_pr__res_generic_m1 w=1 l=225
-remit_ref ER ER_OTA sky130_fd_pr__res_generic_m1 w=1 l=225
+* Emitter lines to the OTA, 1 um metal1
+remit_hot EH EH_OTA sky130_fd_pr__res_generic_m1 w=1 l=171.5
+remit_ref ER ER_OTA sky130_fd_pr__res_generic_m1 w=1 l=171.5
 cwire_eh EH VSS 40f
 cwire_er ER VSS 40f
 

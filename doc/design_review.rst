@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the faults that were found in the Varith plan before the circuit was designed, together with the cases of a second review of the plan. Each row gives the failing case, its severity, the fix, and the test or run that covers it. A row whose test belongs to a later stage says so, and its part stands in ``signoff/pending`` until then.
+This table keeps the faults that were found in the Varith plan before the circuit was designed, together with the cases of a second review of the plan. Rows 14 to 18 are the findings on the changes after the first circuit. Where the built design departs from their fixes (the DAC's follower loop in place of a larger diode bank, vr_gain's floor clamp kept as the clamp on the OTA's OUT, VO's 5 pF inside vr_comp, the output switch's sizes, the residual from an operating point and the three-part start-up figure), a reviewer with no part in the changes worked cases through them by reading and by short single simulations. It found no fatal or serious fault. It measured the follower loop's phase margin at about 60° at ss_cold and 66° at ff_hot with 70 pF on the unit gates, and VO's error 5 µs after a saturating trial at 0.3 to 10.5 mV. Its three minor findings are rows R4 to R6. It did not check the loop at tt or under mismatch, the open switch's leakage at ff_hot, or the extracted netlists. Each row gives the failing case, its severity, the fix, and the test or run that covers it. A row whose test belongs to a later stage says so, and its part stands in ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,18 @@ This table keeps the faults that were found in the Varith plan before the circui
      - serious
      - The residual comes from an operating point of the held code with ``done`` high, and the search transient ends at 88 µs, 3 µs after ``done``.
      - ``cal`` as built, its CPU time in the README. Own row ``pin_settle`` at ss_cold with the pin starting at 0 V.
+   * - R4
+     - The start-up figure took each quantity to 2 % of its level. At ff_hot_rhigh OUT sits at 1.644 V, so its band was ±33 mV, about four code steps at OUT, and the DAC's band about five units, so the row could pass while the search's first trials still saw a moving chain.
+     - minor
+     - The DAC's current settles to one unit (half a code step) and the OTA's OUT to 4 mV. The bias current keeps its 2 % band.
+     - Row ``startup`` and the tests of the post script with the DAC or OUT settling last.
+   * - R5
+     - The DAC's pfet_01v8 W=0.42 L=20 falls at ss into a kit bin with a negative Pclm, which ngspice's model check refuses. Runs pass only with that check off, as the sign-off command sets it.
+     - minor
+     - Kept, with the reason in the failure notes. The loop sets the unit current by ratio, and the stacks' output conductance stays positive from 0.2 to 1.0 V at ss and −20 °C.
+     - The DAC's rows at ss_cold (``dac_monotonic``, ``dac_widest_step``, ``dac_recovery``).
+   * - R6
+     - The ``ota`` bench showed VO about 0.4 V short 5 µs after an overdrive at every crossing.
+     - minor
+     - The bench had closed the output switch, so the pin's 50 pF loaded VO. It now leaves the switch open, as in the search, and VO is within 2 to 22 mV 5 µs after release.
+     - ``ota`` bench in the crossings run.

@@ -65,7 +65,7 @@ test settle-9 {a zero target fails} -body {
 
 test settle-10 {the post script measures a good ramp} -body {
     lassign [run_post settle_op_good.txt settle_ringing.txt] status output
-    list $status [regexp -line {^settle_us = 9\.200$} $output]
+    list $status [regexp -line {^bias_settle_us = 9\.200$} $output]
 } -result {0 1}
 
 test settle-11 {the post script flags a bias that never starts} -body {
@@ -88,7 +88,7 @@ test settle-14 {the worst of three picks the DAC when it settles last} -body {
     regexp -line {^dac_settle_us = (\S+)$} $output -> dac
     regexp -line {^out_settle_us = (\S+)$} $output -> out
     regexp -line {^settle_us = (\S+)$} $output -> worst
-    list $status [expr {abs($dac - 5.0 * log(50)) < 0.05}] [expr {$out < $dac}] [expr {$worst == $dac}]
+    list $status [expr {abs($dac - 5.0 * log(1 / 0.0039)) < 0.05}] [expr {$out < $dac}] [expr {$worst == $dac}]
 } -result {0 1 1 1}
 
 test settle-15 {the worst of three picks the OTA output when it settles last} -body {
@@ -96,7 +96,7 @@ test settle-15 {the worst of three picks the OTA output when it settles last} -b
     regexp -line {^dac_settle_us = (\S+)$} $output -> dac
     regexp -line {^out_settle_us = (\S+)$} $output -> out
     regexp -line {^settle_us = (\S+)$} $output -> worst
-    list $status [expr {abs($out - 5.0 * log(50)) < 0.05}] [expr {$dac < $out}] [expr {$worst == $out}]
+    list $status [expr {abs($out - 5.0 * log(1.3 / 0.004)) < 0.05}] [expr {$dac < $out}] [expr {$worst == $out}]
 } -result {0 1 1 1}
 
 test settle-16 {an operating point without the DAC's current fails} -body {

@@ -49,3 +49,6 @@ The first recovery runs read the DAC's differential current through 0 V sources 
 
 ## Sample check read the pin's charge transient (cal bench)
 With the tester's 50 pF on the pin, the check that both parts of a `cal` run see one mismatch sample failed by 360 µV, because it averaged ER and VBN after `done`, while the pin was still charging from 0 V and pulling VO down. The check now averages them in the last trial, from 80 to 84.5 µs, before the switch closes. Run: `cal` at tt.
+
+## DAC devices in a kit bin with a negative Pclm (vr_dac)
+The pfet_01v8 W=0.42 L=20 of the DAC's unit and reference stacks falls, at the ss corner, into a kit model bin whose Pclm is −0.00102. ngspice's own model check stops on it, and every project run passes only because the sign-off command runs ngspice with that check off. The same bin was designed out of vr_bias's pull-up. In the DAC it is kept, because the reference loop sets the unit current by ratio and the stacks' output conductance stays positive from 0.2 to 1.0 V of VSD at ss and −20 °C, and because moving the stacks to two L=15 devices would redraw the array. Run: a single device and the `startup` deck at ss_cold with the model check on.

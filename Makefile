@@ -13,7 +13,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 all: calibrate
 
 # Calibrate the whole sensor once at the typical corner
-calibrate: netlists
+calibrate: netlists layouts
 	signoff sim signoff/varith.toml cal --corner tt --samples 0
 
 netlists: $(NETLISTS)
@@ -53,7 +53,7 @@ check: netlists
 	tclsh tests/all.tcl
 
 # Sign off every configuration, then list what is still open
-signoff: netlists
+signoff: netlists layouts
 	@status=0; for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || status=1; \

@@ -117,12 +117,17 @@ sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_m
     [list w $cap_size l $cap_size]]
 
 # Unit and dummy stacks, devices joined across a diffusion gap
-foreach {cell plate} {vr_dac_unit 0 vr_dac_dummy 1} {
+# The side columns of the dummy ring hold only the device next to the array,
+# because three devices in each would add 372 devices to every simulation of
+# the extracted cell and only the nearest one shapes the outer units' edges.
+foreach {cell plate kept} {vr_dac_unit 0 {0 1 2} vr_dac_dummy 1 {0 1 2} vr_dac_dummy_left 1 {2} vr_dac_dummy_right 1 {0}} {
     load $cell -silent
     for {set device 0} {$device < 3} {incr device} {
         set x [expr {$device * $device_pitch}]
-        put vr_dac_unit_fet $x 0
-        if {$device > 0} {
+        if {$device in $kept} {
+            put vr_dac_unit_fet $x 0
+        }
+        if {$device > 0 && !$plate} {
             rect m1 [expr {$x - $device_pitch + $unit_l / 2.0 + 0.03}] -0.39 [expr {$x - $unit_l / 2.0 - 0.03}] 0.03
         }
     }
@@ -232,7 +237,13 @@ for {set stack 0} {$stack < $stacks} {incr stack} {
             set net $slot($column,[expr {$row - 1}])
         }
         if {$net eq "spare"} {
-            put vr_dac_dummy $origin $y
+            set dummy vr_dac_dummy
+            if {$stack == 0} {
+                set dummy vr_dac_dummy_left
+            } elseif {$stack == $stacks - 1} {
+                set dummy vr_dac_dummy_right
+            }
+            put $dummy $origin $y
             rect m1 [expr {$right - 0.26}] [expr {$y - 0.39}] [expr {$right + 0.40}] [expr {$y + 0.03}]
         } else {
             put vr_dac_unit $origin $y

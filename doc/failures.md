@@ -52,3 +52,6 @@ With the tester's 50 pF on the pin, the check that both parts of a `cal` run see
 
 ## DAC devices in a kit bin with a negative Pclm (vr_dac)
 The pfet_01v8 W=0.42 L=20 of the DAC's unit and reference stacks falls, at the ss corner, into a kit model bin whose Pclm is −0.00102. ngspice's own model check stops on it, and every project run passes only because the sign-off command runs ngspice with that check off. The same bin was designed out of vr_bias's pull-up. In the DAC it is kept, because the reference loop sets the unit current by ratio and the stacks' output conductance stays positive from 0.2 to 1.0 V of VSD at ss and −20 °C, and because moving the stacks to two L=15 devices would redraw the array. Run: a single device and the `startup` deck at ss_cold with the model check on.
+
+## Dummy ring doubled the CPU time of the extracted sensor (vr_dac layout)
+The first drawn DAC had a full ring of dummy stacks, 192 stacks of three devices. LVS drops shorted dummies, but the extracted netlist keeps them, so the DAC grew from 887 to 1463 devices and one `cal` run took 80 to 117 s of CPU with eight runs sharing the machine, against 32 to 42 s on the schematic. The side columns of the ring now hold only the device next to the array, which leaves 1091 devices. Runs: `signoff run` of the sensor, and `signoff run signoff/vr_dac.toml`.

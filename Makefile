@@ -27,7 +27,7 @@ build/%.spice: design/%.sch design/%.sym
 # Draw one cell with Magic's device generators
 layouts: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/drawing.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@ || { echo "magic wrote no layout for $*"; exit 1; }

@@ -106,7 +106,7 @@ This table keeps the faults that were found in the Varith plan before the circui
      - No diode bank can settle the DAC's unit-gate node within 2 µs after a trial that saturates VOUT, since its time constant stays near 1.2 µs with 12 nA units.
      - serious
      - vr_gain's floor clamp holds the OTA's OUT about 0.4 V under VDD while VO sits at its floor, so the IA-side stacks stay saturated. In place of a larger diode bank, an nfet_01v8_lvt follower inside the loop of 17 reference stacks drives the unit-gate node, which then settles within a microsecond of a disturbance and within 15 µs of power-up.
-     - Own row ``dac_recovery`` (``recovery`` bench, at most 0.1 step at the decision after a saturating trial, three corners). Row ``startup``, whose bench times the DAC's current and the OTA's output as well as the bias.
+     - Own row ``dac_recovery`` (``recovery`` bench, at most 0.1 step at the decision after a saturating trial, three corners). Row ``startup``, whose bench times the DAC's current and the OTA's output as well as the bias. With the follower in place the clamp is no longer needed for the row: a schematic run of ``recovery`` without it gave 0.026, 0.024 and 0.012 steps at tt, ss_cold and ff_hot, against 0.0006, 0.0034 and 0.0037 with it. It is kept for that margin, and its comment says that it serves the DAC.
    * - 17
      - A standard-Vt output switch is near cut-off at VREF at ss_cold and 1.62 V, about 400 kΩ, so the tester's 10 MΩ takes 43 mV and the pin needs about 150 µs.
      - serious

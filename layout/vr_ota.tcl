@@ -3,12 +3,7 @@
 drc off
 load vr_ota -silent
 box 0 0 0 0
-
-# Paint one rectangle
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
+source layout/drawing.tcl
 
 # Drop a metal1 to metal2 via
 proc via1 {x y} {
@@ -16,40 +11,10 @@ proc via1 {x y} {
     sky130::via1_draw
 }
 
-# Place a cell with its origin at x, y
-proc place {cell x y} {
-    box 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${y}um
-}
-
-# Draw a tap ring on the box's edges, with metal1 over its contacts
-proc ring {x1 y1 x2 y2 well} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    if {$well eq "nwell"} {sky130::nwell_draw} else {sky130::subconn_guard_draw}
-    foreach {a1 b1 a2 b2} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        rect mcon [expr {$a1 - 0.085}] [expr {$b1 + 0.3}] [expr {$a2 + 0.085}] [expr {$b2 - 0.3}]
-        rect metal1 [expr {$a1 - 0.145}] [expr {$b1 - 0.145}] [expr {$a2 + 0.145}] [expr {$b2 + 0.145}]
-    }
-    foreach {a1 b1 a2 b2} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
-        rect mcon [expr {$a1 + 0.3}] [expr {$b1 - 0.085}] [expr {$a2 - 0.3}] [expr {$b2 + 0.085}]
-        rect metal1 [expr {$a1 - 0.145}] [expr {$b1 - 0.145}] [expr {$a2 + 0.145}] [expr {$b2 + 0.145}]
-    }
-}
-
 # Metal3 trunks on the left, one a net
 array set trunk {VSS 1.0 VDD 2.2 TAIL 3.4 SH 4.6 SO 5.8 EH 7.0 ER 8.2 DH 9.4 OUT 10.6}
 array set reach {}
 set ringleft 14.0
-
-# Run metal2 at height y from x to the net's trunk
-proc tie {net y x} {
-    global trunk reach
-    set xt $trunk($net)
-    rect metal2 [expr {$xt - 0.14}] [expr {$y - 0.15}] $x [expr {$y + 0.15}]
-    box [expr {$xt - 0.14}]um [expr {$y - 0.14}]um [expr {$xt + 0.14}]um [expr {$y + 0.14}]um
-    sky130::via2_draw
-    lappend reach($net) $y
-}
 
 # Place a row of units and strap its end dummies to the ring with metal1
 proc row {cells x0 pitch yc w top span} {

@@ -45,7 +45,7 @@ The blocks were also run at the crossings of the ranges (slow and hot at 1.62 V,
 
 ## Layout
 
-Four cells are drawn by Magic Tcl scripts in `layout/` from the kit's device generators, and each has its own configuration of kind analog that holds one row on the block alone. `signoff run` on each checks DRC in KLayout's and Magic's rules, LVS and the row on the extracted netlist.
+Four cells are drawn by Magic Tcl scripts in `layout/` from the kit's device generators (with a few drawing steps shared in `layout/drawing.tcl`), and each has its own configuration of kind analog that holds one row on the block alone. `signoff run` on each checks DRC in KLayout's and Magic's rules, LVS and the row on the extracted netlist.
 
 | Cell | Size | Matching | Configuration and row |
 |---|---|---|---|

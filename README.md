@@ -17,7 +17,7 @@ Varith is a calibrated differential temperature sensor for SKY130 at 1.8 V (1.62
 
 ## Results
 
-The figures below were made by `signoff run signoff/varith.toml` on 2026-12-23, on this project's machine (8 cores), before the CI run of the same commit. The pnp, the OTA, the gain stage and the DAC are simulated from their extracted layouts (capacitance only). The bias cell and the comparator, which are not drawn, are simulated from their schematics with junction areas and estimated wire loads. Every bench runs at tt (1.8 V, 27 °C), ss_cold (1.62 V, −20 °C) and ff_hot (1.98 V, 85 °C), with 8 fixed mismatch seeds where a row asks for them, and every whole-circuit bench loads the pin with a tester's 50 pF and 10 MΩ. The noise figure is an estimate from `.noise` with the clock stopped, since ngspice has no periodic noise analysis.
+The figures below were made by `signoff run signoff/varith.toml` in the CI run of 2026-12-23 (`.ci/run` on a clean clone beside the project, on this project's 8-core machine), and a full run just before it gave the same figures. The pnp, the OTA, the gain stage and the DAC are simulated from their extracted layouts (capacitance only). The bias cell and the comparator, which are not drawn, are simulated from their schematics with junction areas and estimated wire loads. Every bench runs at tt (1.8 V, 27 °C), ss_cold (1.62 V, −20 °C) and ff_hot (1.98 V, 85 °C), with 8 fixed mismatch seeds where a row asks for them, and every whole-circuit bench loads the pin with a tester's 50 pF and 10 MΩ. The noise figure is an estimate from `.noise` with the clock stopped, since ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -105,10 +105,10 @@ Each run of `cal` is one mismatch sample. Its two ngspice runs (the search, then
 | One `cal` run at tt, the first circuit (schematic, 5 pF on VOUT) | 69.4 s |
 | One `cal` run at tt, this design on its schematic | 51.7 s |
 | One `cal` run at tt, this design with the extracted pnp, OTA, gain stage and DAC | 75.3 s |
-| One `cal` run at tt or ss_cold inside the sensor's `signoff run` (eight sharing) | 75 to 94 s |
-| The sensor's `signoff run` (`signoff run signoff/varith.toml`) | about 20 min of wall time on 8 cores |
+| One `cal` run at tt or ss_cold inside the CI run (eight sharing) | 68.4 to 69.6 s |
+| The whole CI run (`.ci/run` on a clean clone: tests, then `signoff run` on the five configurations) | 1261 s of wall time on 8 cores |
 
-The three single `cal` runs ran side by side on one machine, from a clone of the first circuit and from this tree, and their `cpu_s` figures are compared here. The search now ends 3 µs after `done`, takes steps of at most 0.5 µs and reads a DAC with 887 devices in place of 1068, which brings the schematic run to 0.74 of the first circuit's. The extracted cells add the layout's dummy devices (the DAC's extracted netlist holds 1091 devices) and 2700 wiring capacitors, so the extracted run takes 1.08 times the first circuit's, and the target of half is not met. It is listed in `signoff/pending`. The whole CI run's time is given in the closing note of the run that lands this commit, since it is only known after it.
+The three single `cal` runs ran side by side on one machine, from a clone of the first circuit and from this tree, and their `cpu_s` figures are compared here. The search now ends 3 µs after `done`, takes steps of at most 0.5 µs and reads a DAC with 887 devices in place of 1068, which brings the schematic run to 0.74 of the first circuit's. The extracted cells add the layout's dummy devices (the DAC's extracted netlist holds 1091 devices) and 2700 wiring capacitors, so the extracted run takes 1.08 times the first circuit's, and the target of half is not met. It is listed in `signoff/pending`. The CI run's time is from the run named above, on this machine. A machine with two cores was not tried, and it would need several times as long.
 
 ## Documents
 

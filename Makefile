@@ -36,8 +36,9 @@ build/layout/%.gds: layout/%.tcl layout/drawing.tcl
 CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_rlow,ff_hot_rhigh
 crossings: netlists
 	@mkdir -p build/crossings
-	signoff sim signoff/crossings/crossings.toml pnp ota gain comp dac startup sense recovery \
-	    --corner $(CROSSINGS) -j 4 --out build/crossings/run 2>&1 | tee build/crossings/summary.log
+	@status=0; signoff sim signoff/crossings/crossings.toml pnp ota gain comp dac startup sense recovery \
+	    --corner $(CROSSINGS) -j 4 --out build/crossings/run > build/crossings/summary.log 2>&1 || status=1; \
+	cat build/crossings/summary.log; exit $$status
 
 # Place the drawn cells and the pnp pair, then render the layout pictures in doc/
 build/layout/vr_floorplan.gds: layout/vr_floorplan.tcl $(LAYOUTS)

@@ -19,7 +19,6 @@ lappend control "alter @vdone\[pwl\] = \[ 0 0 [expr {$done_at * 1e6}]u 0 [expr {
     "tran 0.1u 70u" "set wr_singlescale" "set wr_vecnames" "wrdata pin.txt v(vout) v(done)"
 
 set deck [sensorbench::hold_deck $settings 128 {} $control 0]
-set deck [string map [list "vdone done 0 0" "vdone done 0 dc 0 pwl(0 0 1u 0)"] $deck]
 set log [spicerun::run [sensorbench::write $folder pin.sp $deck]]
 set found [spicerun::results $log {trim vout_plus vout_minus vout_held}]
 

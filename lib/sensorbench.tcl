@@ -159,7 +159,8 @@ proc sensorbench::search_deck {settings image} {
 
 # Deck of the held code: the logic's outputs replaced by fixed levels, the clock high
 # (comparator in reset), operating points at each listed temperature difference.
-# Done is high, so the rounding unit is on and the switch joins VO to the pin.
+# Done is high unless told otherwise, so the rounding unit is on and the switch
+# joins VO to the pin.
 proc sensorbench::hold_deck {settings trim delta_ts {extra {}} {done 1}} {
     set vdd [dict get $settings vdd]
     set path [sensorbench::dtemp_path [dict get $settings netlist]]
@@ -170,7 +171,9 @@ proc sensorbench::hold_deck {settings trim delta_ts {extra {}} {done 1}} {
         set level [expr {(($trim >> $bit) & 1) ? $vdd : 0}]
         lappend lines "vd$bit d$bit 0 $level"
     }
-    lappend lines "vdone done 0 [expr {$done ? $vdd : 0}]"
+    # Give done a waveform too, so that a transient can raise it with alter
+    set level [expr {$done ? $vdd : 0}]
+    lappend lines "vdone done 0 dc $level pwl(0 $level 1u $level)"
     lappend lines "" ".control" "set num_threads=1"
     set index 0
     foreach delta_t $delta_ts {

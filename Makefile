@@ -8,7 +8,7 @@ DRAWN := vr_pnp vr_ota vr_gain vr_dac
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all calibrate netlists layouts pictures crossings test check signoff clean
+.PHONY: all calibrate netlists layouts pictures crossings flow test check signoff clean
 
 all: calibrate
 
@@ -39,6 +39,10 @@ crossings: netlists
 	@status=0; signoff sim signoff/crossings/crossings.toml pnp ota gain comp dac startup sense recovery \
 	    --corner $(CROSSINGS) -j 4 --out build/crossings/run > build/crossings/summary.log 2>&1 || status=1; \
 	cat build/crossings/summary.log; exit $$status
+
+# Route the calibration logic through the stock OpenROAD flow
+flow:
+	tclsh flow/run.tcl build/flow
 
 # Place the drawn cells and the pnp pair, then render the layout pictures in doc/
 build/layout/vr_floorplan.gds: layout/vr_floorplan.tcl $(LAYOUTS)

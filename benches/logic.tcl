@@ -1,6 +1,9 @@
 # Calibration logic benches
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+foreach library {sensorbench modelparams logicbench} {
+    source [file join $root lib $library.tcl]
+}
 set folder [file normalize [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [file join $root build logic]}]]
 file mkdir $folder
 
@@ -14,3 +17,220 @@ if {![regexp -line {^reset_unknowns = (\d+)$} $output -> unknowns]} {
     puts stderr "logic: the reset test printed no count of unknown bits"
     exit 1
 }
+
+# Model at the typical corner, as the model bench takes it from the block benches
+set vdd 1.8
+set vref 0.9
+set rth 0.12
+set model [dict create slope_hot 1.7953e-3 slope_ref 1.7953e-3 gain 719.5 tau 1.142e-6 \
+    lsb 200.92e-6 vlin_lo 0.348 vlin_hi 1.481 r_on 1409]
+set slope [dict get $model slope_hot]
+set lsb [dict get $model lsb]
+
+# Compile the logic and the model into the run folder
+puts "logic: compiling vr_cal for d_cosim and the model for OSDI"
+set cosim [sensorbench::compile_logic $folder]
+set osdi [file join $folder vr_sensor.osdi]
+exec openvaf [file join $root model vr_sensor.va] -o $osdi >@ stdout 2>@ stderr
+
+# Offset that puts the search's threshold exactly half a code above the trim
+# value, so that no decision falls near VREF
+proc centred_offset {delta_t trim} {
+    global slope lsb
+    return [expr {$slope * $delta_t - ($trim + 0.5 - 127.5) * $lsb}]
+}
+
+# Offset that leaves the threshold where it falls for a temperature difference,
+# moved by less than half a code to the middle between two trim values
+proc nudged_offset {delta_t offset} {
+    global slope lsb
+    set threshold [expr {127.5 + ($slope * $delta_t - $offset) / $lsb}]
+    if {$threshold <= 1 || $threshold >= 255} {
+        return $offset
+    }
+    return [centred_offset $delta_t [expr {int(floor($threshold))}]]
+}
+
+# Piecewise-linear level that is high between each pair of times
+proc pulses {windows} {
+    global vdd
+    set points [list 0 0]
+    foreach {from to} $windows {
+        lappend points $from 0 [expr {$from + 1e-9}] $vdd $to $vdd [expr {$to + 1e-9}] 0
+    }
+    lappend points 1 0
+    return "pwl([join $points " "])"
+}
+
+# Deck of one case: the logic through d_cosim, the model through OSDI
+proc case_deck {case} {
+    global root vdd vref rth model osdi cosim
+    set half [expr {$vdd / 2.0}]
+    set parameters [dict merge $model [dict create offset [dict get $case offset]]]
+    set power [expr {[dict get $case delta_t] / $rth}]
+    set inputs {dwh7 dwh6 dwh5 dwh4 dwh3 dwh2 dwh1 dwh0 dwl7 dwl6 dwl5 dwl4 dwl3 dwl2 dwl1 dwl0}
+    lappend inputs dci7 dci6 dci5 dci4 dci3 dci2 dci1 dci0 dload dcmp dstart drst dclk
+    set levels [sensorbench::levels [dict get $case win_lo] [dict get $case win_hi] [dict get $case code_in]]
+    set reset_points [list 0 0 1e-6 0 1.001e-6 $vdd]
+    foreach {from to} [dict get $case resets] {
+        lappend reset_points $from $vdd [expr {$from + 1e-9}] 0 $to 0 [expr {$to + 1e-9}] $vdd
+    }
+    lappend reset_points 1 $vdd
+    set lines [list "Varith logic case [dict get $case name]" \
+        ".control" "pre_osdi $osdi" ".endc" \
+        ".include [file join $root model vr_sensor_model.spice]" "" \
+        "vdd vdd 0 $vdd" "vref vref_source 0 $vref" "rref vref_source vref 1k" \
+        "vp p 0 $power" "vlow low 0 0" "vhigh high 0 $vdd" "" \
+        "vclk clk_source 0 pulse(0 $vdd 5u 1n 1n 5u 10u)" "rclk clk_source clk 1k" \
+        "vrst rst_n 0 pwl([join $reset_points " "])" \
+        "vstart start 0 [pulses [dict get $case starts]]" \
+        "vload load 0 [pulses [dict get $case loads]]" ""]
+
+    # Hold the comparator's input at mid-supply where the case asks for an unknown.
+    # Only this bridge has a band that reads as unknown, because a clock passing
+    # through such a band would give Icarus two rising edges.
+    if {[llength [dict get $case unknown]] == 2} {
+        lassign [dict get $case unknown] from to
+        lappend lines "bcmp cmp_logic 0 v = (time > $from && time < $to) ? $half : v(cmp)"
+    } else {
+        lappend lines "bcmp cmp_logic 0 v = v(cmp)"
+    }
+    lappend lines \
+        "aadc \[$levels load\] \[[lrange $inputs 0 24]\] to_logic" \
+        "acmp \[cmp_logic\] \[dcmp\] to_logic_unknown" \
+        "actl \[start rst_n clk\] \[dstart drst dclk\] to_logic" \
+        ".model to_logic adc_bridge(in_low=$half in_high=$half)" \
+        ".model to_logic_unknown adc_bridge(in_low=[expr {0.3 * $vdd}] in_high=[expr {0.7 * $vdd}])" \
+        "alogic \[$inputs\] \[dwin ddone dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0\] search" \
+        ".model search d_cosim simulation=\"ivlng\" sim_args=\[\"./$cosim\"\]" \
+        "adac \[dwin ddone dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0\]\
+            \[win done c7 c6 c5 c4 c3 c2 c1 c0 d7 d6 d5 d4 d3 d2 d1 d0\] from_logic" \
+        ".model from_logic dac_bridge(out_low=0 out_high=$vdd out_undef=$half)" "" \
+        "xsensor vdd 0 vref d7 d6 d5 d4 d3 d2 d1 d0 done cmp vout p th vr_sensor_model\
+            rth=$rth [modelparams::instance $parameters]" \
+        "cload vout 0 50p" "rload vout 0 10meg" "" \
+        ".control" "set num_threads=1" \
+        "tran 0.1u [dict get $case end] 0 0.5u" \
+        "set wr_singlescale" "set wr_vecnames" \
+        "wrdata case.txt v(win) v(done) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)\
+            v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xsensor.vo)" \
+        ".endc" ".end"
+    return [join $lines "\n"]
+}
+
+# Expected outputs once the search ends: trim, code and the window flag
+proc expect_search {delta_t offset win_lo win_hi} {
+    global slope lsb
+    set trim [modelparams::predict_trim [expr {$slope * $delta_t - $offset}] $lsb]
+    set code [expr {$trim - 128}]
+    set inside [expr {$code >= $win_lo && $code <= $win_hi}]
+    return [dict create trim [logicbench::bits $trim] code [logicbench::bits $code] done 1 win $inside]
+}
+
+# Build one case with its checks
+proc make_case {name delta_t offset args} {
+    set case [dict create name $name delta_t $delta_t offset $offset win_lo -100 win_hi 100 \
+        code_in 0 starts {2e-6 8e-6} resets {} loads {} unknown {} end 90e-6 checks {}]
+    foreach {key value} $args {
+        dict set case $key $value
+    }
+    return $case
+}
+
+set cases {}
+
+# Sweep the temperature difference, offset near zero
+foreach delta_t {-5 -2 0 2 5} {
+    set offset [nudged_offset $delta_t 0]
+    set done [expect_search $delta_t $offset -100 100]
+    lappend cases [make_case sweep_$delta_t $delta_t $offset checks [list 83e-6 {done 0} 88e-6 $done]]
+}
+
+# Offsets of either sign, and both ends of the range
+foreach {name delta_t offset} {offset_low 0 -5e-3 offset_high 0 5e-3 end_low -20 0 end_high 20 0} {
+    set offset [nudged_offset $delta_t $offset]
+    lappend cases [make_case $name $delta_t $offset checks [list 88e-6 [expect_search $delta_t $offset -100 100]]]
+}
+
+# Both window edges, with a window that spans zero
+foreach {name code} {below_window -21 window_low -20 window_high 30 above_window 31} {
+    set offset [centred_offset 0 [expr {$code + 128}]]
+    lappend cases [make_case $name 0 $offset win_lo -20 win_hi 30 \
+        checks [list 88e-6 [expect_search 0 $offset -20 30]]]
+}
+
+# Load a stored code after a search
+set offset [nudged_offset 0 0]
+set stored -37
+lappend cases [make_case load 0 $offset win_lo -40 win_hi 30 code_in $stored \
+    loads {92e-6 98e-6} end 100e-6 \
+    checks [list 88e-6 [expect_search 0 $offset -40 30] \
+        99e-6 [dict create trim [logicbench::bits [expr {$stored + 128}]] code [logicbench::bits $stored] done 1 win 1]]]
+
+# Start again in the middle of a search
+set offset [nudged_offset 2 0]
+lappend cases [make_case restart 2 $offset starts {2e-6 8e-6 42e-6 48e-6} end 130e-6 \
+    checks [list 88e-6 {done 0} 123e-6 {done 0} 128e-6 [expect_search 2 $offset -100 100]]]
+
+# Reset in the middle of a search, then start
+set offset [nudged_offset -2 0]
+lappend cases [make_case reset -2 $offset starts {2e-6 8e-6 52e-6 58e-6} resets {41e-6 43e-6} end 140e-6 \
+    checks [list 42e-6 [dict create trim 10000000 code 00000000 done 0 win 0] \
+        133e-6 {done 0} 138e-6 [expect_search -2 $offset -100 100]]]
+
+# Unknown comparator input at the decision of bit 5, then a new search
+set offset [nudged_offset 5 0]
+set expected [expect_search 5 $offset -100 100]
+lappend cases [make_case unknown 5 $offset starts {2e-6 8e-6 92e-6 98e-6} unknown {31e-6 39e-6} end 180e-6 \
+    checks [list 88e-6 [dict create done 1 trim [dict get $expected trim] trim_mask 11000000] \
+        178e-6 $expected]]
+
+# Run every case and compare each check
+set failures 0
+set checks 0
+set vectors {win done c7 c6 c5 c4 c3 c2 c1 c0 d7 d6 d5 d4 d3 d2 d1 d0}
+foreach case $cases {
+    set name [dict get $case name]
+    set case_folder [file join $folder $name]
+    file mkdir $case_folder
+    file copy -force [file join $folder $cosim] $case_folder
+    spicerun::run [sensorbench::write $case_folder case.sp [case_deck $case]]
+    set data [wrdata::read [file join $case_folder case.txt]]
+    set times [wrdata::vector $data time]
+    foreach {at expected} [dict get $case checks] {
+        set read [dict create]
+        foreach vector $vectors {
+            dict set read $vector [logicbench::sample $times [wrdata::vector $data v($vector)] $at]
+        }
+        set outputs [dict create \
+            trim [logicbench::word [lmap bit {d7 d6 d5 d4 d3 d2 d1 d0} {dict get $read $bit}] $vdd] \
+            code [logicbench::word [lmap bit {c7 c6 c5 c4 c3 c2 c1 c0} {dict get $read $bit}] $vdd] \
+            done [logicbench::level [dict get $read done] $vdd] \
+            win [logicbench::level [dict get $read win] $vdd]]
+        foreach output {trim code done win} {
+            if {![dict exists $expected $output]} {
+                continue
+            }
+            incr checks
+            set want [dict get $expected $output]
+            set got [dict get $outputs $output]
+            if {$output in {trim code}} {
+                set mask [expr {[dict exists $expected ${output}_mask] ? [dict get $expected ${output}_mask] : "11111111"}]
+                set difference [logicbench::compare $got $want $mask]
+            } else {
+                set difference [expr {$got eq $want ? "" : "read $got, expected $want"}]
+            }
+            set at_us [format %.0f [expr {$at * 1e6}]]
+            if {$difference eq ""} {
+                puts "logic: $name at $at_us us, $output $got as expected"
+            } else {
+                puts "logic: FAILED $name at $at_us us, $output $difference"
+                incr failures
+            }
+        }
+    }
+}
+
+puts "logic: $checks checks in [llength $cases] cases"
+puts "reset_unknowns = $unknowns"
+puts "failures = $failures"

@@ -105,6 +105,33 @@ let ota_gain = (out_up - out_down)/100u
 let chain_gain = (vout_down - vout_up)/100u
 print ota_gain chain_gain
 
+* Move the stand-in DAC currents apart by 10 nA either way and refer VOUT's
+* move to the input, for the model's LSB
+echo "ota: differential stand-in current of +/-10 nA"
+set gain_text = "$&chain_gain"
+alter vos dc = vos_balance
+alter ia dc = 1.505u
+alter ib dc = 1.495u
+op
+let vout_now = v(vout)
+set vout_text = "$&vout_now"
+setplot const
+destroy all
+let vout_more_ia = $vout_text
+alter ia dc = 1.495u
+alter ib dc = 1.505u
+op
+let vout_now = v(vout)
+set vout_text = "$&vout_now"
+setplot const
+destroy all
+let vout_more_ib = $vout_text
+alter ia dc = 1.5u
+alter ib dc = 1.5u
+let chain_gain = $gain_text
+let input_uv_per_na = 1e6*(vout_more_ib - vout_more_ia)/chain_gain/20
+print input_uv_per_na
+
 * Step the input so that VOUT falls by about 0.3 V through VREF. settle_us is
 * the time after the edge until VOUT stays within 1 % of the step.
 echo "ota: chain step response"

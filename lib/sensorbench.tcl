@@ -209,14 +209,14 @@ proc sensorbench::compile_logic {folder} {
 
 # Control lines of a DC search: the largest trim whose VO stays above VREF, with
 # done low as in the search. They leave the result in the vector trim, the bit
-# sources set to it and done high, as after the search.
-proc sensorbench::search_control {vdd vref} {
+# sources set to it and done high, as after the search, and report it under a name.
+proc sensorbench::search_control {vdd vref {name trim}} {
     set lines [list "let vdd = $vdd" "let vref = $vref" "let trim = 0" "let weight = 128" \
         "while weight >= 1" "let trial = trim + weight"]
     lappend lines {*}[sensorbench::set_bits trial]
     lappend lines "op" "if v(xsensor.vo) > vref" "let trim = trial" "end" "let weight = weight/2" "end"
     lappend lines {*}[sensorbench::set_bits trim] "alter vdone = vdd"
-    lappend lines "echo RESULT trim \$&trim"
+    lappend lines "echo RESULT $name \$&trim"
     return $lines
 }
 

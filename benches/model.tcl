@@ -1,0 +1,104 @@
+# Model parameters and agreement with the transistors
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+foreach library {sensorbench modelparams dacsteps} {
+    source [file join $root lib $library.tcl]
+}
+sensorbench::begin model
+
+# Hot block power for the replay, from the reference paper's test modes (Section IV)
+set power_nominal 8.05
+set power_step 6.78
+set power_drop 1.7
+
+# Run the block benches at this corner
+set figures [dict create]
+foreach block {pnp ota gain dac} {
+    set deck [modelparams::block_deck [file join $root benches $block.sp] $header $netlist]
+    set log [spicerun::run [sensorbench::write $folder block_$block.sp $deck]]
+    if {$block eq "dac"} {
+        set steps [dacsteps::figures [dacsteps::read [file join $folder dac_steps.txt]]]
+        dict set figures span_ua [dict get $steps span_ua]
+        continue
+    }
+    set names [dict get $modelparams::needed $block]
+    set figures [dict merge $figures [modelparams::printed $log $names]]
+}
+set parameters [modelparams::derive $figures]
+dict for {name value} $parameters {
+    puts [format "model: %s = %.6g" $name $value]
+}
+
+# Compile the model into the run folder
+set osdi [file join $folder vr_sensor.osdi]
+puts "model: compiling model/vr_sensor.va"
+exec openvaf [file join $root model vr_sensor.va] -o $osdi >@ stdout 2>@ stderr
+
+# Calibrate the model, take its sensitivity, then replay the power steps
+set rth 0.12
+set half [expr {0.025 / $rth}]
+set lines [list "Varith model" ".control" "pre_osdi $osdi" ".endc" \
+    ".include [file join $root model vr_sensor_model.spice]" \
+    "vdd vdd 0 $vdd" "vref vref 0 $sensorbench::vref" "vp p 0 dc 0 pwl(0 0 1u 0)" "vdone done 0 dc 0"]
+foreach bit {7 6 5 4 3 2 1 0} {
+    lappend lines "vd$bit d$bit 0 dc 0"
+}
+lappend lines "cload vout 0 50p" "rload vout 0 10meg" \
+    "xsensor vdd 0 vref d7 d6 d5 d4 d3 d2 d1 d0 done cmp vout p th vr_sensor_model\
+        rth=$rth [modelparams::instance $parameters]" \
+    ".control" "set num_threads=1"
+lappend lines {*}[sensorbench::search_control $vdd $sensorbench::vref model_trim]
+foreach {name power} [list plus $half minus -$half] {
+    lappend lines "alter vp dc = $power" "op" \
+        "let result = v(vout)" "echo RESULT vout_$name \$&result" \
+        "let result = v(th)" "echo RESULT th_$name \$&result"
+}
+
+# Replay the paper's step and its largest good drop from a calibration at full power
+set low [expr {$power_nominal - $power_drop}]
+lappend lines "alter vdone = 0" "alter vp dc = $power_nominal" \
+    {*}[sensorbench::search_control $vdd $sensorbench::vref power_trim] \
+    "alter @vp\[pwl\] = \[ 0 $power_nominal 10u $power_nominal 10.01u $power_step\
+        110u $power_step 110.01u $power_nominal 210u $power_nominal 210.01u $low 310u $low \]" \
+    "tran 0.1u 310u 0 0.2u" \
+    "meas tran vout_start find v(vout) at=9u" \
+    "meas tran vout_step find v(vout) at=109u" \
+    "meas tran vout_drop find v(vout) at=309u" \
+    "meas tran th_drop find v(th) at=309u" \
+    "let result = vout_start" "echo RESULT vout_start \$&result" \
+    "let result = vout_step" "echo RESULT vout_step \$&result" \
+    "let result = vout_drop" "echo RESULT vout_drop \$&result" \
+    "let result = th_drop" "echo RESULT th_drop \$&result" \
+    ".endc" ".end"
+set log [spicerun::run [sensorbench::write $folder model.sp [join $lines "\n"]]]
+set model [spicerun::results $log {vout_plus vout_minus th_plus th_minus model_trim power_trim
+    vout_start vout_step vout_drop th_drop}]
+set model_sens [expr {([dict get $model vout_plus] - [dict get $model vout_minus])
+    / ([dict get $model th_plus] - [dict get $model th_minus])}]
+
+# Calibrate the transistors at this corner and take theirs
+set path [sensorbench::dtemp_path $netlist]
+set control [list "alter $path = 0" {*}[sensorbench::search_control $vdd $sensorbench::vref]]
+lappend control {*}[sensorbench::vout_at $path 0.025 vout_plus]
+lappend control {*}[sensorbench::vout_at $path -0.025 vout_minus]
+set deck [sensorbench::hold_deck $settings 128 {} $control 0]
+set log [spicerun::run [sensorbench::write $folder transistors.sp $deck]]
+set transistors [spicerun::results $log {trim vout_plus vout_minus}]
+set sens [measure::sens_v_per_c [dict get $transistors vout_plus] [dict get $transistors vout_minus] 0.025]
+
+# Report the agreement and the model's own figures
+set lsb [dict get $parameters lsb]
+puts [format "sens_v_per_c = %.4f" $sens]
+puts [format "model_sens_v_per_c = %.4f" $model_sens]
+puts [format "sens_error_pct = %.3f" [expr {100.0 * abs($model_sens - $sens) / $sens}]]
+puts [format "chain_gain = %.1f" [dict get $parameters gain]]
+puts [format "slope_mv_per_c = %.4f" [expr {1e3 * [dict get $parameters slope_hot]}]]
+puts [format "lsb_uv = %.2f" [expr {1e6 * $lsb}]]
+puts [format "dac_span_mv = %.2f" [expr {1e3 * 127.5 * $lsb}]]
+puts [format "tau_us = %.3f" [expr {1e6 * [dict get $parameters tau]}]]
+puts "code = [measure::code [expr {int([dict get $transistors trim])}]]"
+puts "model_code = [measure::code [expr {int([dict get $model model_trim])}]]"
+puts "predicted_code = [measure::code [modelparams::predict_trim [expr {-[dict get $parameters offset]}] $lsb]]"
+puts [format "step_vout_v = %.4f" [expr {[dict get $model vout_step] - [dict get $model vout_start]}]]
+puts [format "drop_vout_v = %.4f" [expr {[dict get $model vout_drop] - [dict get $model vout_start]}]]
+puts [format "drop_margin_v = %.4f" [expr {[dict get $model vout_drop] - [dict get $parameters vlin_lo]}]]

@@ -1,0 +1,5 @@
+# Tie cell padding
+
+# Keep a site free on each side of every tie cell before legalisation, because
+# conb_1 beside some cells breaks npc.2 in the GDS while the flow sees no error.
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1

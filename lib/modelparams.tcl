@@ -1,0 +1,122 @@
+# Model parameters from block figures
+
+package require Tcl 8.6
+namespace eval modelparams {
+    # Figures that each block deck must print
+    variable needed {
+        pnp {slope_mv_per_c}
+        ota {offset_mv chain_gain input_uv_per_na settle_us}
+        gain {vout_low vout_high switch_kohm_max}
+        dac {span_ua}
+    }
+}
+
+# Collect the "name = value" lines that ngspice's print and meas write.
+# A missing name, a value that is not a finite number or a name printed
+# twice with different values raises an error.
+proc modelparams::printed {text names} {
+    set found [dict create]
+    foreach line [split $text "\n"] {
+        if {![regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {$name ni $names} {
+            continue
+        }
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                || [string match -nocase *inf* $value]} {
+            error "modelparams: $name is '$value', not a number"
+        }
+        if {[dict exists $found $name] && [dict get $found $name] != $value} {
+            error "modelparams: $name is printed twice, as [dict get $found $name] and $value"
+        }
+        dict set found $name $value
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "modelparams: $name is missing"
+        }
+    }
+    return $found
+}
+
+# Deck of a block bench at the run's corner: the bench's own lines after its
+# title, with the corner header and the cells' netlist included ahead of them.
+proc modelparams::block_deck {bench header netlist} {
+    set channel [open $bench r]
+    set text [read $channel]
+    close $channel
+    set lines [split $text "\n"]
+    set title [lindex $lines 0]
+    return [join [list $title ".include $header" ".include $netlist" {*}[lrange $lines 1 end]] "\n"]
+}
+
+# Turn the block figures into the model's parameters. The chain's 1 % settling
+# time gives the pole, and the DAC's mean step in current, referred to the
+# input through the OTA, gives the LSB.
+proc modelparams::derive {figures} {
+    variable needed
+    dict for {block names} $needed {
+        foreach name $names {
+            if {![dict exists $figures $name]} {
+                error "modelparams: the $block figure $name is missing"
+            }
+            set value [dict get $figures $name]
+            if {![string is double -strict $value]} {
+                error "modelparams: the $block figure $name is '$value', not a number"
+            }
+        }
+    }
+    set figure [dict create]
+    dict for {name value} $figures {
+        dict set figure $name $value
+    }
+
+    # Check the signs, since every one of them flips the model's sense
+    foreach name {slope_mv_per_c chain_gain input_uv_per_na settle_us span_ua switch_kohm_max} {
+        if {[dict get $figure $name] <= 0} {
+            error "modelparams: $name is [dict get $figure $name], but it must be positive"
+        }
+    }
+    if {[dict get $figure vout_low] >= [dict get $figure vout_high]} {
+        error "modelparams: the linear range [dict get $figure vout_low] to\
+            [dict get $figure vout_high] V is empty or reversed"
+    }
+
+    # Convert to the model's units
+    set slope [expr {[dict get $figure slope_mv_per_c] * 1e-3}]
+    set step_na [expr {[dict get $figure span_ua] * 1e3 / 255.0}]
+    set lsb [expr {$step_na * [dict get $figure input_uv_per_na] * 1e-6}]
+    set tau [expr {[dict get $figure settle_us] * 1e-6 / log(100.0)}]
+    return [dict create \
+        slope_hot $slope \
+        slope_ref $slope \
+        gain [dict get $figure chain_gain] \
+        offset [expr {-[dict get $figure offset_mv] * 1e-3}] \
+        tau $tau \
+        lsb $lsb \
+        vlin_lo [dict get $figure vout_low] \
+        vlin_hi [dict get $figure vout_high] \
+        r_on [expr {[dict get $figure switch_kohm_max] * 1e3}]]
+}
+
+# Instance parameters for the model's line in a deck.
+proc modelparams::instance {parameters} {
+    set words {}
+    dict for {name value} $parameters {
+        lappend words [format "%s=%.9g" $name $value]
+    }
+    return [join $words " "]
+}
+
+# Trim value that the search reaches for a given input-referred difference x
+# (slope times the temperature difference, less the offset): the largest u with
+# VO above VREF, which is u < 127.5 + x / lsb, held within 0 to 255.
+proc modelparams::predict_trim {x lsb} {
+    if {![string is double -strict $x] || ![string is double -strict $lsb] || $lsb <= 0} {
+        error "modelparams: cannot predict a trim from x '$x' and lsb '$lsb'"
+    }
+    set threshold [expr {127.5 + $x / $lsb}]
+    set trim [expr {int(ceil($threshold)) - 1}]
+    return [expr {max(0, min(255, $trim))}]
+}

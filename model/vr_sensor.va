@@ -1,0 +1,85 @@
+// Varith sensor model
+`include "constants.vams"
+`include "disciplines.vams"
+
+module vr_sensor(VDD, P, TH, VREF, T7, T6, T5, T4, T3, T2, T1, T0, R, VO, VOUT, CMP);
+    inout VDD, P, TH, VREF, T7, T6, T5, T4, T3, T2, T1, T0, R, VO, VOUT, CMP;
+    electrical VDD, P, TH, VREF, T7, T6, T5, T4, T3, T2, T1, T0, R, VO, VOUT, CMP;
+
+    // Thermal coupling to the hot block (P in mW as volts, TH in C as volts)
+    (*type="instance"*) parameter real rth = 0.12 from (0:inf);
+    (*type="instance"*) parameter real tau_th = 15e-6 from (0:inf);
+
+    // Sensing pair and chain
+    (*type="instance"*) parameter real slope_hot = 1.795e-3 from (0:inf);
+    (*type="instance"*) parameter real slope_ref = 1.795e-3 from (0:inf);
+    (*type="instance"*) parameter real dt_amb = 0;
+    (*type="instance"*) parameter real gain = 720 from (0:inf);
+    (*type="instance"*) parameter real offset = 0;
+    (*type="instance"*) parameter real tau = 1.1e-6 from (0:inf);
+
+    // Trim DAC, input-referred volts per code
+    (*type="instance"*) parameter real lsb = 0.2e-3 from (0:inf);
+
+    // Linear range of VO, where the gain is 10 % down
+    (*type="instance"*) parameter real vlin_lo = 0.35;
+    (*type="instance"*) parameter real vlin_hi = 1.45;
+    (*type="instance"*) parameter real knee = 0.02 from (0:inf);
+
+    // Output switch and comparator
+    (*type="instance"*) parameter real r_on = 1.5e3 from (0:inf);
+    (*type="instance"*) parameter real r_off = 1e12 from (0:inf);
+    (*type="instance"*) parameter real cmp_width = 1e-3 from (0:inf);
+    (*type="instance"*) parameter real bit_width = 0.05 from (0:inf);
+
+    real cth, half, u, r, x, v_lin, v_hi, v_lo, z_hi, z_lo, v_clip;
+
+    // Logic level of a digital input, 0 to 1
+    analog function real level;
+        input v, threshold, width;
+        real v, threshold, width;
+        level = 0.5 * (1 + tanh((v - threshold) / width));
+    endfunction
+
+    // Smooth max(z, 0) that never overflows
+    analog function real softplus;
+        input z;
+        real z;
+        softplus = max(z, 0) + ln(1 + exp(-abs(z)));
+    endfunction
+
+    analog begin
+        // Thermal node: Cth dTH/dt = P - TH/Rth
+        cth = tau_th / rth;
+        I(TH) <+ V(TH) / rth + cth * ddt(V(TH)) - V(P);
+
+        // Trim value u and the rounding unit
+        half = V(VDD) / 2;
+        u = 128 * level(V(T7), half, bit_width) + 64 * level(V(T6), half, bit_width)
+          + 32 * level(V(T5), half, bit_width) + 16 * level(V(T4), half, bit_width)
+          + 8 * level(V(T3), half, bit_width) + 4 * level(V(T2), half, bit_width)
+          + 2 * level(V(T1), half, bit_width) + level(V(T0), half, bit_width);
+        r = level(V(R), half, bit_width);
+
+        // Input-referred difference of the chain
+        x = slope_hot * V(TH) + (slope_hot - slope_ref) * dt_amb
+          - lsb * (u + r / 2 - 127.5) - offset;
+        v_lin = V(VREF) + gain * x;
+
+        // Clip with the knees placed so the slope is 0.9 of the gain at vlin_lo and vlin_hi
+        v_hi = vlin_hi + knee * ln(9);
+        v_lo = vlin_lo - knee * ln(9);
+        z_hi = (v_lin - v_hi) / knee;
+        z_lo = (v_lo - v_lin) / knee;
+        v_clip = v_lin - knee * softplus(z_hi) + knee * softplus(z_lo);
+
+        // One pole at VO: tau dVO/dt = v_clip - VO
+        I(VO) <+ V(VO) - v_clip + tau * ddt(V(VO));
+
+        // Output switch to the pin, closed while R is high
+        I(VOUT, VO) <+ V(VOUT, VO) * (r / r_on + (1 - r) / r_off);
+
+        // Comparator, 1 while VO is above VREF
+        V(CMP) <+ half * (1 + tanh((V(VO) - V(VREF)) / cmp_width));
+    end
+endmodule

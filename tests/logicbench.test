@@ -1,0 +1,52 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. lib logicbench.tcl]
+
+test logicbench-1 {a sample is the last one at or before the time} -body {
+    list [logicbench::sample {0 1 2} {0.0 1.8 0.9} 1.5] [logicbench::sample {0 1 2} {0.0 1.8 0.9} 2] \
+        [logicbench::sample {0 1 2} {0.0 1.8 0.9} 0]
+} -result {1.8 0.9 0.0}
+
+test logicbench-2 {a time outside the waveform or unequal lists fail} -body {
+    list [catch {logicbench::sample {0 1 2} {0 1 2} 3}] [catch {logicbench::sample {0 1 2} {0 1} 1}] \
+        [catch {logicbench::sample {} {} 0}]
+} -result {1 1 1}
+
+test logicbench-3 {levels below 20 % and above 80 % of the supply, unknown between} -body {
+    list [logicbench::level 0.35 1.8] [logicbench::level 1.45 1.8] [logicbench::level 0.9 1.8] \
+        [logicbench::level 0.37 1.8]
+} -result {0 1 x x}
+
+test logicbench-4 {a garbled level fails} -body {
+    logicbench::level 1.8v 1.8
+} -returnCodes error -result {logicbench: '1.8v' is not a number}
+
+test logicbench-5 {a word reads most significant first} -body {
+    logicbench::word {1.8 0 1.8 0.9 1.8 1.8 0 0} 1.8
+} -result 101x1100
+
+test logicbench-6 {a word of seven bits fails} -body {
+    logicbench::word {1.8 0 1.8 0 1.8 1.8 0} 1.8
+} -returnCodes error -result {logicbench: need 8 bits, got 7}
+
+test logicbench-7 {two's-complement and offset-binary values as bits} -body {
+    list [logicbench::bits 172] [logicbench::bits -20] [logicbench::bits -128] [logicbench::bits 127]
+} -result {10101100 11101100 10000000 01111111}
+
+test logicbench-8 {a value outside 8 bits fails} -body {
+    list [catch {logicbench::bits 256}] [catch {logicbench::bits -129}] [catch {logicbench::bits 1.5}]
+} -result {1 1 1}
+
+test logicbench-9 {a difference in a bit that counts is reported, one outside the mask is not} -body {
+    list [logicbench::compare 10x11100 10101100 11000000] [logicbench::compare 10x11100 10101100]
+} -result {{} {read 10x11100, expected 10101100 (mask 11111111)}}
+
+test logicbench-10 {the lowest bit differing is found too} -body {
+    logicbench::compare 10101101 10101100
+} -result {read 10101101, expected 10101100 (mask 11111111)}
+
+test logicbench-11 {a garbled word fails} -body {
+    logicbench::compare 1010110 10101100
+} -returnCodes error -result {logicbench: '1010110' is not a word of 8 bits}
+
+cleanupTests

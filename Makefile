@@ -8,7 +8,7 @@ DRAWN := vr_pnp vr_ota vr_gain vr_dac
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all calibrate netlists layouts pictures crossings flow test check signoff clean
+.PHONY: all calibrate netlists layouts pictures crossings flow records plots test check signoff clean
 
 all: calibrate
 
@@ -39,6 +39,16 @@ crossings: netlists
 	@status=0; signoff sim signoff/crossings/crossings.toml pnp ota gain comp dac startup sense recovery \
 	    --corner $(CROSSINGS) -j 4 --out build/crossings/run > build/crossings/summary.log 2>&1 || status=1; \
 	cat build/crossings/summary.log; exit $$status
+
+# Run the model over corners from the block benches' figures, outside CI
+records: netlists layouts
+	signoff sim signoff/varith.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/records/model
+	tclsh model/records.tcl build/records/model build/records doc/records.md
+
+# Draw the datasheet's curves from the records and the last sign-off run
+plots:
+	@command -v gnuplot >/dev/null || { echo "plots: gnuplot is not installed (apt-get install gnuplot-nox)"; exit 1; }
+	tclsh doc/plots.tcl build/records build/signoff/varith/spec/values.csv
 
 # Route the calibration logic through the stock OpenROAD flow
 flow:

@@ -1,12 +1,8 @@
 Varith calibration DAC code steps
 
-* supply and VBP reference in place of vr_bias
+* supply and the sensor's bias
 vdd vdd 0 {vdd}
-xreference vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-ireference vbp 0 1u
+xbias vdd 0 vbp vbn vr_bias
 
 * trim bits, T7..T0 = u from the swept code
 .func trimbit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}

@@ -3,9 +3,8 @@ Varith gain stage alone
 vdd vdd 0 {vdd}
 vsense vdd vdd_gain 0
 
-* bias stand-in
-xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-ibn vdd vbn 1u
+* bias as in the sensor, outside vsense
+xbias vdd 0 vbp vbn vr_bias
 
 * input at the OTA's OUT level through 1 kOhm
 vin drive 0 dc 1.2 pulse(1.2 1.2 10u 1n 1n 1 2)
@@ -17,6 +16,7 @@ xgain vdd_gain 0 vbn en in out pin vr_gain
 
 * Comparator's 5 pF on VO, tester on the pin
 cload out 0 5p
+iout out 0 dc 0
 cpin pin 0 50p
 rpin pin 0 10meg
 ipin pin 0 dc 0
@@ -55,6 +55,23 @@ while step < 32
 end
 let vin_mid = (low + high)/2
 print vin_mid
+
+* Draw 1 uA from VO at the middle for the stage's output resistance
+alter vin dc = vin_mid
+op
+let vo_now = v(out)
+set open_text = "$&vo_now"
+setplot const
+destroy all
+alter iout dc = 1u
+op
+let vo_now = v(out)
+set loaded_text = "$&vo_now"
+setplot const
+destroy all
+alter iout dc = 0
+let rout_kohm = 1e-3*($open_text - $loaded_text)/1u
+print rout_kohm
 
 * sweep the input around the middle
 echo "gain: DC sweep for gain and linear range"

@@ -22,8 +22,13 @@ if {![regexp -line {^reset_unknowns = (\d+)$} $output -> unknowns]} {
 set vdd 1.8
 set vref 0.9
 set rth 0.12
-set model [dict create slope_hot 1.7953e-3 slope_ref 1.7953e-3 gain 719.5 tau 1.142e-6 \
-    lsb 200.92e-6 vlin_lo 0.348 vlin_hi 1.481 r_on 1409]
+set model [dict create slope_hot 1.7965e-3 slope_ref 1.7965e-3 gain 708.7 tau 1.142e-6 r_out 144.3e3 \
+    lsb 200.79e-6 vlin_lo 0.349 vlin_hi 1.482 r_on 1409]
+
+# Shorten the thermal time constant to 1 us, so that a step of the hot block's
+# power settles within one clock period and a case can move the threshold
+# between two searches
+dict set model tau_th 1e-6
 set slope [dict get $model slope_hot]
 set lsb [dict get $model lsb]
 
@@ -67,7 +72,11 @@ proc case_deck {case} {
     global root vdd vref rth model osdi cosim
     set half [expr {$vdd / 2.0}]
     set parameters [dict merge $model [dict create offset [dict get $case offset]]]
-    set power [expr {[dict get $case delta_t] / $rth}]
+    set power_points [list 0 [expr {[dict get $case delta_t] / $rth}]]
+    foreach {time delta_t} [dict get $case steps] {
+        lappend power_points $time [lindex $power_points end] [expr {$time + 1e-9}] [expr {$delta_t / $rth}]
+    }
+    lappend power_points 1 [lindex $power_points end]
     set inputs {dwh7 dwh6 dwh5 dwh4 dwh3 dwh2 dwh1 dwh0 dwl7 dwl6 dwl5 dwl4 dwl3 dwl2 dwl1 dwl0}
     lappend inputs dci7 dci6 dci5 dci4 dci3 dci2 dci1 dci0 dload dcmp dstart drst dclk
     set levels [sensorbench::levels [dict get $case win_lo] [dict get $case win_hi] [dict get $case code_in]]
@@ -80,7 +89,7 @@ proc case_deck {case} {
         ".control" "pre_osdi $osdi" ".endc" \
         ".include [file join $root model vr_sensor_model.spice]" "" \
         "vdd vdd 0 $vdd" "vref vref_source 0 $vref" "rref vref_source vref 1k" \
-        "vp p 0 $power" "vlow low 0 0" "vhigh high 0 $vdd" "" \
+        "vp p 0 pwl([join $power_points " "])" "vlow low 0 0" "vhigh high 0 $vdd" "" \
         "vclk clk_source 0 pulse(0 $vdd 5u 1n 1n 5u 10u)" "rclk clk_source clk 1k" \
         "vrst rst_n 0 pwl([join $reset_points " "])" \
         "vstart start 0 [pulses [dict get $case starts]]" \
@@ -130,7 +139,7 @@ proc expect_search {delta_t offset win_lo win_hi} {
 # Build one case with its checks
 proc make_case {name delta_t offset args} {
     set case [dict create name $name delta_t $delta_t offset $offset win_lo -100 win_hi 100 \
-        code_in 0 starts {2e-6 8e-6} resets {} loads {} unknown {} end 90e-6 checks {}]
+        code_in 0 starts {2e-6 8e-6} resets {} loads {} unknown {} steps {} end 90e-6 checks {}]
     foreach {key value} $args {
         dict set case $key $value
     }
@@ -138,6 +147,7 @@ proc make_case {name delta_t offset args} {
 }
 
 set cases {}
+set stored -37
 
 # Sweep the temperature difference, offset near zero
 foreach delta_t {-5 -2 0 2 5} {
@@ -161,16 +171,26 @@ foreach {name code} {below_window -21 window_low -20 window_high 30 above_window
 
 # Load a stored code after a search
 set offset [nudged_offset 0 0]
-set stored -37
 lappend cases [make_case load 0 $offset win_lo -40 win_hi 30 code_in $stored \
     loads {92e-6 98e-6} end 100e-6 \
     checks [list 88e-6 [expect_search 0 $offset -40 30] \
         99e-6 [dict create trim [logicbench::bits [expr {$stored + 128}]] code [logicbench::bits $stored] done 1 win 1]]]
 
-# Start again in the middle of a search
-set offset [nudged_offset 2 0]
-lappend cases [make_case restart 2 $offset starts {2e-6 8e-6 42e-6 48e-6} end 130e-6 \
-    checks [list 88e-6 {done 0} 123e-6 {done 0} 128e-6 [expect_search 2 $offset -100 100]]]
+# Start again in the middle of a search, after the threshold has moved, so that
+# bits left from the first search would show
+set offset [nudged_offset 5 0]
+lappend cases [make_case restart -5 $offset starts {2e-6 8e-6 42e-6 48e-6} steps {40e-6 5} end 130e-6 \
+    checks [list 88e-6 {done 0} 123e-6 {done 0} 128e-6 [expect_search 5 $offset -100 100]]]
+
+# Start while done is high after a load, with the threshold moved by exactly
+# 20 codes so that both searches end half a code from a decision
+set offset [nudged_offset 0 0]
+set moved [expr {20 * $lsb / $slope}]
+lappend cases [make_case start_after_load 0 $offset win_lo -40 win_hi 30 code_in $stored \
+    loads {92e-6 98e-6} starts {2e-6 8e-6 102e-6 108e-6} steps [list 100e-6 $moved] end 190e-6 \
+    checks [list 88e-6 [expect_search 0 $offset -40 30] \
+        99e-6 [dict create code [logicbench::bits $stored] done 1] \
+        107e-6 {done 0} 183e-6 {done 0} 188e-6 [expect_search $moved $offset -40 30]]]
 
 # Reset in the middle of a search, then start
 set offset [nudged_offset -2 0]
@@ -178,11 +198,13 @@ lappend cases [make_case reset -2 $offset starts {2e-6 8e-6 52e-6 58e-6} resets 
     checks [list 42e-6 [dict create trim 10000000 code 00000000 done 0 win 0] \
         133e-6 {done 0} 138e-6 [expect_search -2 $offset -100 100]]]
 
-# Unknown comparator input at the decision of bit 5, then a new search
+# Unknown comparator input at the decision of bit 5, then a new search. The
+# unknown must reach that bit alone, which shows that it arrived.
 set offset [nudged_offset 5 0]
 set expected [expect_search 5 $offset -100 100]
+set partial [string replace [dict get $expected trim] 2 2 x]
 lappend cases [make_case unknown 5 $offset starts {2e-6 8e-6 92e-6 98e-6} unknown {31e-6 39e-6} end 180e-6 \
-    checks [list 88e-6 [dict create done 1 trim [dict get $expected trim] trim_mask 11000000] \
+    checks [list 88e-6 [dict create done 1 trim $partial trim_mask 11100000] \
         178e-6 $expected]]
 
 # Run every case and compare each check

@@ -29,6 +29,11 @@ dict for {name value} $parameters {
     puts [format "model: %s = %.6g" $name $value]
 }
 
+# Keep the parameters beside the run, for the records made from the model
+set channel [open [file join $folder parameters.txt] w]
+puts $channel [dict create parameters $parameters vdd $vdd]
+close $channel
+
 # Compile the model into the run folder
 set osdi [file join $folder vr_sensor.osdi]
 puts "model: compiling model/vr_sensor.va"
@@ -96,8 +101,12 @@ puts [format "slope_mv_per_c = %.4f" [expr {1e3 * [dict get $parameters slope_ho
 puts [format "lsb_uv = %.2f" [expr {1e6 * $lsb}]]
 puts [format "dac_span_mv = %.2f" [expr {1e3 * 127.5 * $lsb}]]
 puts [format "tau_us = %.3f" [expr {1e6 * [dict get $parameters tau]}]]
-puts "code = [measure::code [expr {int([dict get $transistors trim])}]]"
-puts "model_code = [measure::code [expr {int([dict get $model model_trim])}]]"
+puts [format "rout_kohm = %.1f" [expr {1e-3 * [dict get $parameters r_out]}]]
+set code [measure::code [expr {int([dict get $transistors trim])}]]
+set model_code [measure::code [expr {int([dict get $model model_trim])}]]
+puts "code = $code"
+puts "model_code = $model_code"
+puts "code_error_codes = [expr {abs($model_code - $code)}]"
 puts "predicted_code = [measure::code [modelparams::predict_trim [expr {-[dict get $parameters offset]}] $lsb]]"
 puts [format "step_vout_v = %.4f" [expr {[dict get $model vout_step] - [dict get $model vout_start]}]]
 puts [format "drop_vout_v = %.4f" [expr {[dict get $model vout_drop] - [dict get $model vout_start]}]]

@@ -4,14 +4,12 @@ Varith OTA with pnp inputs and gain-stage load
 vdd vdd 0 {vdd}
 vsense vdd vdd_blocks 0
 
-* bias stand-in, one reference device each
-xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-ibn vdd vbn 1u
-xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-ibp vbp 0 1u
+* bias as in the sensor, outside vsense
+xbias vdd 0 vbp vbn vr_bias
 
-* sensing pair, bases on their own quiet lines
-xq_hot eh bh 0 vr_pnp
+* sensing pair, bases on their own quiet lines, hot emitter current through vemit
+xq_hot eh_pnp bh 0 vr_pnp
+vemit eh eh_pnp 0
 xq_ref er_pnp br 0 vr_pnp
 vbh bh 0 0
 vbr br 0 0
@@ -21,9 +19,9 @@ vos er_pnp er dc 0 pulse(0 0 10u 1n 1n 1 2)
 
 xota vdd_blocks 0 vbp vbn eh er dh out vr_ota
 
-* balanced DAC stand-in
-ia vdd out 1.5u
-ib vdd dh 1.5u
+* balanced DAC stand-in, half of 255 units of 8.7 nA each side
+ia vdd out 1.1u
+ib vdd dh 1.1u
 cia out 0 0.3p
 cib dh 0 0.3p
 
@@ -73,7 +71,8 @@ let v_vout = v(vout)
 let vds_tail_v = v(xota.tail)
 let vds_pair_v = min(v(dh), v(out)) - v(xota.tail)
 let supply_ua = 1e6*i(vsense)
-print offset_mv v_dh v_out v_vout vds_tail_v vds_pair_v supply_ua
+let emitter_ua = 1e6*i(vemit)
+print offset_mv v_dh v_out v_vout vds_tail_v vds_pair_v supply_ua emitter_ua
 setplot const
 destroy all
 
@@ -110,24 +109,24 @@ print ota_gain chain_gain
 echo "ota: differential stand-in current of +/-10 nA"
 set gain_text = "$&chain_gain"
 alter vos dc = vos_balance
-alter ia dc = 1.505u
-alter ib dc = 1.495u
+alter ia dc = 1.105u
+alter ib dc = 1.095u
 op
 let vout_now = v(vout)
 set vout_text = "$&vout_now"
 setplot const
 destroy all
 let vout_more_ia = $vout_text
-alter ia dc = 1.495u
-alter ib dc = 1.505u
+alter ia dc = 1.095u
+alter ib dc = 1.105u
 op
 let vout_now = v(vout)
 set vout_text = "$&vout_now"
 setplot const
 destroy all
 let vout_more_ib = $vout_text
-alter ia dc = 1.5u
-alter ib dc = 1.5u
+alter ia dc = 1.1u
+alter ib dc = 1.1u
 let chain_gain = $gain_text
 let input_uv_per_na = 1e6*(vout_more_ib - vout_more_ia)/chain_gain/20
 print input_uv_per_na

@@ -5,10 +5,13 @@ namespace eval modelparams {
     # Figures that each block deck must print
     variable needed {
         pnp {slope_mv_per_c}
-        ota {offset_mv chain_gain input_uv_per_na settle_us}
-        gain {vout_low vout_high switch_kohm_max}
+        ota {offset_mv chain_gain input_uv_per_na settle_us emitter_ua}
+        gain {vout_low vout_high switch_kohm_max rout_kohm}
         dac {span_ua}
     }
+    # Emitter current of the pnp bench, and Boltzmann's constant over the charge
+    variable pnp_bench_ua 4.0
+    variable k_over_q 8.617333e-5
 }
 
 # Collect the "name = value" lines that ngspice's print and meas write.
@@ -53,9 +56,13 @@ proc modelparams::block_deck {bench header netlist} {
 
 # Turn the block figures into the model's parameters. The chain's 1 % settling
 # time gives the pole, and the DAC's mean step in current, referred to the
-# input through the OTA, gives the LSB.
+# input through the OTA, gives the LSB. The pnp's slope is moved from the pnp
+# bench's current to the emitter current that the OTA gives it, since VBE gains
+# VT ln(I / I0) and its slope k/q ln(I / I0).
 proc modelparams::derive {figures} {
     variable needed
+    variable pnp_bench_ua
+    variable k_over_q
     dict for {block names} $needed {
         foreach name $names {
             if {![dict exists $figures $name]} {
@@ -73,7 +80,8 @@ proc modelparams::derive {figures} {
     }
 
     # Check the signs, since every one of them flips the model's sense
-    foreach name {slope_mv_per_c chain_gain input_uv_per_na settle_us span_ua switch_kohm_max} {
+    foreach name {slope_mv_per_c chain_gain input_uv_per_na settle_us span_ua switch_kohm_max
+            emitter_ua rout_kohm} {
         if {[dict get $figure $name] <= 0} {
             error "modelparams: $name is [dict get $figure $name], but it must be positive"
         }
@@ -84,7 +92,8 @@ proc modelparams::derive {figures} {
     }
 
     # Convert to the model's units
-    set slope [expr {[dict get $figure slope_mv_per_c] * 1e-3}]
+    set slope [expr {[dict get $figure slope_mv_per_c] * 1e-3
+        - $k_over_q * log([dict get $figure emitter_ua] / $pnp_bench_ua)}]
     set step_na [expr {[dict get $figure span_ua] * 1e3 / 255.0}]
     set lsb [expr {$step_na * [dict get $figure input_uv_per_na] * 1e-6}]
     set tau [expr {[dict get $figure settle_us] * 1e-6 / log(100.0)}]
@@ -94,6 +103,7 @@ proc modelparams::derive {figures} {
         gain [dict get $figure chain_gain] \
         offset [expr {-[dict get $figure offset_mv] * 1e-3}] \
         tau $tau \
+        r_out [expr {[dict get $figure rout_kohm] * 1e3}] \
         lsb $lsb \
         vlin_lo [dict get $figure vout_low] \
         vlin_hi [dict get $figure vout_high] \

@@ -11,23 +11,24 @@ module vr_sensor(VDD, P, TH, VREF, T7, T6, T5, T4, T3, T2, T1, T0, R, VO, VOUT, 
     (*type="instance"*) parameter real tau_th = 15e-6 from (0:inf);
 
     // Sensing pair and chain
-    (*type="instance"*) parameter real slope_hot = 1.795e-3 from (0:inf);
-    (*type="instance"*) parameter real slope_ref = 1.795e-3 from (0:inf);
+    (*type="instance"*) parameter real slope_hot = 1.7965e-3 from (0:inf);
+    (*type="instance"*) parameter real slope_ref = 1.7965e-3 from (0:inf);
     (*type="instance"*) parameter real dt_amb = 0;
-    (*type="instance"*) parameter real gain = 720 from (0:inf);
+    (*type="instance"*) parameter real gain = 708.7 from (0:inf);
     (*type="instance"*) parameter real offset = 0;
-    (*type="instance"*) parameter real tau = 1.1e-6 from (0:inf);
+    (*type="instance"*) parameter real tau = 1.142e-6 from (0:inf);
+    (*type="instance"*) parameter real r_out = 144.3e3 from (0:inf);
 
     // Trim DAC, input-referred volts per code
-    (*type="instance"*) parameter real lsb = 0.2e-3 from (0:inf);
+    (*type="instance"*) parameter real lsb = 200.79e-6 from (0:inf);
 
     // Linear range of VO, where the gain is 10 % down
-    (*type="instance"*) parameter real vlin_lo = 0.35;
-    (*type="instance"*) parameter real vlin_hi = 1.45;
+    (*type="instance"*) parameter real vlin_lo = 0.349;
+    (*type="instance"*) parameter real vlin_hi = 1.482;
     (*type="instance"*) parameter real knee = 0.02 from (0:inf);
 
     // Output switch and comparator
-    (*type="instance"*) parameter real r_on = 1.5e3 from (0:inf);
+    (*type="instance"*) parameter real r_on = 1.409e3 from (0:inf);
     (*type="instance"*) parameter real r_off = 1e12 from (0:inf);
     (*type="instance"*) parameter real cmp_width = 1e-3 from (0:inf);
     (*type="instance"*) parameter real bit_width = 0.05 from (0:inf);
@@ -73,8 +74,8 @@ module vr_sensor(VDD, P, TH, VREF, T7, T6, T5, T4, T3, T2, T1, T0, R, VO, VOUT, 
         z_lo = (v_lo - v_lin) / knee;
         v_clip = v_lin - knee * softplus(z_hi) + knee * softplus(z_lo);
 
-        // One pole at VO: tau dVO/dt = v_clip - VO
-        I(VO) <+ V(VO) - v_clip + tau * ddt(V(VO));
+        // One pole at VO behind the gain stage's output resistance
+        I(VO) <+ (V(VO) - v_clip) / r_out + tau / r_out * ddt(V(VO));
 
         // Output switch to the pin, closed while R is high
         I(VOUT, VO) <+ V(VOUT, VO) * (r / r_on + (1 - r) / r_off);

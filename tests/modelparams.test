@@ -18,7 +18,7 @@ proc case_text {name} {
 # Figures of a made-up chain with round numbers, as the block decks print them
 proc round_figures {} {
     set figures [modelparams::printed [case_text blocks] {slope_mv_per_c offset_mv chain_gain
-        input_uv_per_na settle_us vout_low vout_high switch_kohm_max}]
+        input_uv_per_na settle_us vout_low vout_high switch_kohm_max emitter_ua rout_kohm}]
     dict set figures span_ua 5.1
     return $figures
 }
@@ -46,7 +46,13 @@ test modelparams-4 {a figure printed twice with two values fails} -body {
 
 test modelparams-5 {round figures give the known parameters} -body {
     rounded [modelparams::derive [round_figures]]
-} -result {slope_hot 0.0018 slope_ref 0.0018 gain 700 offset -0.0005 tau 1e-06 lsb 0.0002 vlin_lo 0.35 vlin_hi 1.45 r_on 1500}
+} -result {slope_hot 0.0018 slope_ref 0.0018 gain 700 offset -0.0005 tau 1e-06 r_out 200000 lsb 0.0002 vlin_lo 0.35 vlin_hi 1.45 r_on 1500}
+
+test modelparams-5b {an emitter current e times the bench's lowers the slope by k/q} -body {
+    set figures [round_figures]
+    dict set figures emitter_ua [expr {4.0 * exp(1)}]
+    format %.6g [expr {1e6 * (0.0018 - [dict get [modelparams::derive $figures] slope_hot])}]
+} -result 86.1733
 
 test modelparams-6 {twice the DAC span gives twice the LSB} -body {
     set figures [round_figures]

@@ -10,27 +10,27 @@ The corners of the specification pair slow transistors with the cold end at 1.62
 | ss_cold_rlow | ss | 1.62 V | −20 °C | low |
 | ff_hot_rhigh | ff | 1.98 V | 85 °C | high |
 
-The figures below were made by `make crossings` (`signoff sim signoff/crossings/crossings.toml pnp ota gain comp dac startup sense recovery --corner ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_rlow,ff_hot_rhigh`) on 2026-12-23. The `ota` bench was run again after its gain stage was given an open output switch, as in the search, and its figures are from that second run.
+The figures below were made by `make crossings` (`signoff sim signoff/crossings/crossings.toml pnp ota gain comp dac startup sense recovery --corner ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_rlow,ff_hot_rhigh`) on 2026-12-23, after the `ota`, `gain` and `dac` benches took their bias from vr_bias, as in the sensor, in place of ideal 1 µA references.
 
 ## Results
 
 | Figure | Limit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_rlow | ff_hot_rhigh |
 |---|---|---|---|---|---|---|
-| pnp slope (`pnp`), mV/°C | 1.70 to 1.95 (plan) | 1.882 | 1.881 | 1.713 | 1.730 | 1.868 |
-| OTA gain (`ota`) | 30 to 60 (plan) | 38.5 | 38.5 | 44.0 | 37.2 | 42.0 |
-| Tail VDS (`ota`), V | ≥ 0.15 (plan) | 0.159 | 0.195 | 0.296 | 0.255 | 0.201 |
-| Chain gain (`ota`) | 400 to 1050 (plan) | 663 | 660 | 777 | 631 | 746 |
-| Chain settling after a step (`ota`), µs | < 5 (half period) | 4.36 | 4.42 | 4.00 | 3.40 | 4.92 |
-| Gain stage gain (`gain`) | 10 to 25 (plan) | 17.2 | 17.1 | 17.6 | 17.0 | 17.8 |
-| Gain stage linear range (`gain`), V | 0.4 to 1.3 (plan) | 0.350 to 1.287 | 0.354 to 1.280 | 0.355 to 1.673 | 0.368 to 1.330 | 0.355 to 1.628 |
-| Output switch, largest resistance (`gain`), kΩ | ≤ 20 | 2.45 | 1.52 | 0.95 | 3.78 | 0.96 |
-| Pin settling after a 0.3 V step (`gain`), µs | ≤ 50 | 38.3 | 38.8 | 35.3 | 30.6 | 43.3 |
+| pnp slope (`pnp`), mV/°C | 1.70 to 1.95 (plan) | 1.881 | 1.880 | 1.712 | 1.729 | 1.867 |
+| OTA gain (`ota`) | 30 to 60 (plan) | 40.8 | 39.4 | 41.0 | 37.4 | 40.6 |
+| Tail VDS (`ota`), V | ≥ 0.15 (plan) | 0.157 | 0.193 | 0.298 | 0.254 | 0.201 |
+| Chain gain (`ota`) | 400 to 1050 (plan) | 717 | 685 | 706 | 636 | 722 |
+| Chain settling after a step (`ota`), µs | < 5 (half period) | 4.26 | 4.34 | 4.12 | 3.38 | 4.94 |
+| Gain stage gain (`gain`) | 10 to 25 (plan) | 17.6 | 17.4 | 17.2 | 17.0 | 17.8 |
+| Gain stage linear range (`gain`), V | 0.4 to 1.3 (plan) | 0.345 to 1.277 | 0.350 to 1.272 | 0.375 to 1.685 | 0.364 to 1.329 | 0.355 to 1.629 |
+| Output switch, largest resistance (`gain`), kΩ | ≤ 20 | 2.45 | 1.52 | 0.95 | 3.79 | 0.96 |
+| Pin settling after a 0.3 V step (`gain`), µs | ≤ 50 | 37.5 | 38.2 | 36.4 | 30.6 | 43.5 |
 | Comparator offset, nominal (`comp`), mV | 5 (σ budget) | 0.25 | 0.25 | 0.25 | 0.25 | −0.25 |
-| Comparator delay (`comp`), ns | | 1.14 | 0.85 | 0.74 | 1.15 | 0.75 |
-| DAC smallest step (`dac`), LSB | > 0 | 0.990 | 0.995 | 0.997 | 0.980 | 0.996 |
+| Comparator delay (`comp`), ns |  | 1.14 | 0.85 | 0.74 | 1.15 | 0.75 |
+| DAC smallest step (`dac`), LSB | > 0 | 0.990 | 0.994 | 0.997 | 0.980 | 0.996 |
 | DAC widest step (`dac`), LSB | ≤ 1.35 | 1.001 | 1.001 | 1.001 | 1.001 | 1.001 |
-| DAC unit (`dac`), nA | | 8.61 | 8.64 | 8.95 | 8.86 | 8.70 |
-| Start-up after the ramp (`startup`), µs | ≤ 50 | 9.39 | 8.76 | 11.86 | 12.25 | 8.70 |
+| DAC unit (`dac`), nA |  | 9.61 | 9.35 | 7.87 | 9.03 | 8.57 |
+| Start-up after the ramp (`startup`), µs | ≤ 50 | 13.71 | 12.83 | 13.54 | 13.44 | 12.41 |
 | Sensitivity (`sense`), V/°C | ≥ 0.5 | 1.312 | 1.224 | 1.183 | 1.075 | 1.247 |
 | Output step for one code (`sense`), V | −0.3 to −0.05 | −0.158 | −0.144 | −0.125 | −0.115 | −0.147 |
 | Noise, 10 Hz to 100 kHz (`sense`), °C rms | ≤ 0.02 | 0.0057 | 0.0067 | 0.0074 | 0.0060 | 0.0068 |
@@ -38,4 +38,4 @@ The figures below were made by `make crossings` (`signoff sim signoff/crossings/
 
 Every block works at every crossing, and every figure with a limit of the specification or an own row meets it. The comparator's nominal offset is half of the 0.5 mV staircase step of its bench, so it only shows that the decision is not shifted. The step-by-step comparator offset over mismatch is in the README.
 
-Two figures are close to the plan's budgets without a limit of the specification behind them. The tail's VDS is 0.159 V at ss_hot_low, just over the 0.15 V that keeps it saturated, and the gain stage's linear range ends at 1.287 V there, 13 mV short of the 1.3 V in the plan. The calibration only needs VO near VREF (0.9 V), and the sensitivity is measured at ±0.025 °C around it, so neither is a row. Both are kept as figures here rather than as rows.
+Two figures are close to the plan's budgets without a limit of the specification behind them. The tail's VDS is 0.157 V at ss_hot_low, just over the 0.15 V that keeps it saturated, and the gain stage's linear range ends at 1.277 V there, 23 mV short of the 1.3 V in the plan. The calibration only needs VO near VREF (0.9 V), and the sensitivity is measured at ±0.025 °C around it, so neither is a row. Both are kept as figures here rather than as rows.

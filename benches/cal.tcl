@@ -58,8 +58,5 @@ puts [format "sample_shift_uv = %.2f" $shift]
 puts [format "sample_er_v = %.7f" [dict get $final er]]
 puts [format "sample_vbn_v = %.7f" [dict get $final vbn]]
 
-# Report the CPU time of this run and its simulations, from the kernel's counters
-set channel [open /proc/[pid]/stat r]
-set fields [lrange [split [string trim [read $channel]] " "] 13 16]
-close $channel
-puts [format "cpu_s = %.1f" [expr {([tcl::mathop::+ {*}$fields]) / 100.0}]]
+# Report the CPU time of this run and its simulations
+puts [format "cpu_s = %.1f" [measure::cpu_s]]

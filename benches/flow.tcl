@@ -1,7 +1,9 @@
 # Calibration logic flow bench
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root lib flowreport.tcl]
+foreach library {flowreport measure} {
+    source [file join $root lib $library.tcl]
+}
 set folder [file normalize [expr {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""
     ? $env(SIGNOFF_DIR) : [file join $root build flow]}]]
 file mkdir $folder
@@ -30,3 +32,6 @@ puts "flow: worst setup at the [dict get $figures setup_corner] corner, worst ho
 puts "violations = [dict get $figures violations]"
 puts [format "setup_slack_ns = %.4f" [dict get $figures setup_slack_ns]]
 puts [format "hold_slack_ns = %.4f" [dict get $figures hold_slack_ns]]
+
+# Report the CPU time of the flow, whose tools this process waited for
+puts [format "cpu_s = %.1f" [measure::cpu_s]]

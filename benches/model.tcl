@@ -111,3 +111,6 @@ puts "predicted_code = [measure::code [modelparams::predict_trim [expr {-[dict g
 puts [format "step_vout_v = %.4f" [expr {[dict get $model vout_step] - [dict get $model vout_start]}]]
 puts [format "drop_vout_v = %.4f" [expr {[dict get $model vout_drop] - [dict get $model vout_start]}]]
 puts [format "drop_margin_v = %.4f" [expr {[dict get $model vout_drop] - [dict get $parameters vlin_lo]}]]
+
+# Report the CPU time of this run and its simulations
+puts [format "cpu_s = %.1f" [measure::cpu_s]]

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the faults that were found in the Varith plan before the circuit was designed, together with the cases of a second review of the plan. Rows 14 to 18 are the findings on the changes after the first circuit. Where the built design departs from their fixes (the DAC's follower loop in place of a larger diode bank, vr_gain's floor clamp kept as the clamp on the OTA's OUT, VO's 5 pF inside vr_comp, the output switch's sizes, the residual from an operating point and the three-part start-up figure), a reviewer with no part in the changes worked cases through them by reading and by short single simulations. It found no fatal or serious fault. It measured the follower loop's phase margin at about 60° at ss_cold and 66° at ff_hot with 70 pF on the unit gates, and VO's error 5 µs after a saturating trial at 0.3 to 10.5 mV. Its three minor findings are rows R4 to R6. It did not check the loop at tt or under mismatch, the open switch's leakage at ff_hot, or the extracted netlists. Each row gives the failing case, its severity, the fix, and the test or run that covers it. A row whose test belongs to a later stage says so, and its part stands in ``signoff/pending`` until then.
+This table keeps the faults that were found in the Varith plan before the circuit was designed, together with the cases of a second review of the plan. Rows 14 to 18 are the findings on the changes after the first circuit. Where the built design departs from their fixes (the DAC's follower loop in place of a larger diode bank, vr_gain's floor clamp kept as the clamp on the OTA's OUT, VO's 5 pF inside vr_comp, the output switch's sizes, the residual from an operating point and the three-part start-up figure), a reviewer with no part in the changes worked cases through them by reading and by short single simulations. It found no fatal or serious fault. It measured the follower loop's phase margin at about 60° at ss_cold and 66° at ff_hot with 70 pF on the unit gates, and VO's error 5 µs after a saturating trial at 0.3 to 10.5 mV. Its three minor findings are rows R4 to R6. It did not check the loop at tt or under mismatch, the open switch's leakage at ff_hot, or the extracted netlists. Rows M1 to M7 are the findings of a further reviewer, who had no part in it, on the plan for the model, its bench and the self-checking logic bench. It worked the plan by reading and by short single runs in a copy, and checked the predicted code against an emulation of the logic for every threshold from −10 to 275. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ This table keeps the faults that were found in the Varith plan before the circui
      - Icarus can't simulate the Verilog-A model with its thermal node, so a logic bench around the model in Icarus can't run.
      - serious
      - The self-checking logic bench runs in ngspice with the logic through d_cosim and the model through OSDI. The reset test runs in Icarus alone.
-     - Row ``logic_reset`` (Icarus reset test with every input unknown, ``logic`` bench). Row ``logic_bench`` comes with the model in a later stage (pending).
+     - Row ``logic_reset`` (Icarus reset test with every input unknown, ``logic`` bench). Row ``logic_bench`` (``logic`` bench, 18 cases in ngspice with the logic through d_cosim and the model through OSDI).
    * - 4
      - A pfet_01v8 mirror load needs about 1.1 V of VSG at ss_cold, which left the lvt pair 0.2 V of VDS at 1.62 V.
      - serious
@@ -41,7 +41,7 @@ This table keeps the faults that were found in the Varith plan before the circui
      - A good block's largest power drop (1.7 mW, 0.2 °C) drove VOUT out of its linear range at 3 V/°C.
      - serious
      - The chain gain is held to 400 to 1050, so S stays under 2 V/°C.
-     - Own row ``drop_gain``: ``cal`` prints the gain error of a −0.25 °C step from the calibrated point, at most 10 %. The model's replay of the drop comes with the model (pending).
+     - Own row ``drop_gain``: ``cal`` prints the gain error of a −0.25 °C step from the calibrated point, at most 10 %. The model's replay of the paper's steps and drops at three corners in the model records (``make records``), and in each ``model`` run.
    * - 7
      - 75 ``cal`` runs, the DAC's mismatch runs, the flow and the layouts came to about 55 minutes on two cores, and about 90 with a fault aimed at the residual row.
      - serious
@@ -132,3 +132,38 @@ This table keeps the faults that were found in the Varith plan before the circui
      - minor
      - The bench had closed the output switch, so the pin's 50 pF loaded VO. It now leaves the switch open, as in the search, and VO is within 2 to 22 mV 5 µs after release.
      - ``ota`` bench in the crossings run.
+   * - M1
+     - The ``ota`` and ``dac`` benches took their bias from ideal 1 µA references and the OTA saw 1.5 µA of stand-in DAC current per side. vr_bias gives 0.74 µA at ss_cold and 1.34 µA at ff_hot, so the chain gain read from the bench was 757 and 603 where the sensor has about 609 and 686, and the model's sensitivity missed the transistors' by 24 % and 12 %.
+     - fatal
+     - The ``ota``, ``gain`` and ``dac`` benches take their bias from vr_bias, the OTA's stand-in DAC carries 1.1 µA per side, the model's slope is moved to the emitter current that the OTA gives the pnp, and the model's VO has the gain stage's output resistance, so the tester's 10 MΩ loads it as it loads the transistors.
+     - Row ``model_agreement`` (``model`` bench, three corners): 0.8 %, 1.6 % and 3.2 % at tt, ss_cold and ff_hot in single runs. Test ``modelparams-5b`` for the slope's move.
+   * - M2
+     - A gain stage whose load resistors are drawn at half length keeps 0.72 of its gain, since its current and gm rise, so the chain gain stays at 433 or more and no row catches the slip.
+     - fatal
+     - The planted circuit fault is the DAC's reference sink drawn with three nfets in series in place of six, which doubles every unit's current and the DAC's span. Own rows on the model's figures hold the chain gain within 400 to 1050 and the half span within 20 to 30 mV.
+     - Fault ``dac_sink_short`` (``tests/faults/dac_sink_short.patch``), which the row ``dac_span`` must catch: 52.4 mV at tt in a single run.
+   * - M3
+     - A start that restarts ``trial`` but keeps ``value`` gives the right code whenever the first search's threshold equals the second's, which was so in the restart case.
+     - serious
+     - The restart case moves the hot block's power between the two searches (from −5 to +5 °C), with the model's thermal time constant cut to 1 µs in the logic bench so that the step settles within a clock period.
+     - ``logic`` bench, case ``restart``. Run here against a copy of the logic with that slip, the bench reported 6 failures.
+   * - M4
+     - No case started a search while ``done`` was high, so a start that leaves ``done`` set (and the rounding unit on through the search) passed.
+     - serious
+     - Case ``start_after_load``: a search, a load, then a start with the threshold moved by exactly 20 codes. ``done`` must fall at the start's edge and the new code must be the predicted one.
+     - ``logic`` bench. Against a copy with that slip, 4 failures.
+   * - M5
+     - With the comparator's bridge at one threshold no unknown can arise, so the unknown-input case could not fail.
+     - minor
+     - The comparator's input alone goes through a bridge with an unknown band from 30 to 70 % of VDD, and the case holds that input at VDD/2 across one decision. The check requires the unknown in that trim bit alone, which shows that it arrived. The other inputs keep one threshold, because a clock through such a band gives Icarus two rising edges.
+     - ``logic`` bench, case ``unknown``.
+   * - M6
+     - The ``ota`` bench prints EH − ER at balance, while the model subtracts its offset, so an offset taken with the wrong sign moves the model's code by about 6 codes at tt and nothing would catch it.
+     - minor
+     - The model's offset is the negative of the bench's figure.
+     - Test ``modelparams-5``. Own row ``model_code``: the model's calibrated code within 3 codes of the transistors' at each corner (0, 2 and 1 in single runs).
+   * - M7
+     - The ``dac`` bench sweeps all 256 codes, 22 to 47 s, where the model needs only the span.
+     - minor
+     - Not changed, so that the model and the ``dac`` rows read one sweep.
+     - The ``model`` bench's CPU time in the README.

@@ -144,3 +144,13 @@ proc measure::worst {values} {
     measure::require_numbers worst {*}$values
     return [tcl::mathfunc::max {*}$values]
 }
+
+# CPU time of this process and of the children it has waited for, in seconds,
+# from the kernel's counters (user, system, children's user and system)
+proc measure::cpu_s {} {
+    set channel [open /proc/[pid]/stat r]
+    set fields [lrange [split [string trim [read $channel]] " "] 13 16]
+    close $channel
+    measure::require_numbers cpu_s {*}$fields
+    return [expr {[tcl::mathop::+ {*}$fields] / 100.0}]
+}

@@ -126,4 +126,13 @@ test worst-2 {no values fail} -body {
     measure::worst {}
 } -returnCodes error -match glob -result {*no values}
 
+test measure-cpu-1 {the CPU time grows by what a waited-for child spends} -body {
+    set before [measure::cpu_s]
+    set started [clock milliseconds]
+    exec sh -c {i=0; while [ $i -lt 400000 ]; do i=$((i+1)); done}
+    set wall [expr {([clock milliseconds] - $started) / 1000.0}]
+    set spent [expr {[measure::cpu_s] - $before}]
+    list [expr {$spent > 0.3 * $wall}] [expr {$spent < 1.5 * $wall + 0.05}]
+} -result {1 1}
+
 cleanupTests

@@ -55,3 +55,15 @@ The pfet_01v8 W=0.42 L=20 of the DAC's unit and reference stacks falls, at the s
 
 ## Dummy ring doubled the CPU time of the extracted sensor (vr_dac layout)
 The first drawn DAC had a full ring of dummy stacks, 192 stacks of three devices. LVS drops shorted dummies, but the extracted netlist keeps them, so the DAC grew from 887 to 1463 devices and one `cal` run took 80 to 117 s of CPU with eight runs sharing the machine, against 32 to 42 s on the schematic. The side columns of the ring now hold only the device next to the array, which leaves 1091 devices. Runs: `signoff run` of the sensor, and `signoff run signoff/vr_dac.toml`.
+
+## Model sensitivity off the transistors' by 24 % (model bench, block benches)
+The first model took its chain gain from the `ota` bench, whose bias came from ideal 1 µA references and whose stand-in DAC carried 1.5 µA a side. vr_bias gives 0.74 µA at ss_cold and 1.34 µA at ff_hot, so the bench's chain gain was 757 and 603 where the sensor has about 609 and 686, and the model's sensitivity missed by 24.3 % at ss_cold and 12.1 % at ff_hot. The `ota`, `gain` and `dac` benches now take their bias from vr_bias, the OTA's stand-in DAC carries 1.1 µA a side, the model's slope follows the emitter current that the OTA gives the pnp, and the model's VO has the gain stage's output resistance, so the tester's 10 MΩ loads it as it loads the transistors. The errors are now 0.8, 1.6 and 3.2 %. Runs: `model` at tt, ss_cold and ff_hot.
+
+## A gain stage with half-length load resistors was caught by nothing (planned fault)
+The first planted circuit fault drew the gain stage's load string at half length. The stage's gain only fell from 17.3 to 12.3, because the stage's current and transconductance rose with the smaller load, so the chain gain stayed at 517 and above and no row failed. The planted fault is now the DAC's reference sink drawn with three nfets in series in place of six, which doubles the DAC's half span to 52.4 mV and fails the `dac_span` row. Runs: `signoff run signoff/vr_gain.toml` and `model` at tt in a patched copy.
+
+## Two clock edges for one in the logic bench (logic bench)
+The first logic bench gave every bridge into the logic an unknown band from 30 to 70 % of VDD, to test an unknown comparator input. Every clock edge then passed through an unknown, and Icarus counts both 0 to x and x to 1 as rising edges, so the search ran twice as fast and ended at 45 µs. Only the comparator's bridge keeps the band now. Run: `logic`.
+
+## Vectors lost between operating points (model bench)
+A vector set with `let` after an `op` lives in that analysis's plot, and the next `op` leaves it behind, so the model bench's first deck stopped with `&model_trim: no such variable`. The search now reports its result right after it ends, under a name given to `sensorbench::search_control`. Run: `model` at tt.

@@ -1,0 +1,205 @@
+# Varith datasheet
+
+Varith is a calibrated differential temperature sensor for SKY130 at 1.8 V. It tells a production tester, through an 8-bit trim code and a DC output, whether a hot transistor of your chip dissipates what it should, without touching that transistor's signal path. One substrate pnp sits a few microns from the hot device and an identical pnp sits about 450 µm away. An OTA and a gain stage amplify the difference of their emitter voltages, about 1.8 mV/°C each, to VOUT with a sensitivity of about 1.2 V/°C. Before each test a successive-approximation search sets a current DAC inside the OTA until the output sits at VREF. The tester reads the code and VOUT, and a code outside its window, or a VOUT that moves too little or too much when the hot block changes its power, marks a faulty block.
+
+## Block diagram
+
+```
+        hot block                               VDD
+            :  ~5 um                             |
+   xq_hot [vr_pnp] --EH--+            +------[vr_bias]--VBP, VBN--> every block
+       B --quiet line--+ |            |
+   xq_ref [vr_pnp] --ER--+--[vr_ota]--OUT--[vr_gain]--VO--switch--VOUT --> tester
+       B --quiet line--+     |  |              |       (EN = done)
+      (450 um away)       DH |  | OUT          +--[vr_comp]--CMP--+
+                         [vr_dac] <--trim[7:0], R = done--[vr_cal]<--+<-- CLK, rst_n, start,
+                                                              |          load, code_in, win_lo, win_hi
+                                                              +--> code[7:0], done, in_window
+```
+
+| Block | Contents |
+|---|---|
+| vr_pnp | One `pnp_05v5_W3p40L3p40`, collector on the substrate, 4 µA of emitter current from the OTA |
+| vr_ota | nfet_01v8_lvt input pair, pfet_01v8_lvt mirror load, 8 µA tail, the two emitter sources |
+| vr_gain | pfet_01v8_lvt common-source stage (gain about 17), floor clamp, lvt output switch to the pin |
+| vr_dac | 255 units of about 8.7 nA in binary groups steered between the OTA's two drains, and a rounding unit |
+| vr_comp | StrongARM latch with an SR latch, 5 pF of MIM on each input |
+| vr_bias | Beta multiplier with a `res_high_po` resistor and a start-up branch |
+| vr_cal | The search, the code load and the window flag, synthesised from `rtl/vr_cal.sv` |
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | The OTA's ground point. Both pnp bases return to it on their own lines. |
+| VSS_HOT | ground | The substrate under the hot block, which is the hot pnp's collector |
+| VREF | analog input | Calibration target, 0.9 V from the tester |
+| VOUT | analog output | Joined to the internal node VO while `done` is high, high impedance otherwise |
+| CLK | digital input | Search clock, 100 kHz. The comparator decides while CLK is low. |
+| rst_n | digital input | Asynchronous reset, active low. Sets u = 128 (code 0) and clears `done`. |
+| start | digital input | Starts a search at the next rising edge of CLK |
+| load | digital input | Copies `code_in` to the DAC at the next rising edge of CLK and raises `done` |
+| code_in[7:0] | digital input | Stored code for `load`, two's complement |
+| win_lo[7:0], win_hi[7:0] | digital input | Window limits for `in_window`, two's complement, inclusive |
+| code[7:0] | digital output | Trim code, two's complement (u − 128) |
+| done | digital output | High once the search has ended or a code has been loaded |
+| in_window | digital output | High while `done` is high and win_lo ≤ code ≤ win_hi |
+
+Inside the IP, vr_cal drives the DAC with the offset-binary value u through kit buffers (`sky130_fd_sc_hd__buf_1`), and `done` also drives the DAC's rounding unit and the output switch. A larger u lowers VOUT.
+
+## Operating conditions
+
+| Parameter | Condition |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | −20 to 85 °C |
+| VREF | 0.9 V, source impedance up to 1 kΩ |
+| CLK | 100 kHz, edges of about 1 ns, source impedance up to 1 kΩ |
+| Load on VOUT | up to 50 pF in parallel with at least 10 MΩ (a production tester) |
+| Hot pnp | a few microns from the hot device, with its base on its own line to the OTA's ground point |
+| Reference pnp | about 450 µm from the hot pnp and away from every other heat source |
+| Hot block's ground current | through its own ground, not through the base lines (4.47 mA and its 0.71 mA change move VOUT by under 0.001 °C with a shared 0.4 Ω) |
+
+## Calibration and test
+
+Hold `rst_n` low while the supply ramps, then release it. The bias, the DAC and the OTA settle within 21 µs of the ramp at every corner, so wait at least 50 µs before the first search.
+
+To calibrate, raise `start` across exactly one rising edge of CLK. That edge sets u = 128 and the first trial bit, and each of the next eight rising edges keeps or drops one bit, from bit 7 to bit 0. The comparator decides in the second half of each period, so the chain has half a period, 5 µs, to settle after each trial. `done` rises at the eighth edge after the start edge, 80 µs later at 100 kHz. The DAC's rounding unit then moves VOUT by half a code step and the output switch joins VO to the pin. Wait a further 50 µs for the pin to settle into the tester's load before you read VOUT. `code` and `in_window` are valid as soon as `done` is high.
+
+A new `start` drops `done`, which opens the switch and turns off the rounding unit for the whole search. A `start` in the middle of a search begins it again from u = 128. `load` at a rising edge sets u to `code_in` + 128 and raises `done` at once, so that you can replay a stored code. If `start` and `load` are both high at an edge, `start` wins.
+
+The test modes of the reference paper (Testing RF Circuits With True Non-Intrusive Built-In Sensors, Section IV) run as follows.
+
+1. Mode DC-TS: with the hot block off, calibrate and read the code. A code outside its window marks a faulty sensor. The calibrated point sits at VREF, and the residual (below) is the distance left.
+2. Mode DC-TS-CUT: turn the hot block on, wait for its temperature to settle (at least 75 µs, five time constants of the model's thermal RC), and calibrate again. The code moves up by the hot pnp's temperature rise times the slope over the LSB, about 9 codes per °C (8.2 at ff_hot to 9.4 at ss_cold). A code that does not move, or moves outside the window you set from the hot block's corners, marks a faulty block.
+3. Mode RF: keep the DC-TS-CUT code (or `load` it back), apply the RF stimulus and read VOUT. A good drop of the hot block's power lowers VOUT by the sensitivity times the temperature drop. The model's replay of the paper's good drops of 0.9 to 1.7 mW gives a VOUT change of −0.11 to −0.27 V over the three corners (table below), well inside VOUT's linear range.
+
+## Characteristics
+
+The figures come from `signoff run signoff/varith.toml`, the full run of 2026-12-23 on this project's 8-core machine, whose last line read SIGNOFF PASS. The whole-circuit benches simulate the pnp, the OTA, the gain stage and the DAC from their extracted layouts (capacitance only), and the bias and the comparator from their schematics with junction areas and estimated wire loads. The sign-off command labels such mixed runs as schematic. Every whole-circuit bench loads VOUT with 50 pF and 10 MΩ. Corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, −20 °C) and ff_hot (1.98 V, 85 °C). Where a row has mismatch seeds, the column gives its worst of 8 seeds, at temperature differences of −5, 0 and +5 °C where the row asks for them.
+
+| Figure | Bench | Source | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Sensitivity, V/°C | `sense` | extracted core | ≥ 0.5 | 1.244 | 1.036 | 1.300 |
+| Noise, 10 Hz to 100 kHz, °C rms | `sense` | extracted core | ≤ 0.02 (stretch 0.01) | 0.0064 | 0.0064 | 0.0064 |
+| Residual, nominal devices, °C | `cal` | extracted core | ≤ 0.2 | 0.024 | 0.065 | 0.024 |
+| Residual, 8 seeds at ΔT = −5, 0, +5 °C, °C | `cal` | extracted core | ≤ 0.2 (stretch 0.1) | 0.069 | 0.063 | 0.074 |
+| Code margin to the nearer end, 8 seeds at ΔT = −5, 0, +5 °C, codes | `cal` | extracted core | ≥ 1 | 79 | 74 | 81 |
+| Supply power during the search, µW | `cal` | extracted core | ≤ 350 | 61.8 | | |
+| DAC smallest step, 8 seeds, LSB | `dac` | extracted DAC | > 0 | 0.760 | 0.727 | 0.793 |
+| DAC widest step, 8 seeds, LSB | `dac` | extracted DAC | ≤ 1.35 | 1.247 | 1.259 | 1.213 |
+| Start-up after the supply ramp, µs | `startup` | extracted core | ≤ 50 | 14.2 | 20.6 | 9.2 |
+| VOUT step for one code up, V | `sense` | extracted core | −0.3 to −0.05 | −0.138 | −0.109 | −0.156 |
+| Gain error of a −0.25 °C step, % | `cal` | extracted core | ≤ 10 | 2.02 | 1.67 | 4.01 |
+| Hot block's ground current, °C | `ground` | extracted core | ≤ 0.015 | 0.00026 | 0.00031 | 0.00024 |
+| DAC error after a saturating trial, code steps | `recovery` | extracted DAC | ≤ 0.1 | 0.0059 | 0.0118 | 0.0009 |
+| Pin settling after `done`, from 0 V, µs | `pin` | extracted core | ≤ 50 | | 36.6 | |
+| Model sensitivity against the transistors', % | `model` | model and extracted core | ≤ 10 | 0.84 | 1.64 | 3.17 |
+| Chain gain | `model` | extracted blocks | 400 to 1050 | 709 | 619 | 727 |
+| DAC half span, input-referred, mV | `model` | extracted blocks | 20 to 30 | 25.6 | 23.4 | 29.0 |
+| Model code against the transistors', codes | `model` | model and extracted core | ≤ 3 | 0 | 2 | 1 |
+| Failed checks of the logic bench | `logic` | RTL and model | 0 | 0 | | |
+| Unknown outputs after reset | `logic` | RTL | 0 | 0 | | |
+| Routing and DRC violations | `flow` | routed logic | 0 | 0 | | |
+| Worst setup slack, slow and fast corners, ns | `flow` | routed logic | ≥ 0 | 2.611 | | |
+| Worst hold slack, slow and fast corners, ns | `flow` | routed logic | ≥ 0 | 0.138 | | |
+
+"Extracted core" means the pnp, OTA, gain stage and DAC from their extracted layouts with the bias and the comparator from their schematics. The logic's rows run once. The flow's slack is the worse of its slow corner (ss, 100 °C, 1.60 V) and its fast corner (ff, −40 °C, 1.95 V), with a 5 % derate.
+
+In the 8 mismatch seeds at three corners, the code at ΔT = 0 lay between −7 and +6. The plan's 3σ input offset of 4.8 mV is about 24 codes, so a mode DC-TS window of −24 to +24 is a starting point until you set one from your own population.
+
+The noise is an estimate from `.noise` at the calibrated point with the clock stopped, since ngspice has no periodic noise analysis. The comparator's offset over 8 mismatch samples has σ = 2.69 mV at ss_cold and 2.72 mV at ff_hot at VO (schematic, `signoff sim signoff/varith.toml comp --corner ss_cold --samples 8` and the same at ff_hot), against a 5 mV budget, and it is included in the residual.
+
+### Model
+
+`model/vr_sensor.va` is a continuous-time Verilog-A model for OpenVAF with the same pins as the IP, less the clock and the hot ground, plus the hot block's power P and the thermal node TH. Its equations are:
+
+| Part | Equation |
+|---|---|
+| Thermal node | Cth dTH/dt = P − TH/Rth, with Rth = 0.12 °C/mW and Rth·Cth = 15 µs |
+| Chain input | x = slope_hot·TH + (slope_hot − slope_ref)·dt_amb − LSB·(u + R/2 − 127.5) − offset |
+| Output | VO follows VREF + A·x through one pole, clipped smoothly at the measured linear range, behind the gain stage's output resistance |
+| Pin | VOUT joins VO through the switch's resistance while `done` is high |
+| Comparator | CMP = VDD/2·(1 + tanh((VO − VREF)/1 mV)) |
+
+The `model` bench takes the slope, the chain gain A, the offset, the LSB, the pole, the linear range and the output and switch resistances from the `pnp`, `ota`, `gain` and `dac` benches at the same corner, runs the model in ngspice through OSDI, and compares its sensitivity with the whole transistor circuit's. `model/vr_sensor_model.spice` wraps the model as a subcircuit for your own benches, with the typical corner's parameters as defaults.
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Slope at the OTA's emitter current, mV/°C | 1.797 | 1.727 | 1.869 |
+| Chain gain A | 709 | 619 | 727 |
+| LSB, input-referred, µV | 200.8 | 183.6 | 227.8 |
+| Pole, µs | 1.14 | 1.19 | 1.03 |
+| Gain stage's output resistance, kΩ | 144 | 155 | 132 |
+| Linear range of VO, V | 0.349 to 1.482 | 0.349 to 1.337 | 0.370 to 1.619 |
+| Model sensitivity at the pin, V/°C | 1.255 | 1.053 | 1.341 |
+| Transistors' sensitivity at the pin, V/°C | 1.244 | 1.036 | 1.300 |
+
+The parameters are those of the `model` runs in the full run above, and `doc/records.md` keeps the model's transfer curve, calibration sweep and power-step replay at each corner (`make records`).
+
+### Curves
+
+![Transfer curve](transfer.png)
+
+The transfer curve of the model around the calibrated point at each corner (`make records`, then `make plots`). VOUT is linear from about −0.4 to +0.45 °C around the point at which it was calibrated, and a larger difference needs a new calibration.
+
+![Residual](residual.png)
+
+The calibration residual of every mismatch seed at each corner and temperature difference, from the whole transistor circuit (`cal` bench in the same run). The dashed line is the limit of the specification, 0.2 °C, and the dotted line the stretch goal of 0.1 °C.
+
+![Power-step replay](replay.png)
+
+The model's replay of the hot block's power steps through the thermal RC, from a calibration at 8.05 mW: the paper's nominal RF step to 6.78 mW, then the largest (6.35 mW) and the smallest (7.15 mW) good drop. `doc/records.md` gives the figures.
+
+![Floorplan](layout_vr_floorplan.png)
+
+The floorplan of the core (`make pictures`): the two pnps 450 µm apart on the OTA's axis with their base and emitter lines, the OTA and gain stage in the middle, and the DAC below.
+
+## Integration
+
+| Cell | Size |
+|---|---|
+| vr_pnp | 6.7 × 6.7 µm |
+| vr_ota | 103.9 × 110.0 µm |
+| vr_gain | 101.8 × 63.6 µm |
+| vr_dac | 329.1 × 174.9 µm |
+
+The bias cell and the comparator are not drawn yet. vr_cal is routed by the kit's stock OpenROAD flow for sky130hd (`make flow`), with CLK constrained to 10 ns and timed at the slow and fast corners with a 5 % derate. Its output cells stand for the buffers in `design/vr_sensor.spice` between the logic and the analog blocks.
+
+Place the hot pnp as close to the hot device as your rules allow, and keep the reference pnp at least 450 µm from it and from every other heat source. Draw both base lines as straight wires of equal length to the OTA's ground point, and let no other current flow in them. The line lengths in `design/vr_sensor.spice` (171.5 µm for each emitter line, 169.5 µm for each base line) follow the floorplan, so change them if your floorplan differs.
+
+## Porting from the reference design
+
+The method and the test modes follow Testing RF Circuits With True Non-Intrusive Built-In Sensors (Sections III to V), whose sensor was designed in a 0.25 µm BiCMOS process at 3.3 V. Each change below was needed to build it in SKY130 at 1.8 V.
+
+| Reference design | Varith | Reason |
+|---|---|---|
+| npn sensing transistors whose collector currents feed current mirrors | substrate pnp (`pnp_05v5`) as an emitter follower at 4 µA, base on a quiet line, collector on the substrate | SKY130 has no npn, and its only pnp has its collector on the substrate. The emitter voltage falls about 1.8 mV/°C and feeds an MOS differential pair. |
+| 3.3 V supply, VREF 2.5 V | 1.8 V supply (1.62 to 1.98 V), VREF 0.9 V | The pnp's collector is ground, and the core devices are 1.8 V devices. VREF sits in the middle of VOUT's linear range. |
+| OTA with the mirrors' output impedance as its gain | nfet_01v8_lvt pair with a pfet_01v8_lvt mirror load and a common-source gain stage, chain gain about 700 | With the pnp emitters at 0.6 to 0.8 V, a standard-Vt pair and load would leave the pair 0.2 V of headroom at ss_cold and 1.62 V. One stage can't give the gain at 1.8 V, so a second stage sets the sensitivity. |
+| Sensitivity 7 V/°C | about 1.2 V/°C (1.04 to 1.30 over the corners) | The mode RF drop of up to 0.2 °C must stay inside VOUT's linear range of about 0.9 V. |
+| Two analog calibration voltages (CALP, CALN) set by the tester, with intervals checked by the tester | an 8-bit current DAC inside the OTA set by an on-chip successive-approximation search against VREF, with a StrongARM comparator, a window flag and a code load | Only VREF and the clock come from the tester, so the calibration runs on chip. A code is also easier to window and to store for mode RF than a voltage. The DAC steers a constant total current between the OTA's drains, so every code moves the output by the same step. |
+| Output read directly by the tester | comparator reads an internal node VO, and an lvt transmission gate joins VO to the pin only once `done` is high | The tester's 50 pF on VO would stretch every step of the search well past half a clock period. The lvt devices keep the switch under 4 kΩ at VREF at ss_cold and 1.62 V. |
+| Calibration to within the interval of one calibration voltage | a rounding unit that adds half a code step after the search | The search ends up to one code below the balance, so half a step halves the worst residual. |
+| | a follower-driven bank for the DAC units' gates and a floor clamp on the OTA's output | A trial that drives VO to its floor would otherwise disturb the units' shared gate node, which carries about 70 pF, for longer than half a clock period. |
+| Bias not described | a beta multiplier with its own start-up | The DAC's currents and the tail share one PTAT bias, so the DAC's span in input-referred volts tracks the pair's transconductance over temperature. |
+| Bases grounded | each base on its own quiet line to the OTA's ground point, the hot pnp's collector on the hot block's ground | The hot block's 4.47 mA through a shared 0.4 Ω ground would put about 1 °C of error on a local base. |
+| Thermal coupling from a heat-transfer solution | a lumped thermal RC in the model (0.12 °C/mW, 15 µs) | Taken from the paper's temperature drop of 0.11 to 0.2 °C for power drops of 0.9 to 1.7 mW at 14 µm and its settling time of about 40 µs at 20 µm (Section IV and V). |
+
+## Status
+
+Every row of the specification is built and met in the run above, at every corner it names, with the stretch goals for the residual (0.1 °C) and the noise (0.01 °C) met too. The own rows of the project are met as well.
+
+One goal of the plan is not met. A `cal` run of the extracted sensor at tt takes 75.3 s of CPU against 69.4 s for the first circuit, side by side on one machine, where the plan asked for half. The layout's dummy devices and 2700 wiring capacitors outweigh the shorter search. It is listed in `signoff/pending`.
+
+Four planted faults are caught by the sign-off command:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `startup_never_fires` | vr_bias's start-up shut-off transistor with its gate on VBP | row `startup` |
+| `pnp_base_open` | the pnp's base strap drawn without its contacts | LVS of vr_pnp |
+| `dac_sink_short` | vr_dac's reference sink drawn with three nfets in series in place of six | row `dac_span` of the model |
+| `window_unsigned` | the window compared as unsigned numbers | row `logic_bench` |
+
+Not yet done: the layouts of the bias cell and the comparator, the extracted whole circuit at the crossings of the ranges (which ran on the schematic), and the second sensing pair that will share the OTA.

@@ -42,16 +42,7 @@ exec openvaf [file join $root model vr_sensor.va] -o $osdi >@ stdout 2>@ stderr
 # Calibrate the model, take its sensitivity, then replay the power steps
 set rth 0.12
 set half [expr {0.025 / $rth}]
-set lines [list "Varith model" ".control" "pre_osdi $osdi" ".endc" \
-    ".include [file join $root model vr_sensor_model.spice]" \
-    "vdd vdd 0 $vdd" "vref vref 0 $sensorbench::vref" "vp p 0 dc 0 pwl(0 0 1u 0)" "vdone done 0 dc 0"]
-foreach bit {7 6 5 4 3 2 1 0} {
-    lappend lines "vd$bit d$bit 0 dc 0"
-}
-lappend lines "cload vout 0 50p" "rload vout 0 10meg" \
-    "xsensor vdd 0 vref d7 d6 d5 d4 d3 d2 d1 d0 done cmp vout p th vr_sensor_model\
-        rth=$rth [modelparams::instance $parameters]" \
-    ".control" "set num_threads=1"
+set lines [modelparams::deck_head "Varith model" $osdi $vdd $sensorbench::vref $rth $parameters]
 lappend lines {*}[sensorbench::search_control $vdd $sensorbench::vref model_trim]
 foreach {name power} [list plus $half minus -$half] {
     lappend lines "alter vp dc = $power" "op" \

@@ -2,6 +2,7 @@
 
 package require Tcl 8.6
 namespace eval modelparams {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
     # Figures that each block deck must print
     variable needed {
         pnp {slope_mv_per_c}
@@ -129,4 +130,22 @@ proc modelparams::predict_trim {x lsb} {
     set threshold [expr {127.5 + $x / $lsb}]
     set trim [expr {int(ceil($threshold)) - 1}]
     return [expr {max(0, min(255, $trim))}]
+}
+
+# Opening lines of a deck around the model: the OSDI library, the model's
+# subcircuit, supply, reference, power, done and trim sources, the tester's load,
+# and the start of the control block
+proc modelparams::deck_head {title osdi vdd vref rth parameters} {
+    variable root
+    set lines [list $title ".control" "pre_osdi $osdi" ".endc" \
+        ".include [file join $root model vr_sensor_model.spice]" \
+        "vdd vdd 0 $vdd" "vref vref 0 $vref" "vp p 0 dc 0 pwl(0 0 1u 0)" "vdone done 0 dc 0"]
+    foreach bit {7 6 5 4 3 2 1 0} {
+        lappend lines "vd$bit d$bit 0 dc 0"
+    }
+    lappend lines "cload vout 0 50p" "rload vout 0 10meg" \
+        "xsensor vdd 0 vref d7 d6 d5 d4 d3 d2 d1 d0 done cmp vout p th vr_sensor_model\
+            rth=$rth [modelparams::instance $parameters]" \
+        ".control" "set num_threads=1"
+    return $lines
 }

@@ -1,7 +1,7 @@
 # Model records over corners
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach library {spicerun wrdata modelparams logicbench} {
+foreach library {sensorbench modelparams logicbench} {
     source [file join $root lib $library.tcl]
 }
 if {$argc != 3} {
@@ -43,41 +43,17 @@ proc corner_run {corner} {
     return $run
 }
 
-# Lines shared by every deck: the model, its supply, reference, bits and load
+# Opening lines of a model deck at one corner
 proc model_lines {title osdi vdd parameters} {
-    global root vref rth
-    set lines [list $title ".control" "pre_osdi $osdi" ".endc" \
-        ".include [file join $root model vr_sensor_model.spice]" \
-        "vdd vdd 0 $vdd" "vref vref 0 $vref" "vp p 0 dc 0 pwl(0 0 1u 0)" "vdone done 0 dc 0"]
-    foreach bit {7 6 5 4 3 2 1 0} {
-        lappend lines "vd$bit d$bit 0 dc 0"
-    }
-    lappend lines "cload vout 0 50p" "rload vout 0 10meg" \
-        "xsensor vdd 0 vref d7 d6 d5 d4 d3 d2 d1 d0 done cmp vout p th vr_sensor_model\
-            rth=$rth [modelparams::instance $parameters]" \
-        ".control" "set num_threads=1" "let vdd = $vdd" "let vref = $vref"
-    return $lines
+    global vref rth
+    return [modelparams::deck_head $title $osdi $vdd $vref $rth $parameters]
 }
 
-# Control lines of the search: the largest trim whose VO stays above VREF, done
-# low, then done high with the trim on the bit sources
-proc search_lines {} {
-    set lines [list "alter vdone = 0" "let trim = 0" "let weight = 128" "while weight >= 1" \
-        "let trial = trim + weight"]
-    lappend lines {*}[bits_lines trial] "op" "if v(xsensor.vo) > vref" "let trim = trial" "end" \
-        "let weight = weight/2" "end"
-    lappend lines {*}[bits_lines trim] "alter vdone = vdd"
-    return $lines
-}
-
-proc bits_lines {vector} {
-    set lines [list "let rest = $vector"]
-    foreach bit {7 6 5 4 3 2 1 0} {
-        set weight [expr {1 << $bit}]
-        lappend lines "let level = floor(rest/$weight)*vdd" "alter vd$bit = level" \
-            "let rest = rest - $weight*floor(rest/$weight)"
-    }
-    return $lines
+# Control lines of the search with done low, leaving done high and the trim on
+# the bit sources
+proc search_lines {vdd} {
+    global vref
+    return [list "alter vdone = 0" {*}[sensorbench::search_control $vdd $vref]]
 }
 
 # Write a deck from its lines and return its path
@@ -108,7 +84,7 @@ foreach corner $corners {
     # Calibrate at no power, then sweep the temperature difference
     puts "records: transfer curve at $corner"
     set lines [model_lines "Varith model transfer curve at $corner" $osdi $vdd $parameters]
-    lappend lines {*}[search_lines] "echo RESULT trim \$&trim" \
+    lappend lines {*}[search_lines $vdd] \
         "dc vp -$limit $limit $step" "set wr_singlescale" "set wr_vecnames" \
         "wrdata transfer.txt v(th) v(vout)" ".endc" ".end"
     set log [spicerun::run [write_deck $folder transfer.sp $lines]]
@@ -135,7 +111,7 @@ foreach corner $corners {
     foreach offset $sweep_offsets {
         lappend lines "alter @n.xsensor.nsensor\[offset\] = $offset"
         foreach delta_t $sweep_delta_ts {
-            lappend lines "alter vp dc = [expr {$delta_t / $rth}]" {*}[search_lines] "op" \
+            lappend lines "alter vp dc = [expr {$delta_t / $rth}]" {*}[search_lines $vdd] "op" \
                 "let result = v(vout)" "echo POINT $offset $delta_t \$&trim \$&result"
         }
     }
@@ -189,7 +165,7 @@ foreach corner $corners {
         set time [expr {$time + 200e-6}]
     }
     set lines [model_lines "Varith model power-step replay at $corner" $osdi $vdd $parameters]
-    lappend lines "alter vp dc = $power_calibration" {*}[search_lines] "echo RESULT trim \$&trim" \
+    lappend lines "alter vp dc = $power_calibration" {*}[search_lines $vdd] \
         "alter @vp\[pwl\] = \[ [join $points " "] \]" \
         "tran 0.1u $time 0 0.2u" "set wr_singlescale" "set wr_vecnames" \
         "wrdata replay.txt v(p) v(th) v(vout)" ".endc" ".end"

@@ -114,4 +114,10 @@ test modelparams-16 {instance parameters are written as name=value} -body {
     modelparams::instance {gain 700 lsb 0.0002}
 } -result {gain=700 lsb=0.0002}
 
+test modelparams-17 {a model deck loads the OSDI library ahead of its netlist and passes the parameters} -body {
+    set lines [modelparams::deck_head "Model title" /run/model.osdi 1.62 0.9 0.12 {gain 700 lsb 0.0002}]
+    list [lindex $lines 0] [lindex $lines 2] [lindex $lines 5] \
+        [string match "*rth=0.12 gain=700 lsb=0.0002" [lsearch -inline $lines xsensor*]] [lindex $lines end]
+} -result {{Model title} {pre_osdi /run/model.osdi} {vdd vdd 0 1.62} 1 {set num_threads=1}}
+
 cleanupTests

@@ -17,7 +17,7 @@ Varith is a calibrated differential temperature sensor for SKY130 at 1.8 V (1.62
 
 ## Results
 
-The figures below were made by `signoff run signoff/varith.toml` in the CI run of 2026-12-23 (`.ci/run` on a clean clone beside the project, on this project's 8-core machine), and a full run just before it gave the same figures. The pnp, the OTA, the gain stage and the DAC are simulated from their extracted layouts (capacitance only). The bias cell and the comparator, which are not drawn, are simulated from their schematics with junction areas and estimated wire loads. Every bench runs at tt (1.8 V, 27 °C), ss_cold (1.62 V, −20 °C) and ff_hot (1.98 V, 85 °C), with 8 fixed mismatch seeds where a row asks for them, and every whole-circuit bench loads the pin with a tester's 50 pF and 10 MΩ. The noise figure is an estimate from `.noise` with the clock stopped, since ngspice has no periodic noise analysis.
+The figures below were made by `signoff run signoff/varith.toml` on 2026-12-23, on this project's 8-core machine, and the run ended `SIGNOFF PASS`. The pnp, the OTA, the gain stage and the DAC are simulated from their extracted layouts (capacitance only). The bias cell and the comparator, which are not drawn, are simulated from their schematics with junction areas and estimated wire loads, and the sign-off command labels such mixed runs as schematic. Every bench runs at tt (1.8 V, 27 °C), ss_cold (1.62 V, −20 °C) and ff_hot (1.98 V, 85 °C), with 8 fixed mismatch seeds where a row asks for them, and every whole-circuit bench loads the pin with a tester's 50 pF and 10 MΩ. The noise figure is an estimate from `.noise` with the clock stopped, since ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -27,21 +27,35 @@ The figures below were made by `signoff run signoff/varith.toml` in the CI run o
 | Residual, 8 seeds at ΔT = −5, 0, 5 °C (`cal`) | ≤ 0.2 °C | 0.069 | 0.063 | 0.074 | met (stretch 0.1 met in all 72) |
 | Code margin, 8 seeds at ΔT = −5, 0, 5 °C (`cal`) | ≥ 1 code | 79 | 74 | 81 | met |
 | Supply power during the search (`cal`) | ≤ 350 µW | 61.8 | | | met |
-| DAC smallest step, 8 seeds (`dac`) | > 0 LSB | 0.764 | 0.754 | 0.777 | met |
+| DAC smallest step, 8 seeds (`dac`) | > 0 LSB | 0.760 | 0.727 | 0.793 | met |
 | Start-up after the supply ramp (`startup`) | ≤ 50 µs | 14.2 | 20.6 | 9.2 | met |
+| Model sensitivity against the transistors' (`model`) | ≤ 10 % | 0.84 | 1.64 | 3.17 | met |
+| Failed checks of the logic bench (`logic`, 98 checks in 18 cases) | 0 | 0 | | | met |
+| Unknown logic outputs after reset (`logic`, Icarus) | 0 | 0 | | | met |
+| Routing and DRC violations of the logic (`flow`) | 0 | 0 | | | met |
+| Worst setup slack, slow and fast corners (`flow`) | ≥ 0 ns | 2.611 | | | met |
+| Worst hold slack, slow and fast corners (`flow`) | ≥ 0 ns | 0.138 | | | met |
 | VOUT step for one code up (`sense`, own row) | −0.3 to −0.05 V | −0.138 | −0.109 | −0.156 | met |
 | Gain error of a −0.25 °C step (`cal`, own row) | ≤ 10 % | 2.02 | 1.67 | 4.01 | met |
 | Hot block ground current (`ground`, own row) | ≤ 0.015 °C | 0.00026 | 0.00031 | 0.00024 | met |
-| DAC widest step, 8 seeds (`dac`, own row) | ≤ 1.35 LSB | 1.164 | 1.152 | 1.160 | met |
+| DAC widest step, 8 seeds (`dac`, own row) | ≤ 1.35 LSB | 1.247 | 1.259 | 1.213 | met |
 | DAC error after a saturating trial (`recovery`, own row) | ≤ 0.1 step | 0.0059 | 0.0118 | 0.0009 | met |
 | Pin settling after `done`, from 0 V (`pin`, own row) | ≤ 50 µs | | 36.6 | | met |
-| Unknown logic outputs after reset (`logic`, Icarus) | 0 | 0 | | | met |
+| Chain gain as the model takes it (`model`, own row) | 400 to 1050 | 709 | 619 | 727 | met |
+| DAC half span as the model takes it (`model`, own row) | 20 to 30 mV | 25.6 | 23.4 | 29.0 | met |
+| Model code against the transistors' (`model`, own row) | ≤ 3 codes | 0 | 2 | 1 | met |
 
-Where a row has seeds, the column gives its worst sample. The residual is read at the pin from an operating point of the held code with `done` high. Its worst sample meets the 0.1 °C stretch, which needs the span of about ±25 mV and the rounding unit. The model, the logic bench around it, the logic's flow and the datasheet are not built yet. Every row and part that is not met or not built yet is listed in `signoff/pending`, which `make test` prints.
+Where a row has seeds, the column gives its worst sample. The residual is read at the pin from an operating point of the held code with `done` high. The logic and flow rows run once, since no process corner of the analog kit bears on them. The flow times its own slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) corners with a 5 % derate. Every row and part that is not met is listed in `signoff/pending`, which `make test` prints. Only one item stands there: the CPU time of one `cal` run (see Run times).
 
-The comparator's offset over 8 mismatch samples of the `comp` bench (100 kΩ on INP, 0.5 mV steps) has σ = 2.69 mV at ss_cold (−4.75 to +3.75 mV) and σ = 2.72 mV at ff_hot (−5.25 to +3.25 mV), against the 5 mV budget. It was run on the schematic with `signoff sim signoff/varith.toml comp --corner ss_cold --samples 8` and the same at ff_hot.
+The comparator's offset over 8 mismatch samples of the `comp` bench (100 kΩ on INP, 0.5 mV steps) has σ = 2.69 mV at ss_cold (−4.75 to +3.75 mV) and σ = 2.72 mV at ff_hot (−5.25 to +3.25 mV), against the 5 mV budget. It was run on the schematic with `signoff sim signoff/varith.toml comp --corner ss_cold --samples 8` and the same at ff_hot, in an earlier session, and the comparator has not changed since.
 
-The blocks were also run at the crossings of the ranges (slow and hot at 1.62 V, fast at both ends, passives against transistors). `doc/crossings.md` keeps the figures and the command.
+The blocks were also run at the crossings of the ranges (slow and hot at 1.62 V, fast at both ends, passives against transistors). `doc/crossings.md` keeps the figures and the command. The model's transfer curve, a calibration sweep over offsets and temperature differences, and the replay of the hot block's power steps at each corner are in `doc/records.md` (`make records`). `doc/datasheet.md` is the user guide for integrating the sensor.
+
+Four planted faults are `[[fault]]` entries, and the sign-off command reports each caught: `startup_never_fires` (vr_bias's start-up shut-off on the wrong node, row `startup`), `dac_sink_short` (the DAC's reference sink with three of its six series devices, row `dac_span`), `window_unsigned` (the window compared unsigned, row `logic_bench`) in `signoff/varith.toml`, and `pnp_base_open` (the pnp's base strap without contacts, LVS) in `signoff/vr_pnp.toml`.
+
+### Release
+
+`signoff run signoff/varith.toml --release` ran once on 2026-12-23, after the run above, and every row's worst figure at each corner came out the same, and ended `SIGNOFF PASS` (1301 s of wall time, with a `make records` run sharing the machine). It refused nothing: every row of the configuration is met, its three planted faults are caught, and no item of the configuration stands open. The one item in `signoff/pending`, the CPU time of a `cal` run, is a goal of the plan and not a row of the configuration, so the sign-off command does not judge it, and it stays listed as unmet.
 
 ## Layout
 
@@ -60,7 +74,7 @@ The planted layout fault `pnp_base_open` (`tests/faults/pnp_base_open.patch`) dr
 
 ## Getting started
 
-You need the sky130A PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and the Icarus co-simulation library `ivlng`, Icarus Verilog, xschem, Magic, KLayout, Tcl 8.6 with tcllib, GNU make, and the sign-off command `signoff`. The project needs `signoff` as a tool; it is installed on the machine, and only a run whose last line reads `SIGNOFF PASS` is signed off. While items stand in `signoff/pending`, the last line of the sensor's run reads `SIGNOFF OPEN` or `SIGNOFF FAIL`, and the design is not signed off.
+You need the sky130A PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models, OSDI and the Icarus co-simulation library `ivlng`, Icarus Verilog, OpenVAF, xschem, Magic, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) with OpenROAD and Yosys, Tcl 8.6 with tcllib, GNU make, GNU time, and the sign-off command `signoff`. `make plots` also needs gnuplot (Debian's `gnuplot-nox`), which CI does not use. The project needs `signoff` as a tool; it is installed on the machine, and only a run whose last line reads `SIGNOFF PASS` is signed off. While items stand in `signoff/pending`, the last line of the sensor's run reads `SIGNOFF OPEN` or `SIGNOFF FAIL`, and the design is not signed off.
 
 | Command | What it does |
 |---|---|
@@ -68,6 +82,9 @@ You need the sky130A PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code mode
 | `make test` | Runs the Tcl and Icarus tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. CI (`.ci/run`) calls it. |
 | `signoff sim signoff/varith.toml BENCH --corner CORNER` | Runs one bench at one corner while you work on a block. |
 | `make crossings` | Runs each block's shortest bench at the crossings of the ranges (outside CI). |
+| `make records` | Runs the `model` bench at tt, ss_cold and ff_hot, then the model's transfer curve, calibration sweep and power-step replay, and writes `doc/records.md` (outside CI, about 3 minutes). |
+| `make plots` | Draws the datasheet's curves in `doc/` from the records and the last `signoff run` of the sensor. |
+| `make flow` | Routes the calibration logic through the stock OpenROAD flow into `build/flow`. |
 | `make pictures` | Draws the floorplan and renders the layout pictures. |
 
 ## Cells and benches
@@ -93,8 +110,10 @@ The schematics are in `design/*.sch` and are netlisted into `build/` by the Make
 | `recovery` | deck | `recovery_step`, the DAC's current error at the decision after a trial that drives VO to its floor, in code steps. |
 | `dac` | deck | `min_step_lsb`, `max_step_lsb` over all 256 codes. |
 | `startup` | deck | `settle_us`, the latest of the bias current (to 2 %), the DAC's current and the OTA's OUT (each to half a code step), each against a separately solved conducting operating point. |
-| `logic` | Tcl command | `reset_unknowns`, the output bits left unknown by a reset with every input unknown, in Icarus. |
-| `pnp`, `ota`, `gain`, `comp` | decks | Block figures for design work, the crossings and the model. |
+| `model` | Tcl command | Runs the `pnp`, `ota`, `gain` and `dac` decks at the corner, turns their figures into the model's parameters (`lib/modelparams.tcl`), compiles `model/vr_sensor.va` with OpenVAF and runs it through OSDI, then calibrates the transistors: `sens_error_pct`, the model's own figures (`chain_gain`, `dac_span_mv`, `code_error_codes` and more) and a replay of the paper's power steps. |
+| `logic` | Tcl command | `reset_unknowns` from the Icarus reset test, then 18 cases in ngspice with vr_cal through d_cosim and the model through OSDI (a sweep of ΔT and offsets, both ends, both window edges, a load, a start during a search and after a load, a reset mid-search, an unknown comparator input): `failures`, each check against the code and flag that the model's parameters predict. |
+| `flow` | Tcl command | `flow/run.tcl` through the stock ORFS flow for sky130hd, stopping before `make lvs`, then `lib/flowreport.tcl` on its reports: `violations`, `setup_slack_ns`, `hold_slack_ns`. |
+| `pnp`, `ota`, `gain`, `comp` | decks | Block figures for design work, the crossings and the model. The `ota`, `gain` and `dac` decks take their bias from vr_bias, as in the sensor. |
 
 Each run of `cal` is one mismatch sample. Its two ngspice runs (the search, then the held code) read the same netlist with the same seed, and the bench refuses the run when the emitter ER or the bias VBN, averaged over the last trial, moved between them by more than 20 µV.
 
@@ -106,12 +125,17 @@ Each run of `cal` is one mismatch sample. Its two ngspice runs (the search, then
 | One `cal` run at tt, this design on its schematic | 51.7 s |
 | One `cal` run at tt, this design with the extracted pnp, OTA, gain stage and DAC | 75.3 s |
 | One `cal` run at tt or ss_cold inside the CI run (eight sharing) | 68.4 to 69.6 s |
-| The whole CI run (`.ci/run` on a clean clone: tests, then `signoff run` on the five configurations) | 1261 s of wall time on 8 cores |
+| One `model` run inside the full run (eight sharing) | 72.3 s at tt, 90.2 s at ss_cold, 66.9 s at ff_hot |
+| One `flow` run inside the full run (`NUM_CORES` 4) | 122.5 s |
+| The full `signoff run signoff/varith.toml` on 8 cores | 1016 s of wall time, 6790 s of CPU |
+| The whole CI run (`.ci/run` on a clean clone: tests, then `signoff run` on the five configurations) | CITIME |
 
-The three single `cal` runs ran side by side on one machine, from a clone of the first circuit and from this tree, and their `cpu_s` figures are compared here. The search now ends 3 µs after `done`, takes steps of at most 0.5 µs and reads a DAC with 887 devices in place of 1068, which brings the schematic run to 0.74 of the first circuit's. The extracted cells add the layout's dummy devices (the DAC's extracted netlist holds 1091 devices) and 2700 wiring capacitors, so the extracted run takes 1.08 times the first circuit's, and the target of half is not met. It is listed in `signoff/pending`. The CI run's time is from the run named above, on this machine. A machine with two cores was not tried, and it would need several times as long.
+The `model` and `flow` times are the `cpu_s` figures that each prints, from the kernel's counters for the bench and the simulations it waited for. The three single `cal` runs ran side by side on one machine, from a clone of the first circuit and from this tree, and their `cpu_s` figures are compared here. The search now ends 3 µs after `done`, takes steps of at most 0.5 µs and reads a DAC with 887 devices in place of 1068, which brings the schematic run to 0.74 of the first circuit's. The extracted cells add the layout's dummy devices (the DAC's extracted netlist holds 1091 devices) and 2700 wiring capacitors, so the extracted run takes 1.08 times the first circuit's, and the target of half is not met. It is listed in `signoff/pending`. The CI run's time is from the run named above, on this machine. A machine with two cores was not tried, and it would need several times as long.
 
 ## Documents
 
 - `doc/design_review.rst` keeps the faults found in the plan and in its changes, their fixes and the runs that cover them.
 - `doc/failures.md` keeps each design failure met, with its cause and fix.
 - `doc/crossings.md` keeps the figures of the crossings run.
+- `doc/records.md` keeps the model's records over corners, and is written by `make records`.
+- `doc/datasheet.md` is the user guide, with its curves drawn by `doc/plots.tcl`.

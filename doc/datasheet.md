@@ -142,11 +142,11 @@ The parameters are those of the `model` runs in the full run above, and `doc/rec
 
 ![Transfer curve](transfer.png)
 
-The transfer curve of the model around the calibrated point at each corner (`make records`, then `make plots`). VOUT is linear from about −0.4 to +0.45 °C around the point at which it was calibrated, and a larger difference needs a new calibration.
+The transfer curve of the model around the calibrated point at each corner (`make records`, then `make plots`). VOUT is linear from about −0.4 to +0.5 °C around the point at which it was calibrated, and a larger difference needs a new calibration.
 
 ![Residual](residual.png)
 
-The calibration residual of every mismatch seed at each corner and temperature difference, from the whole transistor circuit (`cal` bench in the same run). The dashed line is the limit of the specification, 0.2 °C, and the dotted line the stretch goal of 0.1 °C.
+The calibration residual of every mismatch seed at each corner and temperature difference, from the whole transistor circuit (`cal` bench in the same run). The dashed line is the limit of the specification, 0.2 °C, and the dash-dotted line the stretch goal of 0.1 °C.
 
 ![Power-step replay](replay.png)
 

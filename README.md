@@ -55,7 +55,7 @@ Four planted faults are `[[fault]]` entries, and the sign-off command reports ea
 
 ### Release
 
-`signoff run signoff/varith.toml --release` ran once on 2026-12-23, after the run above, and every row's worst figure at each corner came out the same, and ended `SIGNOFF PASS` (1301 s of wall time, with a `make records` run sharing the machine). It refused nothing: every row of the configuration is met, its three planted faults are caught, and no item of the configuration stands open. The one item in `signoff/pending`, the CPU time of a `cal` run, is a goal of the plan and not a row of the configuration, so the sign-off command does not judge it, and it stays listed as unmet.
+`signoff run signoff/varith.toml --release` ran once on 2026-12-23, after the run above, and ended `SIGNOFF PASS` (1301 s of wall time, with a `make records` run sharing the machine). Every row's worst figure at each corner came out as in the table. It refused nothing: every row of the configuration is met, its three planted faults are caught, and no item of the configuration stands open. The one item in `signoff/pending`, the CPU time of a `cal` run, is a goal of the plan and not a row of the configuration, so the sign-off command does not judge it, and it stays listed as unmet. The release run began before one last change to the `model` bench, which moved the lines that open a model deck into `lib/modelparams.tcl`. A `model` run at tt after that change gave the same figures, and the CI run below ran the final tree.
 
 ## Layout
 
@@ -128,9 +128,9 @@ Each run of `cal` is one mismatch sample. Its two ngspice runs (the search, then
 | One `model` run inside the full run (eight sharing) | 72.3 s at tt, 90.2 s at ss_cold, 66.9 s at ff_hot |
 | One `flow` run inside the full run (`NUM_CORES` 4) | 122.5 s |
 | The full `signoff run signoff/varith.toml` on 8 cores | 1016 s of wall time, 6790 s of CPU |
-| The whole CI run (`.ci/run` on a clean clone: tests, then `signoff run` on the five configurations) | CITIME |
+| The whole CI run (`.ci/run` on a clean clone: tests, then `signoff run` on the five configurations) | 1365 s of wall time on 8 cores |
 
-The `model` and `flow` times are the `cpu_s` figures that each prints, from the kernel's counters for the bench and the simulations it waited for. The three single `cal` runs ran side by side on one machine, from a clone of the first circuit and from this tree, and their `cpu_s` figures are compared here. The search now ends 3 µs after `done`, takes steps of at most 0.5 µs and reads a DAC with 887 devices in place of 1068, which brings the schematic run to 0.74 of the first circuit's. The extracted cells add the layout's dummy devices (the DAC's extracted netlist holds 1091 devices) and 2700 wiring capacitors, so the extracted run takes 1.08 times the first circuit's, and the target of half is not met. It is listed in `signoff/pending`. The CI run's time is from the run named above, on this machine. A machine with two cores was not tried, and it would need several times as long.
+The `model` and `flow` times are the `cpu_s` figures that each prints, from the kernel's counters for the bench and the simulations it waited for. The three single `cal` runs ran side by side on one machine, from a clone of the first circuit and from this tree, and their `cpu_s` figures are compared here. The search now ends 3 µs after `done`, takes steps of at most 0.5 µs and reads a DAC with 887 devices in place of 1068, which brings the schematic run to 0.74 of the first circuit's. The extracted cells add the layout's dummy devices (the DAC's extracted netlist holds 1091 devices) and 2700 wiring capacitors, so the extracted run takes 1.08 times the first circuit's, and the target of half is not met. It is listed in `signoff/pending`. The CI run's time is from `.ci/run` on a clean clone of the tree of 2026-12-23 with an empty HOME, on this machine, and it ended with every configuration at SIGNOFF PASS and 132 tests passed. A machine with two cores was not tried, and it would need several times as long.
 
 ## Documents
 

@@ -73,7 +73,7 @@ The test modes of the reference paper (Testing RF Circuits With True Non-Intrusi
 
 1. Mode DC-TS: with the hot block off, calibrate and read the code. A code outside its window marks a faulty sensor. The calibrated point sits at VREF, and the residual (below) is the distance left.
 2. Mode DC-TS-CUT: turn the hot block on, wait for its temperature to settle (at least 75 µs, five time constants of the model's thermal RC), and calibrate again. The code moves up by the hot pnp's temperature rise times the slope over the LSB, about 9 codes per °C (8.2 at ff_hot to 9.4 at ss_cold). A code that does not move, or moves outside the window you set from the hot block's corners, marks a faulty block.
-3. Mode RF: keep the DC-TS-CUT code (or `load` it back), apply the RF stimulus and read VOUT. A good drop of the hot block's power lowers VOUT by the sensitivity times the temperature drop. The model's replay of the paper's good drops of 0.9 to 1.7 mW gives a VOUT change of −0.11 to −0.27 V over the three corners (table below), well inside VOUT's linear range.
+3. Mode RF: keep the DC-TS-CUT code (or `load` it back), apply the RF stimulus and read VOUT. A good drop of the hot block's power lowers VOUT by the sensitivity times the temperature drop. The model's replay of the paper's good drops of 0.9 to 1.7 mW gives a VOUT change of −0.11 to −0.27 V over the three corners (`doc/records.md`), well inside VOUT's linear range.
 
 ## Characteristics
 

@@ -75,40 +75,36 @@ proc modelparams::derive {figures} {
             }
         }
     }
-    set figure [dict create]
-    dict for {name value} $figures {
-        dict set figure $name $value
-    }
 
     # Check the signs, since every one of them flips the model's sense
     foreach name {slope_mv_per_c chain_gain input_uv_per_na settle_us span_ua switch_kohm_max
             emitter_ua rout_kohm} {
-        if {[dict get $figure $name] <= 0} {
-            error "modelparams: $name is [dict get $figure $name], but it must be positive"
+        if {[dict get $figures $name] <= 0} {
+            error "modelparams: $name is [dict get $figures $name], but it must be positive"
         }
     }
-    if {[dict get $figure vout_low] >= [dict get $figure vout_high]} {
-        error "modelparams: the linear range [dict get $figure vout_low] to\
-            [dict get $figure vout_high] V is empty or reversed"
+    if {[dict get $figures vout_low] >= [dict get $figures vout_high]} {
+        error "modelparams: the linear range [dict get $figures vout_low] to\
+            [dict get $figures vout_high] V is empty or reversed"
     }
 
     # Convert to the model's units
-    set slope [expr {[dict get $figure slope_mv_per_c] * 1e-3
-        - $k_over_q * log([dict get $figure emitter_ua] / $pnp_bench_ua)}]
-    set step_na [expr {[dict get $figure span_ua] * 1e3 / 255.0}]
-    set lsb [expr {$step_na * [dict get $figure input_uv_per_na] * 1e-6}]
-    set tau [expr {[dict get $figure settle_us] * 1e-6 / log(100.0)}]
+    set slope [expr {[dict get $figures slope_mv_per_c] * 1e-3
+        - $k_over_q * log([dict get $figures emitter_ua] / $pnp_bench_ua)}]
+    set step_na [expr {[dict get $figures span_ua] * 1e3 / 255.0}]
+    set lsb [expr {$step_na * [dict get $figures input_uv_per_na] * 1e-6}]
+    set tau [expr {[dict get $figures settle_us] * 1e-6 / log(100.0)}]
     return [dict create \
         slope_hot $slope \
         slope_ref $slope \
-        gain [dict get $figure chain_gain] \
-        offset [expr {-[dict get $figure offset_mv] * 1e-3}] \
+        gain [dict get $figures chain_gain] \
+        offset [expr {-[dict get $figures offset_mv] * 1e-3}] \
         tau $tau \
-        r_out [expr {[dict get $figure rout_kohm] * 1e3}] \
+        r_out [expr {[dict get $figures rout_kohm] * 1e3}] \
         lsb $lsb \
-        vlin_lo [dict get $figure vout_low] \
-        vlin_hi [dict get $figure vout_high] \
-        r_on [expr {[dict get $figure switch_kohm_max] * 1e3}]]
+        vlin_lo [dict get $figures vout_low] \
+        vlin_hi [dict get $figures vout_high] \
+        r_on [expr {[dict get $figures switch_kohm_max] * 1e3}]]
 }
 
 # Instance parameters for the model's line in a deck.

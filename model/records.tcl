@@ -56,15 +56,6 @@ proc search_lines {vdd} {
     return [list "alter vdone = 0" {*}[sensorbench::search_control $vdd $vref]]
 }
 
-# Write a deck from its lines and return its path
-proc write_deck {folder name lines} {
-    set path [file join $folder $name]
-    set channel [open $path w]
-    puts $channel [join $lines "\n"]
-    close $channel
-    return $path
-}
-
 # Compile the model once
 set osdi [file join $records vr_sensor.osdi]
 puts "records: compiling model/vr_sensor.va"
@@ -87,7 +78,7 @@ foreach corner $corners {
     lappend lines {*}[search_lines $vdd] \
         "dc vp -$limit $limit $step" "set wr_singlescale" "set wr_vecnames" \
         "wrdata transfer.txt v(th) v(vout)" ".endc" ".end"
-    set log [spicerun::run [write_deck $folder transfer.sp $lines]]
+    set log [spicerun::run [sensorbench::write $folder transfer.sp [join $lines "\n"]]]
     set transfer [wrdata::read [file join $folder transfer.txt]]
     set temperatures [wrdata::vector $transfer v(th)]
     set outputs [wrdata::vector $transfer v(vout)]
@@ -116,7 +107,7 @@ foreach corner $corners {
         }
     }
     lappend lines ".endc" ".end"
-    set log [spicerun::run [write_deck $folder sweep.sp $lines]]
+    set log [spicerun::run [sensorbench::write $folder sweep.sp [join $lines "\n"]]]
     set points {}
     foreach line [split $log "\n"] {
         if {[regexp {^POINT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> offset delta_t trim vout]} {
@@ -169,7 +160,7 @@ foreach corner $corners {
         "alter @vp\[pwl\] = \[ [join $points " "] \]" \
         "tran 0.1u $time 0 0.2u" "set wr_singlescale" "set wr_vecnames" \
         "wrdata replay.txt v(p) v(th) v(vout)" ".endc" ".end"
-    spicerun::run [write_deck $folder replay.sp $lines]
+    spicerun::run [sensorbench::write $folder replay.sp [join $lines "\n"]]
     set replay [wrdata::read [file join $folder replay.txt]]
     set times [wrdata::vector $replay time]
     set outputs [wrdata::vector $replay v(vout)]

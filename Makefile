@@ -4,7 +4,7 @@ CELLS := vr_pnp vr_ota vr_dac vr_gain vr_comp vr_bias
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN := vr_pnp vr_ota vr_gain vr_dac
+DRAWN := vr_pnp vr_ota vr_gain vr_dac vr_bias vr_comp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 

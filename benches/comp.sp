@@ -8,7 +8,7 @@ vref ref_src 0 dc 0.9
 rref ref_src inn 1k
 cwire_inn inn 0 30f
 
-* Clock through the kit inverter, as in the sensor
+* Clock through a kit inverter
 * The comparator decides while the bench clock is low, from 5 us on every 10 us.
 vclk clk_src 0 pulse({vdd} 0 5u 1n 1n 4.999u 10u)
 rclk clk_src clk 1k

@@ -2,7 +2,7 @@ Varith calibration DAC code steps
 
 * supply and the sensor's bias
 vdd vdd 0 {vdd}
-xbias vdd 0 vbp vbn vr_bias
+xbias vdd 0 0 vbp vbn vr_bias
 
 * trim bits, T7..T0 = u from the swept code
 .func trimbit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
@@ -24,7 +24,7 @@ rt5 t5_source t5 1k
 rt6 t6_source t6 1k
 rt7 t7_source t7 1k
 
-xdac vdd 0 vbp t0 t1 t2 t3 t4 t5 t6 t7 0 ia ib vr_dac
+xdac vdd 0 vbp 0 t0 t1 t2 t3 t4 t5 t6 t7 0 ia ib vr_dac
 
 * OTA mirror loads, lvt as in vr_ota, W*L = 200 um2
 via ia out 0

@@ -10,7 +10,7 @@ ireference vbp 0 1u
 
 * every trim bit on one code line, rounding unit off
 vcode code 0 0
-xdac vdd 0 vbp code code code code code code code code 0 ia ib vr_dac
+xdac vdd 0 vbp 0 code code code code code code code code 0 ia ib vr_dac
 
 * outputs held near the OTA's drains
 vhold hold 0 {vdd - 0.55}

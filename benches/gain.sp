@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 vsense vdd vdd_gain 0
 
 * bias as in the sensor, outside vsense
-xbias vdd 0 vbp vbn vr_bias
+xbias vdd 0 0 vbp vbn vr_bias
 
 * input at the OTA's OUT level through 1 kOhm
 vin drive 0 dc 1.2 pulse(1.2 1.2 10u 1n 1n 1 2)

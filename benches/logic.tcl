@@ -13,10 +13,12 @@ puts "logic: compiling the reset test"
 exec iverilog -g2012 -o $image [file join $root rtl vr_cal.sv] [file join $root benches vr_cal_reset_tb.sv]
 set output [exec vvp -n $image 2>@1]
 puts $output
-if {![regexp -line {^reset_unknowns = (\d+)$} $output -> unknowns]} {
-    puts stderr "logic: the reset test printed no count of unknown bits"
+if {[catch {logicbench::reset_counts $output} counts]} {
+    puts stderr "logic: $counts"
     exit 1
 }
+set unknowns [dict get $counts reset_unknowns]
+set wake_failures [dict get $counts wake_failures]
 
 # Model at the typical corner, as the model bench takes it from the block benches
 set vdd 1.8
@@ -77,7 +79,7 @@ proc case_deck {case} {
         lappend power_points $time [lindex $power_points end] [expr {$time + 1e-9}] [expr {$delta_t / $rth}]
     }
     lappend power_points 1 [lindex $power_points end]
-    set inputs {dwh7 dwh6 dwh5 dwh4 dwh3 dwh2 dwh1 dwh0 dwl7 dwl6 dwl5 dwl4 dwl3 dwl2 dwl1 dwl0}
+    set inputs {dpd dwh7 dwh6 dwh5 dwh4 dwh3 dwh2 dwh1 dwh0 dwl7 dwl6 dwl5 dwl4 dwl3 dwl2 dwl1 dwl0}
     lappend inputs dci7 dci6 dci5 dci4 dci3 dci2 dci1 dci0 dload dcmp dstart drst dclk
     set levels [sensorbench::levels [dict get $case win_lo] [dict get $case win_hi] [dict get $case code_in]]
     set reset_points [list 0 0 1e-6 0 1.001e-6 $vdd]
@@ -93,7 +95,8 @@ proc case_deck {case} {
         "vclk clk_source 0 pulse(0 $vdd 5u 1n 1n 5u 10u)" "rclk clk_source clk 1k" \
         "vrst rst_n 0 pwl([join $reset_points " "])" \
         "vstart start 0 [pulses [dict get $case starts]]" \
-        "vload load 0 [pulses [dict get $case loads]]" ""]
+        "vload load 0 [pulses [dict get $case loads]]" \
+        "vpd pd 0 [pulses [dict get $case power_downs]]" ""]
 
     # Hold the comparator's input at mid-supply where the case asks for an unknown.
     # Only this bridge has a band that reads as unknown, because a clock passing
@@ -105,9 +108,9 @@ proc case_deck {case} {
         lappend lines "bcmp cmp_logic 0 v = v(cmp)"
     }
     lappend lines \
-        "aadc \[$levels load\] \[[lrange $inputs 0 24]\] to_logic" \
+        "aadc \[$levels load\] \[[lrange $inputs 1 25]\] to_logic" \
         "acmp \[cmp_logic\] \[dcmp\] to_logic_unknown" \
-        "actl \[start rst_n clk\] \[dstart drst dclk\] to_logic" \
+        "actl \[pd start rst_n clk\] \[dpd dstart drst dclk\] to_logic" \
         ".model to_logic adc_bridge(in_low=$half in_high=$half)" \
         ".model to_logic_unknown adc_bridge(in_low=[expr {0.3 * $vdd}] in_high=[expr {0.7 * $vdd}])" \
         "alogic \[$inputs\] \[dwin ddone dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0\] search" \
@@ -139,7 +142,7 @@ proc expect_search {delta_t offset win_lo win_hi} {
 # Build one case with its checks
 proc make_case {name delta_t offset args} {
     set case [dict create name $name delta_t $delta_t offset $offset win_lo -100 win_hi 100 \
-        code_in 0 starts {2e-6 8e-6} resets {} loads {} unknown {} steps {} end 90e-6 checks {}]
+        code_in 0 starts {2e-6 8e-6} resets {} loads {} power_downs {} unknown {} steps {} end 90e-6 checks {}]
     foreach {key value} $args {
         dict set case $key $value
     }
@@ -207,8 +210,28 @@ lappend cases [make_case unknown 5 $offset starts {2e-6 8e-6 92e-6 98e-6} unknow
     checks [list 88e-6 [dict create done 1 trim $partial trim_mask 11100000] \
         178e-6 $expected]]
 
+# Power down in the middle of a search while the threshold moves, then start
+# at the seventh edge after pd falls
+set offset [nudged_offset 5 0]
+set asleep [dict create trim 10000000 code 00000000 done 0 win 0]
+lappend cases [make_case power_down -2 $offset power_downs {41e-6 62e-6} steps {50e-6 5} \
+    starts {2e-6 8e-6 122e-6 128e-6} end 210e-6 \
+    checks [list 42e-6 $asleep 61e-6 $asleep 88e-6 {trim 10000000 done 0} 118e-6 {trim 10000000 done 0} \
+        203e-6 {done 0} 208e-6 [expect_search 5 $offset -100 100]]]
+
+# Start at the first edge after pd falls, which the wake-up time ignores, then
+# at the seventh
+set offset [nudged_offset 2 0]
+lappend cases [make_case start_after_power_down 2 $offset power_downs {0.5e-6 11e-6} \
+    starts {12e-6 18e-6 72e-6 78e-6} end 160e-6 \
+    checks [list 6e-6 $asleep 28e-6 {trim 10000000 done 0} 68e-6 {trim 10000000 done 0} \
+        153e-6 {done 0} 158e-6 [expect_search 2 $offset -100 100]]]
+
 # Run every case and compare each check
-set failures 0
+if {$wake_failures > 0} {
+    puts "logic: FAILED $wake_failures wake-up checks of the reset test"
+}
+set failures $wake_failures
 set checks 0
 set vectors {win done c7 c6 c5 c4 c3 c2 c1 c0 d7 d6 d5 d4 d3 d2 d1 d0}
 foreach case $cases {

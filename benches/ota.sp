@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 vsense vdd vdd_blocks 0
 
 * bias as in the sensor, outside vsense
-xbias vdd 0 vbp vbn vr_bias
+xbias vdd 0 0 vbp vbn vr_bias
 
 * sensing pair, bases on their own quiet lines, hot emitter current through vemit
 xq_hot eh_pnp bh 0 vr_pnp

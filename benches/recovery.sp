@@ -2,7 +2,7 @@ Varith DAC recovery after a trial that saturates VO
 
 * Supply and bias
 vdd vdd 0 {vdd}
-xbias vdd 0 vbp vbn vr_bias
+xbias vdd 0 0 vbp vbn vr_bias
 
 * Sensing pair, OTA, gain stage with the switch open
 xq_hot eh 0 0 vr_pnp
@@ -20,7 +20,7 @@ xcomp vdd 0 0 vo inn cmp vr_comp
 * DAC, its currents read by 0 V sources
 via ia out 0
 vib ib dh 0
-xdac vdd 0 vbp t0 t1 t2 t3 t4 t5 t6 t7 0 ia ib vr_dac
+xdac vdd 0 vbp 0 t0 t1 t2 t3 t4 t5 t6 t7 0 ia ib vr_dac
 
 * Codes: u = 128 to 20 us, 255 for one half period, then 129
 vt7 t7 0 {vdd}

@@ -7,7 +7,7 @@ rsupply ramp vdd 10
 vbias ramp bias_vdd dc 0
 
 * Bias under test
-xbias bias_vdd 0 vbp vbn vr_bias
+xbias bias_vdd 0 0 vbp vbn vr_bias
 
 * Sensing pair and OTA
 xq_hot eh 0 0 vr_pnp
@@ -15,7 +15,7 @@ xq_ref er 0 0 vr_pnp
 xota vdd 0 vbp vbn eh er dh out vr_ota
 
 * DAC at mid code, as after reset, its output currents read by 0 V sources
-xdac vdd 0 vbp 0 0 0 0 0 0 0 vdd 0 ia ib vr_dac
+xdac vdd 0 vbp 0 0 0 0 0 0 0 0 vdd 0 ia ib vr_dac
 via ia out 0
 vib ib dh 0
 

@@ -1,10 +1,23 @@
-# Sensor start-up time
+# Sensor start-up and wake-up time
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib wrdata.tcl]
 source [file join $root lib settle.tcl]
 
+# The start-up deck ends its supply ramp at 10 us; the wake-up deck releases PD at
+# 20 us and passes that time and its files' prefix as arguments.
 set ramp_end 10e-6
+set prefix startup
+if {$argc == 2} {
+    lassign $argv ramp_end prefix
+} elseif {$argc != 0} {
+    puts stderr "usage: tclsh benches/startup_post.tcl ?EVENT_S PREFIX?"
+    exit 2
+}
+if {![string is double -strict $ramp_end] || $ramp_end <= 0} {
+    puts stderr "startup_post: event time '$ramp_end' is not a positive number"
+    exit 2
+}
 
 # Quantities that must settle: name, operating point column, ramp column, the
 # window that a conducting operating point must lie in, and the settling band.
@@ -27,8 +40,8 @@ set folder $env(SIGNOFF_DIR)
 
 # Read the operating point and the supply ramp
 if {[catch {
-    set point [wrdata::read [file join $folder startup_op.txt]]
-    set ramp [wrdata::read [file join $folder startup_tran.txt]]
+    set point [wrdata::read [file join $folder ${prefix}_op.txt]]
+    set ramp [wrdata::read [file join $folder ${prefix}_tran.txt]]
     set times [wrdata::vector $ramp time]
 } message]} {
     puts stderr "startup_post: $message"

@@ -3,13 +3,14 @@
 
 // One input and one output vector, because d_cosim maps ports by position.
 module vr_cal_cosim (
-    input  logic [28:0] inputs,
+    input  logic [29:0] inputs,
     output logic [17:0] outputs
 );
 
     vr_cal search (
         .clk       (inputs[0]),
         .rst_n     (inputs[1]),
+        .pd        (inputs[29]),
         .start     (inputs[2]),
         .cmp       (inputs[3]),
         .load      (inputs[4]),

@@ -5,6 +5,7 @@ module vr_cal_reset_tb;
 
     logic       clk = 1'bx;
     logic       rst_n = 1'bx;
+    logic       pd = 1'bx;
     logic       start = 1'bx;
     logic       cmp = 1'bx;
     logic       load = 1'bx;
@@ -16,6 +17,7 @@ module vr_cal_reset_tb;
     logic       done;
     logic       in_window;
     integer     unknowns = 0;
+    integer     wake_failures = 0;
 
     vr_cal dut (.*);
 
@@ -31,6 +33,33 @@ module vr_cal_reset_tb;
         $display("%s: in_window %b done %b code %b trim %b", when, in_window, done, code, trim);
     endtask
 
+    // Give one clock period, rising edge in the middle, inputs changed while low
+    task automatic period;
+        #5 clk = 1'b1;
+        #5 clk = 1'b0;
+    endtask
+
+    // Compare trim and done with what a step should leave
+    task automatic expect_state(input string when, input logic [7:0] want_trim, input logic want_done);
+        if (trim !== want_trim || done !== want_done) begin
+            $display("wake-up FAILED %s: trim %b done %b, expected trim %b done %b",
+                when, trim, done, want_trim, want_done);
+            wake_failures++;
+        end else begin
+            $display("wake-up %s: trim %b done %b as expected", when, trim, done);
+        end
+    endtask
+
+    // Drive every input but the clock and the resets to a known idle level
+    task automatic idle_inputs;
+        start = 1'b0;
+        load = 1'b0;
+        cmp = 1'b0;
+        code_in = 8'd5;
+        win_lo = 8'hf6;
+        win_hi = 8'h0a;
+    endtask
+
     initial begin
         // Assert reset with every other input unknown and no clock edge
         #3 rst_n = 1'b0;
@@ -43,6 +72,80 @@ module vr_cal_reset_tb;
         end
         count("reset, clock running");
 
+        // Leave reset powered up and start a search
+        #5 clk = 1'b0;
+        pd = 1'b0;
+        idle_inputs();
+        rst_n = 1'b1;
+        start = 1'b1;
+        period();
+        start = 1'b0;
+        period();
+        period();
+
+        // Power down in the middle of the search with every other input unknown
+        {start, load, cmp, code_in, win_lo, win_hi} = 'x;
+        #1 pd = 1'b1;
+        #1 count("power-down mid-search, inputs unknown");
+        repeat (3) period();
+        count("power-down, clock running");
+
+        // Wake up: start is ignored at the first and the sixth edge. With cmp low
+        // a search takes trim from 128 to 64 on the edge after its start.
+        idle_inputs();
+        pd = 1'b0;
+        #1 count("after power-down");
+        start = 1'b1;
+        period();
+        start = 1'b0;
+        period();
+        expect_state("start at the first edge", 8'd128, 1'b0);
+        repeat (3) period();
+        start = 1'b1;
+        period();
+        start = 1'b0;
+        period();
+        expect_state("start at the sixth edge", 8'd128, 1'b0);
+
+        // Power down briefly without a clock edge, then start at the seventh edge
+        #1 pd = 1'b1;
+        #1 pd = 1'b0;
+        repeat (6) period();
+        start = 1'b1;
+        period();
+        start = 1'b0;
+        period();
+        expect_state("start at the seventh edge", 8'd64, 1'b0);
+        count("search after wake-up");
+
+        // Power down again with rst_n pulsed low inside it. Load is ignored for
+        // six edges and taken at the seventh.
+        #1 pd = 1'b1;
+        #1 rst_n = 1'b0;
+        period();
+        rst_n = 1'b1;
+        period();
+        pd = 1'b0;
+        load = 1'b1;
+        repeat (6) begin
+            period();
+            expect_state("load in the wake-up time", 8'd128, 1'b0);
+        end
+        period();
+        load = 1'b0;
+        expect_state("load at the seventh edge", 8'd133, 1'b1);
+        count("load after wake-up");
+
+        // A reset alone leaves no wake-up time
+        #1 rst_n = 1'b0;
+        #1 rst_n = 1'b1;
+        start = 1'b1;
+        period();
+        start = 1'b0;
+        period();
+        expect_state("start at the first edge after a reset", 8'd64, 1'b0);
+
+        $display("wake_failures = %0d", wake_failures);
         $display("reset_unknowns = %0d", unknowns);
         $finish;
     end

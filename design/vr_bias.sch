@@ -9,7 +9,8 @@ C {devices/iopin.sym} -400 -120 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -90 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -400 -60 0 0 {name=p3 lab=VBP}
 C {devices/iopin.sym} -400 -30 0 0 {name=p4 lab=VBN}
-T {Beta multiplier, 1 uA per branch at tt, start-up off once VBN rises} -400 -160 0 0 0.25 0.25 {}
+C {devices/ipin.sym} -400 0 0 0 {name=p5 lab=PD}
+T {Beta multiplier, 1 uA per branch at tt, start-up off once VBN rises, PD high stops all} -400 -160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M3
 W=4
 L=4
@@ -176,11 +177,11 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 30 2 0 {name=l32 sig_type=std_logic lab=PULLMID}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l33 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l33 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 820 -30 2 0 {name=l34 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 0 2 0 {name=l35 sig_type=std_logic lab=VDD}
 T {M5 W=0.42 L=15} 870 -20 0 0 0.2 0.2 {}
-T {weak pull-up, long L keeps it near 0.36 uA, std vt as the convention fixes} 870 0 0 0 0.15 0.15 {}
+T {weak pull-up, long L keeps it near 0.36 uA, gate on PD opens the branch in power-down} 870 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=M6
 W=0.42
 L=15
@@ -241,16 +242,104 @@ C {devices/lab_pin.sym} 820 430 2 0 {name=l46 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 400 2 0 {name=l47 sig_type=std_logic lab=VSS}
 T {M8 W=1 L=0.5} 870 380 0 0 0.2 0.2 {}
 T {pulls VBP down fast against the DAC gates, std vt as the convention fixes} 870 400 0 0 0.15 0.15 {}
-T {Wire loads, estimated from the routing length} 1150 -200 0 0 0.3 0.3 {}
-C {devices/capa.sym} 1170 -120 0 0 {name=CW0 m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1170 -150 0 0 {name=lw0a sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 1170 -90 0 0 {name=lw0b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1290 -120 0 0 {name=CW1 m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1290 -150 0 0 {name=lw1a sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1290 -90 0 0 {name=lw1b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1410 -120 0 0 {name=CW2 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1410 -150 0 0 {name=lw2a sig_type=std_logic lab=DEGEN}
-C {devices/lab_pin.sym} 1410 -90 0 0 {name=lw2b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1530 -120 0 0 {name=CW3 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1530 -150 0 0 {name=lw3a sig_type=std_logic lab=START}
-C {devices/lab_pin.sym} 1530 -90 0 0 {name=lw3b sig_type=std_logic lab=VSS}
+T {Power-down} 1150 200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M9
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 270 2 0 {name=lm9d sig_type=std_logic lab=START}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=lm9g sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 1220 330 2 0 {name=lm9s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 300 2 0 {name=lm9b sig_type=std_logic lab=VSS}
+T {M9 W=0.42 L=0.5} 1270 280 0 0 0.2 0.2 {}
+T {holds START low in power-down, so M8 cannot fight M10} 1270 300 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 450 0 0 {name=M10
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 480 2 0 {name=lm10d sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 1180 450 0 0 {name=lm10g sig_type=std_logic lab=PD_B}
+C {devices/lab_pin.sym} 1220 420 2 0 {name=lm10s sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 450 2 0 {name=lm10b sig_type=std_logic lab=VDD}
+T {M10 W=1 L=0.15} 1270 430 0 0 0.2 0.2 {}
+T {pulls VBP to VDD, so every pfet source stops} 1270 450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M11
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 570 2 0 {name=lm11d sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=lm11g sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 1220 630 2 0 {name=lm11s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 600 2 0 {name=lm11b sig_type=std_logic lab=VSS}
+T {M11 W=1 L=0.15} 1270 580 0 0 0.2 0.2 {}
+T {pulls VBN to VSS, so every nfet sink stops} 1270 600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 750 0 0 {name=M12
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 780 2 0 {name=lm12d sig_type=std_logic lab=PD_B}
+C {devices/lab_pin.sym} 1180 750 0 0 {name=lm12g sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 1220 720 2 0 {name=lm12s sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 750 2 0 {name=lm12b sig_type=std_logic lab=VDD}
+T {M12 W=0.84 L=0.15} 1270 730 0 0 0.2 0.2 {}
+T {inverter for M10, minimum size} 1270 750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 850 0 0 {name=M13
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 820 2 0 {name=lm13d sig_type=std_logic lab=PD_B}
+C {devices/lab_pin.sym} 1180 850 0 0 {name=lm13g sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 1220 880 2 0 {name=lm13s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 850 2 0 {name=lm13b sig_type=std_logic lab=VSS}
+T {M13 W=0.42 L=0.15} 1270 830 0 0 0.2 0.2 {}
+T {inverter for M10, minimum size} 1270 850 0 0 0.15 0.15 {}

@@ -172,8 +172,8 @@ C {devices/lab_pin.sym} 620 180 2 0 {name=l31 sig_type=std_logic lab=NI}
 C {devices/lab_pin.sym} 620 150 2 0 {name=l32 sig_type=std_logic lab=VSS}
 T {M5 W=1 L=0.3} 670 130 0 0 0.2 0.2 {}
 T {latch nfet, matches M4, std vt, 1.8 V leaves headroom} 670 150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M2
-W=6
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M2A
+W=1.5
 L=1
 nf=1
 mult=1
@@ -190,10 +190,10 @@ C {devices/lab_pin.sym} 420 270 2 0 {name=l33 sig_type=std_logic lab=PI}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l34 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 420 330 2 0 {name=l35 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 420 300 2 0 {name=l36 sig_type=std_logic lab=VSS}
-T {M2 W=6 L=1} 470 280 0 0 0.2 0.2 {}
-T {input, W*L=6 for offset sigma under 5 mV, std vt, 1.8 V leaves headroom} 470 300 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M3
-W=6
+T {M2A W=1.5 L=1} 470 280 0 0 0.2 0.2 {}
+T {input, W*L=6 in four quarters for offset sigma under 5 mV, std vt, 1.8 V leaves headroom} 470 300 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M3A
+W=1.5
 L=1
 nf=1
 mult=1
@@ -210,10 +210,130 @@ C {devices/lab_pin.sym} 620 270 2 0 {name=l37 sig_type=std_logic lab=NI}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l38 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 620 330 2 0 {name=l39 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 620 300 2 0 {name=l40 sig_type=std_logic lab=VSS}
-T {M3 W=6 L=1} 670 280 0 0 0.2 0.2 {}
-T {input, matches M2, std vt, 1.8 V leaves headroom} 670 300 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 450 0 0 {name=M1
-W=2
+T {M3A W=1.5 L=1} 670 280 0 0 0.2 0.2 {}
+T {input, matches M2A, std vt, 1.8 V leaves headroom} 670 300 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M2B
+W=1.5
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 270 2 0 {name=l128 sig_type=std_logic lab=PI}
+C {devices/lab_pin.sym} 780 300 0 0 {name=l129 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 820 330 2 0 {name=l130 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 820 300 2 0 {name=l131 sig_type=std_logic lab=VSS}
+T {M2B W=1.5 L=1} 870 280 0 0 0.2 0.2 {}
+T {quarter of M2, common centroid with M3} 870 300 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=M3B
+W=1.5
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 270 2 0 {name=l132 sig_type=std_logic lab=NI}
+C {devices/lab_pin.sym} 980 300 0 0 {name=l133 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 1020 330 2 0 {name=l134 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 1020 300 2 0 {name=l135 sig_type=std_logic lab=VSS}
+T {M3B W=1.5 L=1} 1070 280 0 0 0.2 0.2 {}
+T {quarter of M3, matches M2B} 1070 300 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 750 0 0 {name=M2C
+W=1.5
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 720 2 0 {name=l140 sig_type=std_logic lab=PI}
+C {devices/lab_pin.sym} 380 750 0 0 {name=l141 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 420 780 2 0 {name=l142 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 420 750 2 0 {name=l143 sig_type=std_logic lab=VSS}
+T {M2C W=1.5 L=1} 470 730 0 0 0.2 0.2 {}
+T {quarter of M2, common centroid with M3} 470 750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 750 0 0 {name=M3C
+W=1.5
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 720 2 0 {name=l144 sig_type=std_logic lab=NI}
+C {devices/lab_pin.sym} 580 750 0 0 {name=l145 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 620 780 2 0 {name=l146 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 620 750 2 0 {name=l147 sig_type=std_logic lab=VSS}
+T {M3C W=1.5 L=1} 670 730 0 0 0.2 0.2 {}
+T {quarter of M3, matches M2C} 670 750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 750 0 0 {name=M2D
+W=1.5
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 720 2 0 {name=l148 sig_type=std_logic lab=PI}
+C {devices/lab_pin.sym} 780 750 0 0 {name=l149 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 820 780 2 0 {name=l150 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 820 750 2 0 {name=l151 sig_type=std_logic lab=VSS}
+T {M2D W=1.5 L=1} 870 730 0 0 0.2 0.2 {}
+T {quarter of M2, common centroid with M3} 870 750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 750 0 0 {name=M3D
+W=1.5
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 720 2 0 {name=l152 sig_type=std_logic lab=NI}
+C {devices/lab_pin.sym} 980 750 0 0 {name=l153 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 1020 780 2 0 {name=l154 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 1020 750 2 0 {name=l155 sig_type=std_logic lab=VSS}
+T {M3D W=1.5 L=1} 1070 730 0 0 0.2 0.2 {}
+T {quarter of M3, matches M2D} 1070 750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 450 0 0 {name=M1A
+W=1
 L=0.15
 nf=1
 mult=1
@@ -230,8 +350,28 @@ C {devices/lab_pin.sym} 520 420 2 0 {name=l41 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 480 450 0 0 {name=l42 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 520 480 2 0 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 520 450 2 0 {name=l44 sig_type=std_logic lab=VSS}
-T {M1 W=2 L=0.15} 570 430 0 0 0.2 0.2 {}
-T {tail switch, short L for a fast start, std vt, 1.8 V leaves headroom} 570 450 0 0 0.15 0.15 {}
+T {M1A W=1 L=0.15} 570 430 0 0 0.2 0.2 {}
+T {tail switch in two halves, W=2 in all, short L for a fast start, std vt, 1.8 V leaves headroom} 570 450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 450 0 0 {name=M1B
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 420 2 0 {name=l136 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 780 450 0 0 {name=l137 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 820 480 2 0 {name=l138 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 450 2 0 {name=l139 sig_type=std_logic lab=VSS}
+T {M1B W=1 L=0.15} 870 430 0 0 0.2 0.2 {}
+T {second half of M1A, mirrored about the latch axis} 870 450 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 450 0 0 {name=M20
 W=0.42
 L=0.15
@@ -572,28 +712,6 @@ C {devices/lab_pin.sym} 2400 420 2 0 {name=l115 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 2400 480 2 0 {name=l116 sig_type=std_logic lab=VSS}
 T {C4 W=25 L=25} 2470 430 0 0 0.2 0.2 {}
 T {5 pF in all, the twin of the INP capacitors} 2470 450 0 0 0.15 0.15 {}
-T {Wire loads, estimated from the routing length} 2750 -200 0 0 0.3 0.3 {}
-C {devices/capa.sym} 2770 -120 0 0 {name=CW0 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2770 -150 0 0 {name=lw0a sig_type=std_logic lab=OP}
-C {devices/lab_pin.sym} 2770 -90 0 0 {name=lw0b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2890 -120 0 0 {name=CW1 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2890 -150 0 0 {name=lw1a sig_type=std_logic lab=ON}
-C {devices/lab_pin.sym} 2890 -90 0 0 {name=lw1b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3010 -120 0 0 {name=CW2 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 3010 -150 0 0 {name=lw2a sig_type=std_logic lab=PI}
-C {devices/lab_pin.sym} 3010 -90 0 0 {name=lw2b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3130 -120 0 0 {name=CW3 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 3130 -150 0 0 {name=lw3a sig_type=std_logic lab=NI}
-C {devices/lab_pin.sym} 3130 -90 0 0 {name=lw3b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3250 -120 0 0 {name=CW4 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 3250 -150 0 0 {name=lw4a sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 3250 -90 0 0 {name=lw4b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3370 -120 0 0 {name=CW5 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 3370 -150 0 0 {name=lw5a sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 3370 -90 0 0 {name=lw5b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3490 -120 0 0 {name=CW6 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 3490 -150 0 0 {name=lw6a sig_type=std_logic lab=OUTB}
-C {devices/lab_pin.sym} 3490 -90 0 0 {name=lw6b sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=C5 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2600 -30 2 0 {name=l120 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 2600 30 2 0 {name=l121 sig_type=std_logic lab=VSS}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 60 -20 60 240 {}
-L 4 60 240 -60 240 {}
-L 4 -60 240 -60 -20 {}
+L 4 60 -20 60 260 {}
+L 4 60 260 -60 260 {}
+L 4 -60 260 -60 -20 {}
 L 7 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=VDD dir=inout}
 T {VDD} -55 -6 0 0 0.2 0.2 {}
@@ -20,6 +20,9 @@ T {VSS} -55 14 0 0 0.2 0.2 {}
 L 7 -80 40 -60 40 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=VBP dir=inout}
 T {VBP} -55 34 0 0 0.2 0.2 {}
+L 7 -80 240 -60 240 {}
+B 5 -82.5 237.5 -77.5 242.5 {name=PD dir=in}
+T {PD} -55 234 0 0 0.2 0.2 {}
 L 7 -80 60 -60 60 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=T0 dir=inout}
 T {T0} -55 54 0 0 0.2 0.2 {}
@@ -54,4 +57,4 @@ L 7 60 20 80 20 {}
 B 5 77.5 17.5 82.5 22.5 {name=IB dir=inout}
 T {IB} 55 14 0 1 0.2 0.2 {}
 T {@symname} -55 -40 0 0 0.25 0.25 {}
-T {@name} -55 245 0 0 0.2 0.2 {}
+T {@name} -55 265 0 0 0.2 0.2 {}

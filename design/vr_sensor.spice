@@ -1,7 +1,8 @@
 * Varith sensor core
 
-* Pin order: supplies, hot ground, reference, clock, trim bits and done from the logic, comparator to the logic, output
-.subckt vr_sensor VDD VSS VSS_HOT VREF CLK D7 D6 D5 D4 D3 D2 D1 D0 DONE CMP VOUT
+* Pin order: supplies, hot ground, reference, clock, trim bits and done from the logic,
+* comparator to the logic, output, power-down, the logic's clock
+.subckt vr_sensor VDD VSS VSS_HOT VREF CLK D7 D6 D5 D4 D3 D2 D1 D0 DONE CMP VOUT PD LCLK
 
 * Sensing pair
 * The hot pnp's collector is the substrate under the hot block (VSS_HOT), but its
@@ -24,7 +25,7 @@ cwire_eh EH VSS 40f
 cwire_er ER VSS 40f
 
 * Bias
-xbias VDD VSS VBP VBN vr_bias
+xbias VDD VSS PD VBP VBN vr_bias
 cwire_vbp VBP VSS 60f
 cwire_vbn VBN VSS 60f
 
@@ -37,7 +38,7 @@ cwire_vo VO VSS 30f
 cwire_vout VOUT VSS 50f
 
 * Calibration DAC
-xdac VDD VSS VBP T0 T1 T2 T3 T4 T5 T6 T7 HOLD OUT DH vr_dac
+xdac VDD VSS VBP PD T0 T1 T2 T3 T4 T5 T6 T7 HOLD OUT DH vr_dac
 
 * Logic output cells and trim lines
 * These stand for the synthesised logic's own output buffers.
@@ -63,11 +64,25 @@ xbufdone DONE VSS VSS VDD VDD HOLD sky130_fd_sc_hd__buf_1
 cwire_hold HOLD VSS 20f
 
 * Comparator
-* It decides while the bench clock is low, so the trial settles for half a period.
-* It reads VO, which the tester's load on the pin never reaches during the search.
-xclkinv CLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__inv_1
-xcomp VDD VSS CLKB VO VREF CMPR vr_comp
+* It decides at CLK's rising edge, at the end of each trial, so VO has a whole
+* period to settle after a trial that saturated it. It reads VO, which the
+* tester's load on the pin never reaches during the search. PD holds its clock
+* low, so the latch rests in reset and draws nothing.
+xclkgate PD CLK VSS VSS VDD VDD CLKC sky130_fd_sc_hd__nor2b_1
+xcomp VDD VSS CLKC VO VREF CMPR vr_comp
 xbufcmp CMPR VSS VSS VDD VDD CMP sky130_fd_sc_hd__buf_1
 cwire_vref VREF VSS 30f
+
+* Logic clock
+* The logic acts on LCLK, CLK delayed by six delay buffers (about 2.5 ns at tt), so
+* that the comparator's decision at CLK's edge has reached CMP before the logic
+* samples it and sets the next trial. Each further buffer costs the search's
+* transient several seconds of CPU time.
+xdelay0 CLK VSS VSS VDD VDD lclk1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xdelay1 lclk1 VSS VSS VDD VDD lclk2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xdelay2 lclk2 VSS VSS VDD VDD lclk3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xdelay3 lclk3 VSS VSS VDD VDD lclk4 sky130_fd_sc_hd__clkdlybuf4s50_1
+xdelay4 lclk4 VSS VSS VDD VDD lclk5 sky130_fd_sc_hd__clkdlybuf4s50_1
+xdelay5 lclk5 VSS VSS VDD VDD LCLK sky130_fd_sc_hd__clkdlybuf4s50_1
 
 .ends vr_sensor

@@ -38,4 +38,4 @@ export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/final_corners.tcl
 
 # Fix the detailed router's seed and the thread count
 export OR_SEED = 1
-export NUM_CORES = 4
+export NUM_CORES = 2

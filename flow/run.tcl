@@ -1,11 +1,25 @@
 # Calibration logic flow
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-if {$argc > 1} {
-    puts stderr "usage: tclsh flow/run.tcl ?FOLDER?"
+source [file join $root flow stages.tcl]
+
+# Stages in order: Makefile target, name, time-out in seconds and the result
+# that the stage must leave
+set stages {
+    synth     "synthesis"            60  1_2_yosys.v
+    floorplan "floorplan"            90  2_floorplan.odb
+    place     "placement"            120 3_place.odb
+    cts       "clock tree"           60  4_cts.odb
+    route     "routing"              300 5_route.odb
+    finish    "final report and GDS" 120 6_final.odb
+}
+set targets [dict keys $stages]
+if {$argc > 2 || ($argc == 2 && [lindex $argv 1] ni $targets)} {
+    puts stderr "usage: tclsh flow/run.tcl ?FOLDER? ?LAST_STAGE?, LAST_STAGE one of: $targets"
     exit 2
 }
 set folder [file normalize [expr {$argc ? [lindex $argv 0] : [file join $root build flow]}]]
+set last [expr {$argc == 2 ? [lindex $argv 1] : "finish"}]
 
 # Find ORFS and the PDK
 foreach {name default} {FLOW_HOME /opt/orfs/flow PDK_ROOT /opt/pdk} {
@@ -22,46 +36,52 @@ if {![file isdirectory [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_h
     exit 1
 }
 
-# Start from empty work folders. The tools get a home, a runtime folder and a
-# temporary folder of their own, so that nothing they write lands outside.
+# Start from empty work folders
+file mkdir $folder
 foreach part {logs objects reports results home flow.log} {
     file delete -force [file join $folder $part]
 }
-foreach {name part} {HOME home XDG_RUNTIME_DIR home/runtime TMPDIR home/tmp} {
-    set env($name) [file join $folder $part]
-    file mkdir $env($name)
-}
-file attributes $env(XDG_RUNTIME_DIR) -permissions 0700
 foreach name {MAKEFLAGS MFLAGS MAKELEVEL} {
     unset -nocomplain env($name)
 }
 
+# Give the tools a home, a runtime folder and a temporary folder inside a
+# private folder under /tmp, removed after the run whether it passed or failed
+if {[catch {flowstage::private_folder} private]} {
+    puts stderr $private
+    exit 1
+}
+foreach {name part} {HOME home XDG_RUNTIME_DIR runtime TMPDIR tmp} {
+    set env($name) [file join $private $part]
+    file mkdir $env($name)
+}
+file attributes $env(XDG_RUNTIME_DIR) -permissions 0700
+puts "flow: temporary folder $private"
+
 # Run each stage through the stock Makefile. The stock LVS target fails as
-# installed, so the run ends with the final report and the GDS.
+# installed, so a full run ends with the final report and the GDS.
 set log [file join $folder flow.log]
 set make [list make -C $folder -f [file join $env(FLOW_HOME) Makefile] \
     DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=$folder \
     FLOW_HOME=$env(FLOW_HOME)]
-foreach {target stage} {
-    synth "synthesis"
-    floorplan "floorplan"
-    place "placement"
-    cts "clock tree"
-    route "routing"
-    finish "final report and GDS"
-} {
-    puts "flow: $stage"
-    flush stdout
-    if {[catch {exec {*}$make $target >>& $log} message]} {
-        puts stderr "flow: $stage failed, see $log"
-        exit 1
+set results [file join $folder results sky130hd vr_cal base]
+set status [catch {
+    foreach {target stage seconds result} $stages {
+        puts "flow: $stage (time-out $seconds s)"
+        flush stdout
+        set elapsed [flowstage::run $stage $seconds $log [list {*}$make $target]]
+        if {![file exists [file join $results $result]]} {
+            error "flow: $stage wrote no $result"
+        }
+        puts [format "flow: %s done in %.1f s" $stage $elapsed]
+        if {$target eq $last} {
+            break
+        }
     }
-}
-
-# Check the final database
-set final [file join $folder results sky130hd vr_cal base 6_final.odb]
-if {![file exists $final]} {
-    puts stderr "flow: the flow wrote no $final"
+} message]
+file delete -force $private
+if {$status} {
+    puts stderr $message
     exit 1
 }
-puts "flow: done, $final"
+puts "flow: done, [file join $results $result]"

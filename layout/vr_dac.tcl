@@ -20,6 +20,10 @@ set sink_w 2
 set sink_l 4
 set follower_w 4
 set follower_l 1
+set gate_clamp_w 1
+set gate_clamp_l 0.15
+set drain_clamp_w 0.42
+set drain_clamp_l 1
 
 # Array pitches
 set row_pitch 1.25
@@ -112,6 +116,8 @@ make_device vr_dac_driver_n nfet_01v8 $driver_nw $driver_l
 make_device vr_dac_bias pfet_01v8 $bias_w $bias_l
 make_device vr_dac_sink nfet_01v8 $sink_w $sink_l
 make_device vr_dac_follower nfet_01v8_lvt $follower_w $follower_l
+make_device vr_dac_gate_clamp pfet_01v8 $gate_clamp_w $gate_clamp_l
+make_device vr_dac_drain_clamp nfet_01v8 $drain_clamp_w $drain_clamp_l
 load vr_dac_cap -silent
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
     [list w $cap_size l $cap_size]]
@@ -423,7 +429,7 @@ foreach {input local group other} $bits {
 }
 puts "vr_dac: switches and drivers placed"
 
-# Bias, reference sink, follower and its sinks
+# Bias, reference sink and follower sinks
 device vr_dac_bias {VDD mirror VBP}
 device vr_dac_sink {VSS mirror mirror}
 set upper ref_drain
@@ -435,7 +441,15 @@ for {set sink 0} {$sink < $sink_count} {incr sink} {
 for {set sink 0} {$sink < $follower_sinks} {incr sink} {
     device vr_dac_sink {unit_gate VSS mirror}
 }
+
+# Follower between the power-down clamps, inverter last
+# The drain clamp sits beside the follower's gate, so that it reaches the
+# loop's high-impedance node ref_drain with one short drop.
+device vr_dac_drain_clamp {VSS ref_drain in:PD}
 device vr_dac_follower {VDD unit_gate ref_drain}
+device vr_dac_gate_clamp {unit_gate VDD bar:pd_bar}
+device vr_dac_driver_p {VDD bar:pd_bar in:PD}
+device vr_dac_driver_n {VSS bar:pd_bar in:PD}
 set periphery_right $cursor
 
 # Wells and substrate taps of the periphery
@@ -469,7 +483,7 @@ foreach net [array names reach] {
 
 # Label the ports on their tracks
 set port 1
-foreach name {VDD VSS VBP T0 T1 T2 T3 T4 T5 T6 T7 R IA IB} {
+foreach name {VDD VSS VBP PD T0 T1 T2 T3 T4 T5 T6 T7 R IA IB} {
     lassign $track_end($name) x y
     box [grid [expr {$x - 0.3}]]um [grid [expr {$y - 0.2}]]um [grid [expr {$x + 0.3}]]um [grid [expr {$y + 0.2}]]um
     label $name c metal3

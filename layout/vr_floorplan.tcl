@@ -43,7 +43,7 @@ file delete -force $output
 # carries a hash of its parameters, so the copies are the same.
 gds noduplicates true
 
-foreach cell {vr_pnp vr_ota vr_gain vr_dac} {
+foreach cell {vr_pnp vr_ota vr_gain vr_dac vr_bias vr_comp} {
     set gds build/layout/$cell.gds
     if {![file exists $gds]} {
         puts "vr_floorplan: $gds is missing"
@@ -73,9 +73,15 @@ shift xq_ref [expr {$ref_x - $pnp_half}] -$pnp_half
 
 # Stack the gain stage above and the DAC below the OTA
 lassign [place vr_gain xgain] width height
-shift xgain [expr {-$width / 2}] [expr {$ota_top + $gap}]
+lassign [shift xgain [expr {-$width / 2}] [expr {$ota_top + $gap}]] gain_left gain_bottom gain_right gain_top
 lassign [place vr_dac xdac] width height
 shift xdac [expr {-$width / 2}] [expr {$ota_bottom - $gap - $height}]
+
+# Put the bias left of the gain stage and the comparator right of it, beside VO
+lassign [place vr_bias xbias] width height
+shift xbias [expr {$gain_left - $gap - $width}] $gain_bottom
+lassign [place vr_comp xcomp] width height
+shift xcomp [expr {$gain_right + $gap}] $gain_bottom
 
 # Draw the emitter and base lines to the OTA's sides
 set half [expr {$line_width / 2}]

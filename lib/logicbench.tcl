@@ -78,3 +78,20 @@ proc logicbench::compare {read expected {mask 11111111}} {
     }
     return ""
 }
+
+# Counts that the reset test prints: unknown output bits and failed wake-up
+# checks. A count that is missing, garbled or printed twice raises an error.
+proc logicbench::reset_counts {output} {
+    set counts [dict create]
+    foreach name {reset_unknowns wake_failures} {
+        set lines [regexp -all -inline -line "^$name = .*\$" $output]
+        if {[llength $lines] != 1} {
+            error "logicbench: the reset test printed [llength $lines] lines of $name"
+        }
+        if {![regexp "^$name = (\\d+)\$" [lindex $lines 0] -> count]} {
+            error "logicbench: garbled count '[lindex $lines 0]'"
+        }
+        dict set counts $name $count
+    }
+    return $counts
+}

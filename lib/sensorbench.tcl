@@ -97,12 +97,13 @@ proc sensorbench::common {settings} {
         "rref vref_source vref 1k" \
         "rhot vss_hot 0 $hot_ground_ohm" \
         "ihot 0 vss_hot dc $hot_current" \
+        "vpd pd 0 dc 0" \
         "" \
         "* Production tester on the pin" \
         "cload vout 0 50p" \
         "rload vout 0 10meg" \
         "" \
-        "xsensor vdd 0 vss_hot vref clk d7 d6 d5 d4 d3 d2 d1 d0 done cmp vout vr_sensor"] "\n"]
+        "xsensor vdd 0 vss_hot vref clk d7 d6 d5 d4 d3 d2 d1 d0 done cmp vout pd lclk vr_sensor"] "\n"]
 }
 
 # Constant levels of win_hi, win_lo and code_in, most significant bit first.
@@ -123,7 +124,7 @@ proc sensorbench::search_deck {settings image} {
     set half [expr {$vdd / 2.0}]
     set path [sensorbench::dtemp_path [dict get $settings netlist]]
     set lines [list "Varith calibration search" [sensorbench::common $settings] ""]
-    set inputs {dwh7 dwh6 dwh5 dwh4 dwh3 dwh2 dwh1 dwh0 dwl7 dwl6 dwl5 dwl4 dwl3 dwl2 dwl1 dwl0}
+    set inputs {dpd dwh7 dwh6 dwh5 dwh4 dwh3 dwh2 dwh1 dwh0 dwl7 dwl6 dwl5 dwl4 dwl3 dwl2 dwl1 dwl0}
     lappend inputs dci7 dci6 dci5 dci4 dci3 dci2 dci1 dci0 dload dcmp dstart drst dclk
     lappend lines \
         "* Clock through 1 kOhm, first rising edge at 5 us" \
@@ -136,8 +137,8 @@ proc sensorbench::search_deck {settings image} {
         "vlow low 0 0" \
         "vhigh high 0 $vdd" \
         "" \
-        "* Logic: window -100 to +100, no load" \
-        "aadc \[[sensorbench::levels -100 100 0] low cmp start rst_n clk\] \[$inputs\] to_logic" \
+        "* Logic on the sensor's delayed clock LCLK: window -100 to +100, no load" \
+        "aadc \[low [sensorbench::levels -100 100 0] low cmp start rst_n lclk\] \[$inputs\] to_logic" \
         ".model to_logic adc_bridge(in_low=$half in_high=$half)" \
         "alogic \[$inputs\] \[dwin ddone dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0\] search" \
         ".model search d_cosim simulation=\"ivlng\" sim_args=\[\"./$image\"\]" \
@@ -157,7 +158,7 @@ proc sensorbench::search_deck {settings image} {
     return [join $lines "\n"]
 }
 
-# Deck of the held code: the logic's outputs replaced by fixed levels, the clock high
+# Deck of the held code: the logic's outputs replaced by fixed levels, the clock low
 # (comparator in reset), operating points at each listed temperature difference.
 # Done is high unless told otherwise, so the rounding unit is on and the switch
 # joins VO to the pin.
@@ -165,7 +166,7 @@ proc sensorbench::hold_deck {settings trim delta_ts {extra {}} {done 1}} {
     set vdd [dict get $settings vdd]
     set path [sensorbench::dtemp_path [dict get $settings netlist]]
     set lines [list "Varith held trim code" [sensorbench::common $settings] ""]
-    lappend lines "* Clock high, so the comparator rests" "vclk clk_source 0 $vdd" "rclk clk_source clk 1k" ""
+    lappend lines "* Clock low, so the comparator rests" "vclk clk_source 0 0" "rclk clk_source clk 1k" ""
     lappend lines "* Trim $trim"
     for {set bit 7} {$bit >= 0} {incr bit -1} {
         set level [expr {(($trim >> $bit) & 1) ? $vdd : 0}]

@@ -21,44 +21,76 @@ test logic-1 {search, code mapping, window and reset in Icarus} -body {
 } -result {PASS vr_cal_tb}
 
 
-# Run the reset test against a copy of the logic; return the count it prints.
-proc reset_unknowns {source} {
+source [file join $root lib logicbench.tcl]
+
+# Run the reset test against a copy of the logic; return the counts it prints.
+proc reset_counts {source} {
     global root work
     set image [file join $work reset.vvp]
     exec iverilog -g2012 -o $image $source [file join $root benches vr_cal_reset_tb.sv]
     set output [exec vvp -n $image 2>@1]
-    if {![regexp -line {^reset_unknowns = (\d+)$} $output -> count]} {
-        error "no count of unknown bits"
-    }
-    return $count
+    puts [join [lsearch -all -inline -regexp [split $output "\n"] {FAILED|= }] "\n"]
+    return [logicbench::reset_counts $output]
 }
 
-test logic-2 {the reset test finds no unknown output of the logic} -body {
-    reset_unknowns [file join $root rtl vr_cal.sv]
-} -result 0
-
-test logic-3 {without a reset of the search value, trim and code are unknown at both checks (32 bits)} -body {
-    # Deliberate test bug: drop the reset of the search value in a copy.
+# Write a copy of the logic with one change; the change must apply.
+proc mutant {name pattern replacement} {
+    global root work
     set channel [open [file join $root rtl vr_cal.sv] r]
     set text [read $channel]
     close $channel
-    if {![regsub {value <= MIDSCALE;\s*trial <= 8'h00;\s*busy  <= 1'b0;} $text {trial <= 8'h00; busy <= 1'b0;} text]} {
-        error "the reset branch of the logic was not found"
+    if {![regsub $pattern $text $replacement text]} {
+        error "the pattern of $name was not found in the logic"
     }
-    set copy [file join $work vr_cal_noreset.sv]
+    set copy [file join $work vr_cal_$name.sv]
     set channel [open $copy w]
     puts $channel $text
     close $channel
-    reset_unknowns $copy
+    return $copy
+}
+
+test logic-2 {the reset test finds no unknown output and no failed wake-up check} -body {
+    reset_counts [file join $root rtl vr_cal.sv]
+} -result {reset_unknowns 0 wake_failures 0}
+
+test logic-3 {without a reset of the search value, trim and code are unknown at both reset checks (32 bits)} -body {
+    # Deliberate test bug: drop the reset of the search value in a copy.
+    dict get [reset_counts [mutant noreset {value <= MIDSCALE;\s*trial <= 8'h00;\s*busy  <= 1'b0;} \
+        {trial <= 8'h00; busy <= 1'b0;}]] reset_unknowns
 } -result 32
 
-test logic-4 {the logic bench fails when the reset test prints no count} -body {
+test logic-4 {the reset test's counts are missing when the logic stops the test} -body {
     set copy [file join $work vr_cal_silent.sv]
     set channel [open $copy w]
-    puts $channel "module vr_cal(input logic clk, rst_n, start, cmp, load, input logic \[7:0\] code_in, win_lo, win_hi,"
+    puts $channel "module vr_cal(input logic clk, rst_n, pd, start, cmp, load, input logic \[7:0\] code_in, win_lo, win_hi,"
     puts $channel "    output logic \[7:0\] trim, code, output logic done, in_window); initial \$finish; endmodule"
     close $channel
-    reset_unknowns $copy
-} -returnCodes error -result {no count of unknown bits}
+    reset_counts $copy
+} -returnCodes error -result {logicbench: the reset test printed 0 lines of reset_unknowns}
+
+test logic-5 {with pd left out of the reset, outputs are unknown after power-down (12 bits, 3 wake-up checks)} -body {
+    # Deliberate test bug: the search ignores pd.
+    reset_counts [mutant pd_ignored {assign reset_n = rst_n & ~pd;} {assign reset_n = rst_n;}]
+} -result {reset_unknowns 12 wake_failures 3}
+
+test logic-6 {without the wake-up time, start and load are taken at once (8 wake-up checks)} -body {
+    # Deliberate test bug: the logic is always awake.
+    reset_counts [mutant always_awake {assign awake = [^;]*;} {assign awake = 1'b1;}]
+} -result {reset_unknowns 0 wake_failures 8}
+
+test logic-7 {a wake-up time of 5 or 7 periods fails 2 wake-up checks each} -body {
+    # Deliberate test bug: one period short, then one long.
+    lmap periods {5 7} {
+        dict get [reset_counts [mutant wake_$periods {WAKE_PERIODS = 3'd6;} "WAKE_PERIODS = 3'd$periods;"]] wake_failures
+    }
+} -result {2 2}
+
+test logic-8 {a reset that ends inside power-down keeps the wake-up time} -body {
+    # Deliberate test bug: pd marks the power-down on its rising edge only, and
+    # a reset inside power-down clears the mark.
+    set copy [mutant pd_edge {always_ff @\(posedge rst_n or posedge pd\) begin\s*if \(pd\) begin\s*slept <= 1'b1;\s*end else begin\s*slept <= 1'b0;\s*end\s*end} \
+        {always_ff @(posedge pd or negedge rst_n) slept <= rst_n;}]
+    dict get [reset_counts $copy] wake_failures
+} -result 6
 
 cleanupTests

@@ -49,4 +49,23 @@ test logicbench-11 {a garbled word fails} -body {
     logicbench::compare 1010110 10101100
 } -returnCodes error -result {logicbench: '1010110' is not a word of 8 bits}
 
+# Counts of the reset test
+set reset_output "reset, inputs unknown: in_window 0 done 0\nwake_failures = 3\nreset_unknowns = 12\n"
+
+test logicbench-12 {the reset test's counts are read by name, in any order} -body {
+    logicbench::reset_counts $reset_output
+} -result {reset_unknowns 12 wake_failures 3}
+
+test logicbench-13 {a missing count of failed wake-up checks fails} -body {
+    logicbench::reset_counts "reset_unknowns = 0\n"
+} -returnCodes error -result {logicbench: the reset test printed 0 lines of wake_failures}
+
+test logicbench-14 {a garbled count fails} -body {
+    logicbench::reset_counts "reset_unknowns = 0\nwake_failures = x\n"
+} -returnCodes error -result {logicbench: garbled count 'wake_failures = x'}
+
+test logicbench-15 {a count printed twice fails} -body {
+    logicbench::reset_counts "reset_unknowns = 0\nwake_failures = 0\nreset_unknowns = 0\n"
+} -returnCodes error -result {logicbench: the reset test printed 2 lines of reset_unknowns}
+
 cleanupTests

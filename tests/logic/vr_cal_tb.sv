@@ -5,6 +5,7 @@ module vr_cal_tb;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
+    logic       pd = 1'b0;
     logic       start = 1'b0;
     logic       cmp = 1'b0;
     logic       load = 1'b0;

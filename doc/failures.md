@@ -67,3 +67,18 @@ The first logic bench gave every bridge into the logic an unknown band from 30 t
 
 ## Vectors lost between operating points (model bench)
 A vector set with `let` after an `op` lives in that analysis's plot, and the next `op` leaves it behind, so the model bench's first deck stopped with `&model_trim: no such variable`. The search now reports its result right after it ends, under a name given to `sensorbench::search_control`. Run: `model` at tt.
+
+## VO still moving when the comparator decided (decision bench)
+With the comparator deciding at CLK's fall, 5 µs after a trial was set, VO was still 0.63 to 0.75 code steps from its settled value after a trial from the ceiling, and 0.02 to 0.10 steps after one from the floor. VO's own pole, the gain stage's output resistance of about 220 kΩ against the comparator's 5 pF, has a time constant of about 1.2 µs, so even a one-code step left 0.023 steps at 5 µs, and a trial from the ceiling also waited about 1 µs for the OTA's OUT to pull the gain stage's input device out of triode. The comparator now decides at CLK's rising edge, at the end of each trial's period, and the logic runs on LCLK, CLK delayed by six delay buffers, so it samples the decision before it sets the next trial. The error is now 0.011, 0.022 and 0.006 steps. Runs: `decision` at tt, ss_cold and ff_hot.
+
+## Delay gates drew 38 nA each in power-down at ss_cold (powerdown bench)
+The first logic-clock delay was a chain of sixteen `sky130_fd_sc_hd__dlygate4sd3_1`. At ss_cold each of them drew 38 nA whatever its input, so the sensor drew 0.65 µA with PD high, against 0.05 µA at tt. `sky130_fd_sc_hd__clkdlybuf4s50_1` draws under 0.1 nA at every corner and was taken instead. Runs: `powerdown` at three corners, and a two-cell deck of each candidate cell.
+
+## A long delay chain tripled the search's CPU time (cal bench)
+With sixteen delay buffers on LCLK, one `cal` run at tt took 218 s of CPU against 66 s with one buffer. The cost grows faster than the chain: 72 s with four, 81 s with six and 111 s with eight. Six are kept, which leaves the decision 0.4 to 1.1 ns ahead of LCLK. Runs: the search deck of one `cal` run with each chain, one at a time on an idle machine.
+
+## Layout wiring put 16 mV of offset on the comparator (vr_comp layout)
+The first drawing of vr_comp ran every net through trunks on one side. Its extracted offset was −15.75 mV at tt against +0.25 mV on the schematic, because the latch is very sensitive to unequal loads: 1 fF more on PI moved the offset by 15 mV, and 0.2 fF from CLK to OP by −5 mV. The core is now drawn mirror-symmetric about a vertical axis with its inner nets on paired spines, and its nominal offset is +0.75 mV. Runs: `comp_offset` on the extracted netlist and on the schematic with single capacitors added.
+
+## The start-up fault missed the drawn bias (planted fault)
+The planted fault `startup_never_fires` changed only vr_bias's schematic. Once the bias was drawn and the sensor simulated its extracted layout, the patched copy would have simulated an unchanged bias. The patch now moves M7's gate to VBP in the layout script too, and its build step draws the layouts. Run: `signoff run signoff/vr_bias.toml` in a patched copy (DRC and LVS pass, the bias current is zero at every corner).

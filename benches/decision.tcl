@@ -25,13 +25,13 @@ puts [format "decision: trim %d, VO %.4f V, one code up %.4f V" $trim [dict get 
 
 # Trials: the trim to 10 us, the floor (255) for one period, the trim from
 # 20 us, the ceiling (0) from 50 us for one period, one code up from 60 us.
-# Each trial starts 6 ns after CLK's rising edge, about where LCLK sets it, and
-# the comparator decides on the trials at CLK's edges at 30 and 70 us.
-set lag 6e-9
+# Each trial starts at CLK's falling edge, 0.5 us after its rising edge, as the
+# logic sets it, and the comparator decides on the trials at 30 and 70 us.
+set lag 0.5e-6
 set schedule [list 0 $trim 10e-6 255 20e-6 $trim 50e-6 0 60e-6 [expr {$trim + 1}]]
 set lines [list "Varith VO at the decision after saturating trials" [sensorbench::common $settings] ""]
-lappend lines "* Clock through 1 kOhm, rising every 10 us from 10 us" \
-    "vclk clk_source 0 pulse(0 $vdd 10u 1n 1n 5u 10u)" "rclk clk_source clk 1k" \
+lappend lines "* Clock through 1 kOhm, high for 0.5 us every 10 us from 10 us" \
+    "vclk clk_source 0 pulse(0 $vdd 10u 1n 1n 0.5u 10u)" "rclk clk_source clk 1k" \
     "vdone done 0 0" "" "* Trim bits"
 foreach bit {7 6 5 4 3 2 1 0} {
     set points {}
@@ -75,10 +75,10 @@ if {$floor > 0.3 || $ceiling < $vdd - 0.5} {
     error [format "decision: the trials reached only %.3f V and %.3f V, not the floor and the ceiling" $floor $ceiling]
 }
 
-# Check that each decision reached CMP inside its window, ahead of LCLK
+# Check that each decision reached CMP soon after its edge and before LCLK rose
 dict with measured {}
 foreach {edge cmp lclk} [list 30e-6 $cmp_rise $lclk_first 70e-6 $cmp_fall $lclk_second] {
-    if {$cmp < $edge || $cmp > $edge + 100e-9 || $lclk < $edge || $lclk > $edge + 100e-9} {
+    if {$cmp < $edge || $cmp > $edge + 100e-9 || $lclk < $edge || $lclk > $edge + 1e-6} {
         error [format "decision: at the %.0f us edge CMP changed at %.4f us and LCLK rose at %.4f us" \
             [expr {1e6 * $edge}] [expr {1e6 * $cmp}] [expr {1e6 * $lclk}]]
     }

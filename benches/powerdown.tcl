@@ -9,7 +9,7 @@ sensorbench::begin powerdown
 # failed operating point would silently become one.
 set lines [list "Varith supply current in power-down" [sensorbench::common $settings] ""]
 lappend lines "* Clock through 1 kOhm, running" \
-    "vclk clk_source 0 pulse(0 $vdd 5u 1n 1n 5u 10u)" "rclk clk_source clk 1k" "" \
+    "vclk clk_source 0 pulse(0 $vdd 5u 1n 1n 0.5u 10u)" "rclk clk_source clk 1k" "" \
     "* Trim 128 and done low" "vdone done 0 0"
 foreach bit {7 6 5 4 3 2 1 0} {
     lappend lines "vd$bit d$bit 0 [expr {$bit == 7 ? $vdd : 0}]"

@@ -64,25 +64,18 @@ xbufdone DONE VSS VSS VDD VDD HOLD sky130_fd_sc_hd__buf_1
 cwire_hold HOLD VSS 20f
 
 * Comparator
-* It decides at CLK's rising edge, at the end of each trial, so VO has a whole
-* period to settle after a trial that saturated it. It reads VO, which the
-* tester's load on the pin never reaches during the search. PD holds its clock
-* low, so the latch rests in reset and draws nothing.
+* It decides at CLK's rising edge. CLK is high for only 0.5 us of its 10 us period,
+* and the logic acts on CLK's falling edge, so each trial has 9.5 us to settle
+* before its decision, and the decision is half a microsecond old when the logic
+* takes it. It reads VO, which the tester's load on the pin never reaches during
+* the search. PD holds its clock low, so the latch rests in reset and draws nothing.
 xclkgate PD CLK VSS VSS VDD VDD CLKC sky130_fd_sc_hd__nor2b_1
 xcomp VDD VSS CLKC VO VREF CMPR vr_comp
 xbufcmp CMPR VSS VSS VDD VDD CMP sky130_fd_sc_hd__buf_1
 cwire_vref VREF VSS 30f
 
-* Logic clock
-* The logic acts on LCLK, CLK delayed by six delay buffers (about 2.5 ns at tt), so
-* that the comparator's decision at CLK's edge has reached CMP before the logic
-* samples it and sets the next trial. Each further buffer costs the search's
-* transient several seconds of CPU time.
-xdelay0 CLK VSS VSS VDD VDD lclk1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdelay1 lclk1 VSS VSS VDD VDD lclk2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdelay2 lclk2 VSS VSS VDD VDD lclk3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdelay3 lclk3 VSS VSS VDD VDD lclk4 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdelay4 lclk4 VSS VSS VDD VDD lclk5 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdelay5 lclk5 VSS VSS VDD VDD LCLK sky130_fd_sc_hd__clkdlybuf4s50_1
+* Logic clock, CLK inverted
+xclkinv CLK VSS VSS VDD VDD LCLK sky130_fd_sc_hd__inv_1
+cwire_lclk LCLK VSS 20f
 
 .ends vr_sensor

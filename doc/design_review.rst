@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the faults that were found in the Varith plan before the circuit was designed, together with the cases of a second review of the plan. Rows 14 to 18 are the findings on the changes after the first circuit. Where the built design departs from their fixes (the DAC's follower loop in place of a larger diode bank, vr_gain's floor clamp kept as the clamp on the OTA's OUT, VO's 5 pF inside vr_comp, the output switch's sizes, the residual from an operating point and the three-part start-up figure), a reviewer with no part in the changes worked cases through them by reading and by short single simulations. It found no fatal or serious fault. It measured the follower loop's phase margin at about 60° at ss_cold and 66° at ff_hot with 70 pF on the unit gates, and VO's error 5 µs after a saturating trial at 0.3 to 10.5 mV. Its three minor findings are rows R4 to R6. It did not check the loop at tt or under mismatch, the open switch's leakage at ff_hot, or the extracted netlists. Rows M1 to M7 are the findings of a further reviewer, who had no part in it, on the plan for the model, its bench and the self-checking logic bench. It worked the plan by reading and by short single runs in a copy, and checked the predicted code against an emulation of the logic for every threshold from −10 to 275. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
+This table keeps the faults that were found in the Varith plan before the circuit was designed, together with the cases of a second review of the plan. Rows 14 to 18 are the findings on the changes after the first circuit. Where the built design departs from their fixes (the DAC's follower loop in place of a larger diode bank, vr_gain's floor clamp kept as the clamp on the OTA's OUT, VO's 5 pF inside vr_comp, the output switch's sizes, the residual from an operating point and the three-part start-up figure), a reviewer with no part in the changes worked cases through them by reading and by short single simulations. It found no fatal or serious fault. It measured the follower loop's phase margin at about 60° at ss_cold and 66° at ff_hot with 70 pF on the unit gates, and VO's error 5 µs after a saturating trial at 0.3 to 10.5 mV. Its three minor findings are rows R4 to R6. It did not check the loop at tt or under mismatch, the open switch's leakage at ff_hot, or the extracted netlists. Rows M1 to M7 are the findings of a further reviewer, who had no part in it, on the plan for the model, its bench and the self-checking logic bench. It worked the plan by reading and by short single runs in a copy, and checked the predicted code against an emulation of the logic for every threshold from −10 to 275. Rows 19 to 29 are the findings of the review of the built design and of the plan's power-down, with findings 22, 23, 25 and 26 left for the second sensing pair. Where the fixes depart from the plan's (the decision taken at the end of the period on a short clock pulse, the power-down devices in vr_dac, the logic's hold-off flag), a reviewer with no part in them worked cases through them by reading, by an Icarus testbench and by single runs of the ``decision`` and ``powerdown`` benches at and beyond the corners. Its findings are rows P1 to P6, and the first fix of row 20 is among them. It did not check the layouts, mismatch samples or the ``cal`` and ``sense`` benches. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,68 @@ This table keeps the faults that were found in the Varith plan before the circui
      - minor
      - Not changed, so that the model and the ``dac`` rows read one sweep.
      - The ``model`` bench's CPU time in the README.
+   * - 19
+     - ``flow/run.tcl`` put TMPDIR inside its work folder, and ABC inside Yosys hangs for good when TMPDIR is a long path. Synthesis hung from a 75-character folder and from the sign-off run's folder under a 14-character checkout path, so CI stopped until its own time limit.
+     - serious
+     - The flow gives its tools a private folder made by ``mktemp -d`` under /tmp (mode 700), removed after the run whether it passed or failed, and runs each stage under a time-out of about ten times its usual length. A stage that times out fails with its name.
+     - ``tests/flowfolder.test``: synthesis alone from a 114-character folder under a time-out, and a stage that outlives its time-out failing with its name. The ``flow`` bench inside the sign-off run. The hang itself did not occur here with the old script in two tries from long folders, so the test guards the fix but does not reproduce the fault.
+   * - 20
+     - The comparator decided at CLK's fall, 5 µs after a trial was set. VO's own pole (about 220 kΩ against the comparator's 5 pF, 1.2 µs) left VO 0.63 to 0.75 code steps from its settled value after a trial from the ceiling, and 0.02 to 0.10 steps after one from the floor.
+     - serious
+     - The plan's "decision later in the period". CLK is high for 0.5 µs of its 10 µs period, the comparator decides at its rising edge, and the logic runs on CLK inverted, so each trial is set at CLK's fall and settles for 9.5 µs. A first version with a 50 % clock and a delay chain on the logic's clock is described in row P2.
+     - Own rows ``decision_error`` (at most 0.05 steps) and ``decision_timing`` (CMP settled at least 100 ns before the logic's edge), both from the ``decision`` bench at three corners, which runs the clocked comparator after a trial from the floor and one from the ceiling. The ``cal`` rows over 8 seeds.
+   * - 21
+     - The DAC's reference loop (17 reference stacks, the high-impedance node with its 2.2 pF, the lvt follower into about 70 pF of unit gates) is a feedback amplifier whose stability had only been shown by a transient.
+     - serious
+     - None needed. Its loop gain, with the loop broken at the follower's gate by 1 GH and driven through 1 F in a copy of the extracted netlist, gives 63, 65 and 61° of phase margin and 15 to 16 dB of gain margin at tt, ss_cold and ff_hot, with the operating point checked against the closed loop's to within 1 mV.
+     - Locked row ``stability`` (``loop`` bench, three corners). Tests of the margin measurement on one, two and three real poles and of the netlist surgery (``tests/loopgain.test``).
+   * - 24
+     - Holding VBN at VSS in power-down would let START rise, and XM8 would fight the VBP pull-up with 0.1 mA or more. Clamping START alone keeps the start-up branch's 0.36 µA.
+     - serious
+     - PD drives M5's gate, which opens the branch's supply, and M9 holds START at VSS. M10 pulls VBP to VDD and M11 pulls VBN to VSS. In vr_dac, PD takes the unit gates and IA (the OTA's OUT) to VDD and the reference node to VSS, and opens the rounding unit's switch to VSS (row P3). The comparator's clock is held low, so the latch rests in reset.
+     - Own rows ``pd_current_tt`` (at most 0.1 µA) and ``pd_current_ff_hot`` (at most 2 µA) from the ``powerdown`` bench with the clock running, and ``wake`` (at most 50 µs), which shows the start-up branch firing after PD falls at every corner.
+   * - 27
+     - A ``start`` at the first edge after PD falls would decide its high bits while the bias and the DAC still move.
+     - minor
+     - vr_cal ignores ``start`` and ``load`` on the first six edges of its clock after PD falls. A flag set by PD and cleared as ``rst_n`` rises arms the hold-off, so a plain reset gives none. That flag is clocked by ``rst_n``, which static timing lists as one unclocked register pin, and a reset that ends after PD fell ends the hold-off early (row P1).
+     - ``logic`` bench cases ``power_down`` and ``start_after_power_down``, and the wake-up checks of the Icarus reset test, which also fail against copies of the logic with a hold-off of 5 or 7 periods.
+   * - 28
+     - The port lists did not name the new pins.
+     - minor
+     - vr_bias is VDD VSS PD VBP VBN, vr_dac is VDD VSS VBP PD T0..T7 R IA IB, and vr_cal takes ``pd`` after ``rst_n``. The sensor gains the pin PD and gives the logic its clock LCLK. SEL and ``msel`` come with the second sensing pair.
+     - LVS of the drawn vr_bias and vr_dac (``signoff/vr_bias.toml``, ``signoff/vr_dac.toml``). The logic's reset test.
+   * - 29
+     - With the decision error of finding 20, the stretch residual budget came to about 0.105 °C at ff_hot.
+     - minor
+     - The decision term falls from up to 0.027 °C to under 0.001 °C, so at ff_hot (1.213 − 0.5) × 0.120 + 0.0063 + 0.007 ≈ 0.099 °C without holding the widest DAC step further.
+     - Own row ``dac_widest_step`` and the stretch row ``residual_stretch`` over 8 seeds at three corners.
+   * - P1
+     - The hold-off after PD is lost when ``rst_n`` rises after PD has fallen: with both low, PD released first and ``rst_n`` one edge later, a ``start`` at the second edge runs a search while the chain still settles (Icarus, three sequences).
+     - minor
+     - Not changed. The fix offered (a hold-off after every reset, which would also cover power-on) would move the first ``start`` of every ``cal`` run and of most logic bench cases by six periods. The datasheet tells you to wait 50 µs after any reset before the first ``start``.
+     - The datasheet's power-down sequence. The reset test checks the hold-off with ``rst_n`` held high.
+   * - P2
+     - With a 50 % clock and the logic on CLK delayed by six delay buffers, the comparator's decision reached CMP 0.1 ns after the logic's edge at ss, −20 °C and 1.98 V, so a bit would be taken from the previous trial's decision.
+     - serious
+     - The delay chain is gone. CLK is high for 0.5 µs, the comparator decides at its rising edge and the logic acts at its falling edge, so the decision is half a microsecond old when it is taken. It also removes the chain's CPU cost, which had grown faster than its length.
+     - Own row ``decision_timing`` (at least 100 ns) at three corners.
+   * - P3
+     - With PD high the OTA's OUT floated 89 mV under VDD at ff_hot, so the gain stage's lvt input and the rounding unit's lvt switch leaked 1.08 and 0.49 µA, and the sensor drew 1.74 µA. 50 nA more leakage on OUT would have crossed the 2 µA limit.
+     - serious
+     - vr_dac holds IA (the OTA's OUT) at VDD in power-down and opens the rounding unit's switch to VSS through a NAND in its R buffer. The current at ff_hot fell to 0.83 µA on the schematic.
+     - Own row ``pd_current_ff_hot``.
+   * - P4
+     - The ``powerdown`` bench leaves out the logic's own leakage. The routed vr_cal's Liberty gives about 1.2 µA at the flow's fast corner (ff, 100 °C, 1.95 V), mostly its port buffers and flip-flops. This is an estimate from the Liberty, not a simulation.
+     - serious
+     - Not mended here. The rows cover the analog core, and the logic's leakage is listed in ``signoff/pending`` until the flow reports it and the budget holds both.
+     - ``signoff/pending`` item ``pd_logic_leakage``.
+   * - P5
+     - The first ``decision_timing`` row claimed a fixed overdrive, but the bench's overdrive was whatever the DC search left, down to 1.2 mV.
+     - minor
+     - With half a microsecond between the decision and the logic's edge, the overdrive no longer bears on the margin, and the row's text no longer claims one.
+     - ``decision`` bench.
+   * - P6
+     - The tester's ``start``, ``load`` and ``code_in`` were sampled a few ns after CLK's rising edge, so an input changed just after the edge could be taken on that edge.
+     - minor
+     - The logic now samples at CLK's falling edge. The datasheet asks you to change these inputs while CLK is low, away from the falling edge.
+     - The datasheet's pin table.

@@ -24,6 +24,8 @@ set gate_clamp_w 1
 set gate_clamp_l 0.15
 set drain_clamp_w 0.42
 set drain_clamp_l 1
+set output_clamp_w 0.42
+set output_clamp_l 1
 
 # Array pitches
 set row_pitch 1.25
@@ -118,6 +120,7 @@ make_device vr_dac_sink nfet_01v8 $sink_w $sink_l
 make_device vr_dac_follower nfet_01v8_lvt $follower_w $follower_l
 make_device vr_dac_gate_clamp pfet_01v8 $gate_clamp_w $gate_clamp_l
 make_device vr_dac_drain_clamp nfet_01v8 $drain_clamp_w $drain_clamp_l
+make_device vr_dac_output_clamp pfet_01v8 $output_clamp_w $output_clamp_l
 load vr_dac_cap -silent
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
     [list w $cap_size l $cap_size]]
@@ -415,16 +418,23 @@ lappend reach(VSS) $x
 # Switch pairs and their drivers
 set bits {}
 for {set group 0} {$group < $groups} {incr group} {
-    lappend bits T$group t$group group$group IB
+    lappend bits T$group t$group group$group IB VSS
 }
-lappend bits R r group_round VSS
-foreach {input local group other} $bits {
+lappend bits R r group_round VSS in:r_foot
+foreach {input local group other foot} $bits {
     device vr_dac_switch [list IA $group bar:${local}_bar]
     device vr_dac_switch [list $group $other buf:${local}_buf]
     device vr_dac_driver_p [list VDD bar:${local}_bar in:$input]
     device vr_dac_driver_p [list VDD buf:${local}_buf bar:${local}_bar]
     device vr_dac_driver_n [list VSS bar:${local}_bar in:$input]
-    device vr_dac_driver_n [list VSS buf:${local}_buf bar:${local}_bar]
+    device vr_dac_driver_n [list $foot buf:${local}_buf bar:${local}_bar]
+
+    # Gate the R buffer and clamp IA with pd_bar
+    if {$local eq "r"} {
+        device vr_dac_driver_p {VDD buf:r_buf bar:pd_bar}
+        device vr_dac_driver_n {in:r_foot VSS bar:pd_bar}
+        device vr_dac_output_clamp {IA VDD bar:pd_bar}
+    }
     set cursor [expr {$cursor + 1.0}]
 }
 puts "vr_dac: switches and drivers placed"

@@ -7,7 +7,7 @@ foreach library {wrdata measure spicerun} {
 namespace eval sensorbench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable vref 0.9
-    # Done rises at the tenth rising clock edge, 85 us. The search takes steps of
+    # Done rises at the ninth falling clock edge, 85.5 us. The search takes steps of
     # 0.5 us at most between the clock's breakpoints, which leaves every decision
     # near VREF as it is at 0.1 us and saves about a sixth of the CPU time.
     variable search_end 88u
@@ -127,17 +127,17 @@ proc sensorbench::search_deck {settings image} {
     set inputs {dpd dwh7 dwh6 dwh5 dwh4 dwh3 dwh2 dwh1 dwh0 dwl7 dwl6 dwl5 dwl4 dwl3 dwl2 dwl1 dwl0}
     lappend inputs dci7 dci6 dci5 dci4 dci3 dci2 dci1 dci0 dload dcmp dstart drst dclk
     lappend lines \
-        "* Clock through 1 kOhm, first rising edge at 5 us" \
-        "vclk clk_source 0 pulse(0 $vdd 5u 1n 1n 5u 10u)" \
+        "* Clock through 1 kOhm, high for 0.5 us from 5 us on every 10 us" \
+        "vclk clk_source 0 pulse(0 $vdd 5u 1n 1n 0.5u 10u)" \
         "rclk clk_source clk 1k" \
         "" \
-        "* Reset until 1 us, start across the first edge" \
+        "* Reset until 1 us, start across the first falling edge" \
         "vrst rst_n 0 pwl(0 0 1u 0 1.001u $vdd)" \
         "vstart start 0 pwl(0 0 2u 0 2.001u $vdd 8u $vdd 8.001u 0)" \
         "vlow low 0 0" \
         "vhigh high 0 $vdd" \
         "" \
-        "* Logic on the sensor's delayed clock LCLK: window -100 to +100, no load" \
+        "* Logic on the sensor's clock LCLK, CLK inverted: window -100 to +100, no load" \
         "aadc \[low [sensorbench::levels -100 100 0] low cmp start rst_n lclk\] \[$inputs\] to_logic" \
         ".model to_logic adc_bridge(in_low=$half in_high=$half)" \
         "alogic \[$inputs\] \[dwin ddone dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0\] search" \

@@ -36,17 +36,18 @@ Varith is a calibrated differential temperature sensor for SKY130 at 1.8 V. It t
 | VSS_HOT | ground | The substrate under the hot block, which is the hot pnp's collector |
 | VREF | analog input | Calibration target, 0.9 V from the tester |
 | VOUT | analog output | Joined to the internal node VO while `done` is high, high impedance otherwise |
-| CLK | digital input | Search clock, 100 kHz. The comparator decides while CLK is low. |
+| CLK | digital input | Search clock, 100 kHz, high for 0.5 µs of each period. The comparator decides at each rising edge and the logic acts at each falling edge. |
+| PD | digital input | Power-down, active high. Stops every bias current, holds the comparator in reset and the logic in reset. |
 | rst_n | digital input | Asynchronous reset, active low. Sets u = 128 (code 0) and clears `done`. |
-| start | digital input | Starts a search at the next rising edge of CLK |
-| load | digital input | Copies `code_in` to the DAC at the next rising edge of CLK and raises `done` |
+| start | digital input | Starts a search at the next falling edge of CLK. Change it while CLK is low, away from the falling edge. |
+| load | digital input | Copies `code_in` to the DAC at the next falling edge of CLK and raises `done`. Change it and `code_in` while CLK is low. |
 | code_in[7:0] | digital input | Stored code for `load`, two's complement |
 | win_lo[7:0], win_hi[7:0] | digital input | Window limits for `in_window`, two's complement, inclusive |
 | code[7:0] | digital output | Trim code, two's complement (u − 128) |
 | done | digital output | High once the search has ended or a code has been loaded |
 | in_window | digital output | High while `done` is high and win_lo ≤ code ≤ win_hi |
 
-Inside the IP, vr_cal drives the DAC with the offset-binary value u through kit buffers (`sky130_fd_sc_hd__buf_1`), and `done` also drives the DAC's rounding unit and the output switch. A larger u lowers VOUT.
+Inside the IP, vr_cal drives the DAC with the offset-binary value u through kit buffers (`sky130_fd_sc_hd__buf_1`), and `done` also drives the DAC's rounding unit and the output switch. A larger u lowers VOUT. vr_cal runs on LCLK, which is CLK inverted by a kit inverter, so it takes the comparator's decision and sets the next trial at CLK's falling edge.
 
 ## Operating conditions
 
@@ -55,7 +56,7 @@ Inside the IP, vr_cal drives the DAC with the offset-binary value u through kit 
 | Supply | 1.62 to 1.98 V |
 | Temperature | −20 to 85 °C |
 | VREF | 0.9 V, source impedance up to 1 kΩ |
-| CLK | 100 kHz, edges of about 1 ns, source impedance up to 1 kΩ |
+| CLK | 100 kHz, high for 0.5 µs (0.2 to 1 µs) of each period, edges of about 1 ns, source impedance up to 1 kΩ |
 | Load on VOUT | up to 50 pF in parallel with at least 10 MΩ (a production tester) |
 | Hot pnp | a few microns from the hot device, with its base on its own line to the OTA's ground point |
 | Reference pnp | about 450 µm from the hot pnp and away from every other heat source |
@@ -65,9 +66,15 @@ Inside the IP, vr_cal drives the DAC with the offset-binary value u through kit 
 
 Hold `rst_n` low while the supply ramps, then release it. The bias, the DAC and the OTA settle within 21 µs of the ramp at every corner, so wait at least 50 µs before the first search.
 
-To calibrate, raise `start` across exactly one rising edge of CLK. That edge sets u = 128 and the first trial bit, and each of the next eight rising edges keeps or drops one bit, from bit 7 to bit 0. The comparator decides in the second half of each period, so the chain has half a period, 5 µs, to settle after each trial. `done` rises at the eighth edge after the start edge, 80 µs later at 100 kHz. The DAC's rounding unit then moves VOUT by half a code step and the output switch joins VO to the pin. Wait a further 50 µs for the pin to settle into the tester's load before you read VOUT. `code` and `in_window` are valid as soon as `done` is high.
+To calibrate, raise `start` across exactly one falling edge of CLK. That edge sets u = 128 and the first trial bit, and each of the next eight falling edges keeps or drops one bit, from bit 7 to bit 0. The comparator decides at the rising edge of CLK before each of them, so the chain has 9.5 µs to settle after each trial, and the decision is 0.5 µs old when the logic takes it. `done` rises at the eighth falling edge after the start edge, 80 µs later at 100 kHz. The DAC's rounding unit then moves VOUT by half a code step and the output switch joins VO to the pin. Wait a further 50 µs for the pin to settle into the tester's load before you read VOUT. `code` and `in_window` are valid as soon as `done` is high.
 
-A new `start` drops `done`, which opens the switch and turns off the rounding unit for the whole search. A `start` in the middle of a search begins it again from u = 128. `load` at a rising edge sets u to `code_in` + 128 and raises `done` at once, so that you can replay a stored code. If `start` and `load` are both high at an edge, `start` wins.
+A new `start` drops `done`, which opens the switch and turns off the rounding unit for the whole search. A `start` in the middle of a search begins it again from u = 128. `load` at a falling edge sets u to `code_in` + 128 and raises `done` at once, so that you can replay a stored code. If `start` and `load` are both high at an edge, `start` wins.
+
+### Power-down
+
+Raise PD to stop the sensor between tests. While PD is high the bias holds VBP at VDD and VBN at VSS, so every current source and sink stops, the DAC takes its unit gates to VDD, the comparator's clock is held low, and the logic is held in reset (`done` low, code 0, the output switch open). The sensor then draws at most 0.1 µA at tt and 2 µA at ff_hot with CLK running.
+
+When PD falls, the bias starts again on its own and the chain settles within 24 µs at every corner. The logic ignores `start` and `load` on the first six falling edges of CLK after PD falls, so raise `start` no earlier than the seventh (60 µs at 100 kHz). A reset by `rst_n` alone gives no hold-off, and a reset that ends after PD has fallen ends the hold-off early, so after either one wait the 50 µs above before the first `start`.
 
 The test modes of the reference paper (Testing RF Circuits With True Non-Intrusive Built-In Sensors, Section IV) run as follows.
 

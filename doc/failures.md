@@ -69,13 +69,13 @@ The first logic bench gave every bridge into the logic an unknown band from 30 t
 A vector set with `let` after an `op` lives in that analysis's plot, and the next `op` leaves it behind, so the model bench's first deck stopped with `&model_trim: no such variable`. The search now reports its result right after it ends, under a name given to `sensorbench::search_control`. Run: `model` at tt.
 
 ## VO still moving when the comparator decided (decision bench)
-With the comparator deciding at CLK's fall, 5 µs after a trial was set, VO was still 0.63 to 0.75 code steps from its settled value after a trial from the ceiling, and 0.02 to 0.10 steps after one from the floor. VO's own pole, the gain stage's output resistance of about 220 kΩ against the comparator's 5 pF, has a time constant of about 1.2 µs, so even a one-code step left 0.023 steps at 5 µs, and a trial from the ceiling also waited about 1 µs for the OTA's OUT to pull the gain stage's input device out of triode. The comparator now decides at CLK's rising edge, at the end of each trial's period, and the logic runs on LCLK, CLK delayed by six delay buffers, so it samples the decision before it sets the next trial. The error is now 0.011, 0.022 and 0.006 steps. Runs: `decision` at tt, ss_cold and ff_hot.
+With the comparator deciding at CLK's fall, 5 µs after a trial was set, VO was still 0.63 to 0.75 code steps from its settled value after a trial from the ceiling, and 0.02 to 0.10 steps after one from the floor. VO's own pole, the gain stage's output resistance of about 220 kΩ against the comparator's 5 pF, has a time constant of about 1.2 µs, so even a one-code step left 0.023 steps at 5 µs, and a trial from the ceiling also waited about 1 µs for the OTA's OUT to pull the gain stage's input device out of triode. The comparator now decides at the end of each trial's period (see the next note for how). Runs: `decision` at tt, ss_cold and ff_hot.
 
-## Delay gates drew 38 nA each in power-down at ss_cold (powerdown bench)
-The first logic-clock delay was a chain of sixteen `sky130_fd_sc_hd__dlygate4sd3_1`. At ss_cold each of them drew 38 nA whatever its input, so the sensor drew 0.65 µA with PD high, against 0.05 µA at tt. `sky130_fd_sc_hd__clkdlybuf4s50_1` draws under 0.1 nA at every corner and was taken instead. Runs: `powerdown` at three corners, and a two-cell deck of each candidate cell.
+## A delay chain on the logic's clock lost its race with the comparator (decision bench)
+The first fix kept the 50 % clock, let the comparator decide at CLK's rising edge, and ran the logic on CLK delayed by a chain of kit delay cells, so that the logic sampled the decision a few ns later and then set the next trial. Three things went wrong with it. Sixteen `sky130_fd_sc_hd__dlygate4sd3_1` drew 38 nA each at ss_cold whatever their input, 0.6 µA with PD high. Sixteen `sky130_fd_sc_hd__clkdlybuf4s50_1` tripled one `cal` run's CPU time (218 s against 66 s with one cell, 81 s with six), so only six could be afforded. And with six, the comparator's decision reached CMP only 0.4 to 1.1 ns ahead of LCLK at the three corners, and 0.1 ns after it at ss and −20 °C with 1.98 V, because a higher supply speeds the chain more than the comparator. The chain is gone. CLK is now high for 0.5 µs of its 10 µs period, the comparator decides at its rising edge, and the logic runs on CLK inverted, so a trial is set at CLK's fall, settles for 9.5 µs and is decided half a microsecond before the logic samples it. The decision error is 0.0013, 0.0040 and 0.0017 steps on the schematic, and a `cal` run at tt takes 36 s of CPU on the schematic. Runs: `decision` at three corners and at ss with 1.98 V, `powerdown` at three corners, and the search deck of one `cal` run with each chain.
 
-## A long delay chain tripled the search's CPU time (cal bench)
-With sixteen delay buffers on LCLK, one `cal` run at tt took 218 s of CPU against 66 s with one buffer. The cost grows faster than the chain: 72 s with four, 81 s with six and 111 s with eight. Six are kept, which leaves the decision 0.4 to 1.1 ns ahead of LCLK. Runs: the search deck of one `cal` run with each chain, one at a time on an idle machine.
+## The sensor's power-down current hung on a floating node (powerdown bench)
+With PD high the OTA's OUT floats. At ff_hot it sat 89 mV under VDD, so the gain stage's lvt input device and the rounding unit's lvt switch leaked 1.08 µA and 0.49 µA, and the sensor drew 1.74 µA against the 2 µA limit. 50 nA more of leakage on OUT would have taken it over. vr_dac now holds IA, which is the OTA's OUT, at VDD while PD is high, and its R buffer is a NAND with PD's complement, so PD opens the rounding unit's switch to VSS. The sensor then draws 0.83 µA at ff_hot on the schematic. Runs: `powerdown` at tt and ff_hot, and operating points with every device's current saved.
 
 ## Layout wiring put 16 mV of offset on the comparator (vr_comp layout)
 The first drawing of vr_comp ran every net through trunks on one side. Its extracted offset was −15.75 mV at tt against +0.25 mV on the schematic, because the latch is very sensitive to unequal loads: 1 fF more on PI moved the offset by 15 mV, and 0.2 fF from CLK to OP by −5 mV. The core is now drawn mirror-symmetric about a vertical axis with its inner nets on paired spines, and its nominal offset is +0.75 mV. Runs: `comp_offset` on the extracted netlist and on the schematic with single capacitors added.

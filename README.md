@@ -1,6 +1,6 @@
 # Varith
 
-Varith is a calibrated differential temperature sensor for SKY130 at 1.8 V (1.62 to 1.98 V, −20 to 85 °C). One substrate pnp sits a few microns from a hot transistor of the host chip and an identical pnp sits far away. An OTA and a common-source gain stage turn the difference of their emitter voltages into an internal node VO. Before each test an 8-bit current DAC, set by a successive-approximation search of VO against VREF, trims the chain back to VREF. When the search ends, `done` rises, a rounding unit in the DAC takes off half a code step, and an output switch joins VO to the pin VOUT. A production tester then reads the trim code and VOUT, and a code outside its window or a VOUT that moves too little or too much when the hot block changes its power marks a faulty block. The method follows the DC-TS, DC-TS-CUT and RF test modes of "Testing RF Circuits With True Non-Intrusive Built-In Sensors", Section IV.
+Varith is a calibrated differential temperature sensor for SKY130 at 1.8 V (1.62 to 1.98 V, −20 to 85 °C). One substrate pnp sits a few microns from a hot transistor of the host chip and an identical pnp sits far away. An OTA and a common-source gain stage turn the difference of their emitter voltages into an internal node VO. Before each test an 8-bit current DAC, set by a successive-approximation search of VO against VREF, trims the chain back to VREF. The comparator decides at the rising edge of a short clock pulse and the logic acts at its falling edge, so each trial settles for 9.5 µs. A power-down pin PD stops every current between tests. When the search ends, `done` rises, a rounding unit in the DAC takes off half a code step, and an output switch joins VO to the pin VOUT. A production tester then reads the trim code and VOUT, and a code outside its window or a VOUT that moves too little or too much when the hot block changes its power marks a faulty block. The method follows the DC-TS, DC-TS-CUT and RF test modes of "Testing RF Circuits With True Non-Intrusive Built-In Sensors", Section IV.
 
 ```
       hot block                                 VDD
@@ -12,7 +12,7 @@ Varith is a calibrated differential temperature sensor for SKY130 at 1.8 V (1.62
                           DH  |   | OUT           +--[vr_comp]--CMP   VREF (bench) on INN
                            [vr_dac] <--trim[7:0], R = done--[vr_cal]<--+
                                                     ^  code, done, in_window --> tester
-                                                   CLK (bench, 100 kHz)
+                                          CLK (bench, 100 kHz, high 0.5 us), PD
 ```
 
 ## Results
@@ -59,7 +59,7 @@ Four planted faults are `[[fault]]` entries, and the sign-off command reports ea
 
 ## Layout
 
-Four cells are drawn by Magic Tcl scripts in `layout/` from the kit's device generators (with a few drawing steps shared in `layout/drawing.tcl`), and each has its own configuration of kind analog that holds one row on the block alone. `signoff run` on each checks DRC in KLayout's and Magic's rules, LVS and the row on the extracted netlist.
+Every analog cell is drawn by a Magic Tcl script in `layout/` from the kit's device generators (with a few drawing steps shared in `layout/drawing.tcl`), and each has its own configuration of kind analog that holds one row on the block alone. `signoff run` on each checks DRC in KLayout's and Magic's rules, LVS and the row on the extracted netlist.
 
 | Cell | Size | Matching | Configuration and row |
 |---|---|---|---|
@@ -67,10 +67,12 @@ Four cells are drawn by Magic Tcl scripts in `layout/` from the kit's device gen
 | `vr_ota` | 103.9 × 110.0 µm | pair, lvt load and emitter sources common-centroid with end dummies | `signoff/vr_ota.toml`, OTA gain 30 to 60 |
 | `vr_gain` | 101.8 × 63.6 µm | sinks and load string in rows with end dummies | `signoff/vr_gain.toml`, stage gain 10 to 25 |
 | `vr_dac` | 329.1 × 174.9 µm | 256 unit stacks and 17 reference stacks in one common-centroid array, every group mirrored through its centre, inside a dummy frame | `signoff/vr_dac.toml`, unit current 6 to 12 nA |
+| `vr_bias` | 59.0 × 33.5 µm | NMOS pair of ratio 4 in one common-centroid row with end dummies (D M2A M2B M1 M2C M2D D), mirror pair with end dummies, the resistor as one serpentine of four segments | `signoff/vr_bias.toml`, reference current 0.70 to 1.35 µA |
+| `vr_comp` | 155.7 × 58.8 µm | input pair in eight quarters (ABBABAAB) with end dummies, the latch drawn mirror-symmetric about its axis, the two 5 pF MIM groups side by side under one guard ring | `signoff/vr_comp.toml`, offset within ±15 mV over 8 seeds at three corners |
 
-`layout/vr_floorplan.tcl` places the two pnp cells 450 µm apart on the OTA's axis with straight 1 µm metal1 base and emitter lines, and the gain stage and the DAC beside the OTA. The line lengths in `design/vr_sensor.spice` (171.5 µm for each emitter line, 169.5 µm for each base line) come from it. `make pictures` renders every layout into `doc/layout_*.png`.
+`layout/vr_floorplan.tcl` places the two pnp cells 450 µm apart on the OTA's axis with straight 1 µm metal1 base and emitter lines, the gain stage above the OTA with the bias on its left and the comparator on its right, and the DAC below. The line lengths in `design/vr_sensor.spice` (171.5 µm for each emitter line, 169.5 µm for each base line) come from it. `make pictures` renders every layout into `doc/layout_*.png`.
 
-The planted layout fault `pnp_base_open` (`tests/faults/pnp_base_open.patch`) drops the contacts of the pnp's base strap, and `signoff run signoff/vr_pnp.toml` reports it caught by LVS.
+The planted faults `startup_never_fires` and `dac_sink_short` change the schematic and the layout alike. The planted layout fault `pnp_base_open` (`tests/faults/pnp_base_open.patch`) drops the contacts of the pnp's base strap, and `signoff run signoff/vr_pnp.toml` reports it caught by LVS.
 
 ## Getting started
 
@@ -94,12 +96,12 @@ You need the sky130A PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code mode
 | `vr_pnp` | E B VSS | One `pnp_05v5_W3p40L3p40`, collector on the substrate. |
 | `vr_ota` | VDD VSS VBP VBN EH ER DH OUT | 4 µA pfet emitter sources, nfet_01v8_lvt pair, pfet_01v8_lvt mirror with source resistors, 8 µA tail, gain resistor between DH and OUT. |
 | `vr_gain` | VDD VSS VBN EN IN OUT VOUT | pfet_01v8_lvt common-source stage with source resistor, resistor load, a VBN sink and a floor clamp that holds IN about 0.4 V under VDD while OUT sits at its floor. Its output OUT is the sensor's VO. An lvt transmission gate joins it to the pin VOUT while EN is high. |
-| `vr_dac` | VDD VSS VBP T0..T7 R IA IB | 255 units of about 8.7 nA (three-device stacks) in binary groups steered to IA or IB, a rounding unit steered to IA while R is high, and a reference loop of 17 stacks whose lvt follower drives the units' gates. |
+| `vr_dac` | VDD VSS VBP PD T0..T7 R IA IB | 255 units of about 8.7 nA (three-device stacks) in binary groups steered to IA or IB, a rounding unit steered to IA while R is high, and a reference loop of 17 stacks whose lvt follower drives the units' gates. PD takes the unit gates and IA to VDD, the loop's reference node to VSS, and opens the rounding unit's switch to VSS. |
 | `vr_comp` | VDD VSS CLK INP INN OUT | StrongARM latch with buffered outputs and an SR latch, 5 pF of MIM on each input. |
-| `vr_bias` | VDD VSS VBP VBN | Beta multiplier with a `res_high_po` resistor and a start-up branch that switches itself off. |
-| `vr_cal` | see `rtl/vr_cal.sv` | Search on the offset-binary value u, `code` = u − 128, `load` and the window flag. |
+| `vr_bias` | VDD VSS PD VBP VBN | Beta multiplier with a `res_high_po` resistor and a start-up branch that switches itself off. PD opens the start-up branch's supply, holds START low and pulls VBP to VDD and VBN to VSS. |
+| `vr_cal` | see `rtl/vr_cal.sv` | Search on the offset-binary value u, `code` = u − 128, `load` and the window flag. `pd` holds it in reset, and it ignores `start` and `load` for six clock periods after `pd` falls. |
 
-The schematics are in `design/*.sch` and are netlisted into `build/` by the Makefile with the kit's xschemrc. `design/vr_sensor.spice` connects them with the quiet base lines, the kit inverter on the comparator's clock and the kit buffers between the logic and the analog blocks, one of which takes `done` to the DAC's R and the switch's EN.
+The schematics are in `design/*.sch` and are netlisted into `build/` by the Makefile with the kit's xschemrc. `design/vr_sensor.spice` connects them with the quiet base lines, the kit gate that holds the comparator's clock low while PD is high, the kit inverter that makes the logic's clock LCLK from CLK, and the kit buffers between the logic and the analog blocks, one of which takes `done` to the DAC's R and the switch's EN.
 
 | Bench | Kind | Prints |
 |---|---|---|
@@ -110,9 +112,14 @@ The schematics are in `design/*.sch` and are netlisted into `build/` by the Make
 | `recovery` | deck | `recovery_step`, the DAC's current error at the decision after a trial that drives VO to its floor, in code steps. |
 | `dac` | deck | `min_step_lsb`, `max_step_lsb` over all 256 codes. |
 | `startup` | deck | `settle_us`, the latest of the bias current (to 2 %), the DAC's current and the OTA's OUT (each to half a code step), each against a separately solved conducting operating point. |
+| `wake` | deck | `settle_us` as `startup` times it, from PD's fall at 20 µs with the supply steady. |
+| `powerdown` | Tcl command | `pd_current_ua`, the whole sensor's supply current with PD high and the clock running, averaged from 20 to 40 µs of a transient. |
+| `decision` | Tcl command | A DC search of the trim just above VREF, then a transient with a trial from the floor and one from the ceiling, each followed by a trial within one step of VREF and the clocked comparator's decision on it: `decision_error_step`, VO's distance from its settled value at the decision in code steps, and `logic_margin_ns`, the time from CMP's change to the logic's clock edge. |
+| `loop` | Tcl command | The DAC's reference loop broken at its follower's gate in a copy of the netlist (1 GH to the DC point, 1 F to a unit AC source), with the closed loop's operating point checked: `phase_margin_deg`, `unity_gain_hz`, `gain_margin_db`. |
 | `model` | Tcl command | Runs the `pnp`, `ota`, `gain` and `dac` decks at the corner, turns their figures into the model's parameters (`lib/modelparams.tcl`), compiles `model/vr_sensor.va` with OpenVAF and runs it through OSDI, then calibrates the transistors: `sens_error_pct`, the model's own figures (`chain_gain`, `dac_span_mv`, `code_error_codes` and more) and a replay of the paper's power steps. |
-| `logic` | Tcl command | `reset_unknowns` from the Icarus reset test, then 18 cases in ngspice with vr_cal through d_cosim and the model through OSDI (a sweep of ΔT and offsets, both ends, both window edges, a load, a start during a search and after a load, a reset mid-search, an unknown comparator input): `failures`, each check against the code and flag that the model's parameters predict. |
-| `flow` | Tcl command | `flow/run.tcl` through the stock ORFS flow for sky130hd, stopping before `make lvs`, then `lib/flowreport.tcl` on its reports: `violations`, `setup_slack_ns`, `hold_slack_ns`. |
+| `logic` | Tcl command | `reset_unknowns` from the Icarus reset test, then 20 cases in ngspice with vr_cal through d_cosim and the model through OSDI (a sweep of ΔT and offsets, both ends, both window edges, a load, a start during a search and after a load, a reset mid-search, an unknown comparator input, PD in the middle of a search, a start at the first edge after PD falls): `failures`, each check against the code and flag that the model's parameters predict. |
+| `flow` | Tcl command | `flow/run.tcl` through the stock ORFS flow for sky130hd, stopping before `make lvs`, then `lib/flowreport.tcl` on its reports: `violations`, `setup_slack_ns`, `hold_slack_ns`. The tools get a private temporary folder under /tmp, and each stage runs under a time-out. |
+| `bias_current`, `comp_offset` | decks | The rows of vr_bias's and vr_comp's own configurations. |
 | `pnp`, `ota`, `gain`, `comp` | decks | Block figures for design work, the crossings and the model. The `ota`, `gain` and `dac` decks take their bias from vr_bias, as in the sensor. |
 
 Each run of `cal` is one mismatch sample. Its two ngspice runs (the search, then the held code) read the same netlist with the same seed, and the bench refuses the run when the emitter ER or the bias VBN, averaged over the last trial, moved between them by more than 20 µV.

@@ -22,9 +22,9 @@ Varith is a calibrated differential temperature sensor for SKY130 at 1.8 V. It t
 | vr_pnp | One `pnp_05v5_W3p40L3p40`, collector on the substrate, 4 µA of emitter current from the OTA |
 | vr_ota | nfet_01v8_lvt input pair, pfet_01v8_lvt mirror load, 8 µA tail, the two emitter sources |
 | vr_gain | pfet_01v8_lvt common-source stage (gain about 17), floor clamp, lvt output switch to the pin |
-| vr_dac | 255 units of about 8.7 nA in binary groups steered between the OTA's two drains, and a rounding unit |
+| vr_dac | 255 units of about 8.7 nA in binary groups steered between the OTA's two drains, a rounding unit and power-down switches |
 | vr_comp | StrongARM latch with an SR latch, 5 pF of MIM on each input |
-| vr_bias | Beta multiplier with a `res_high_po` resistor and a start-up branch |
+| vr_bias | Beta multiplier with a `res_high_po` resistor, a start-up branch and power-down switches |
 | vr_cal | The search, the code load and the window flag, synthesised from `rtl/vr_cal.sv` |
 
 ## Pins
@@ -161,7 +161,7 @@ The model's replay of the hot block's power steps through the thermal RC, from a
 
 ![Floorplan](layout_vr_floorplan.png)
 
-The floorplan of the core (`make pictures`): the two pnps 450 µm apart on the OTA's axis with their base and emitter lines, the OTA and gain stage in the middle, and the DAC below.
+The floorplan of the core (`make pictures`): the two pnps 450 µm apart on the OTA's axis with their base and emitter lines, the OTA in the middle with the gain stage above it between the bias and the comparator, and the DAC below.
 
 ## Integration
 
@@ -171,8 +171,10 @@ The floorplan of the core (`make pictures`): the two pnps 450 µm apart on the O
 | vr_ota | 103.9 × 110.0 µm |
 | vr_gain | 101.8 × 63.6 µm |
 | vr_dac | 329.1 × 174.9 µm |
+| vr_bias | 59.0 × 33.5 µm |
+| vr_comp | 155.7 × 58.8 µm |
 
-The bias cell and the comparator are not drawn yet. vr_cal is routed by the kit's stock OpenROAD flow for sky130hd (`make flow`), with CLK constrained to 10 ns and timed at the slow and fast corners with a 5 % derate. Its output cells stand for the buffers in `design/vr_sensor.spice` between the logic and the analog blocks.
+vr_cal is routed by the kit's stock OpenROAD flow for sky130hd (`make flow`), with CLK constrained to 10 ns and timed at the slow and fast corners with a 5 % derate. Its output cells stand for the buffers in `design/vr_sensor.spice` between the logic and the analog blocks.
 
 Place the hot pnp as close to the hot device as your rules allow, and keep the reference pnp at least 450 µm from it and from every other heat source. Draw both base lines as straight wires of equal length to the OTA's ground point, and let no other current flow in them. The line lengths in `design/vr_sensor.spice` (171.5 µm for each emitter line, 169.5 µm for each base line) follow the floorplan, so change them if your floorplan differs.
 
@@ -204,9 +206,9 @@ Four planted faults are caught by the sign-off command:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `startup_never_fires` | vr_bias's start-up shut-off transistor with its gate on VBP | row `startup` |
+| `startup_never_fires` | vr_bias's start-up shut-off transistor with its gate on VBP, in the schematic and the layout | row `startup` |
 | `pnp_base_open` | the pnp's base strap drawn without its contacts | LVS of vr_pnp |
 | `dac_sink_short` | vr_dac's reference sink drawn with three nfets in series in place of six | row `dac_span` of the model |
 | `window_unsigned` | the window compared as unsigned numbers | row `logic_bench` |
 
-Not yet done: the layouts of the bias cell and the comparator, the extracted whole circuit at the crossings of the ranges (which ran on the schematic), and the second sensing pair that will share the OTA.
+Not yet done: the whole circuit at the crossings of the ranges with the current design (the last crossings run, in `doc/crossings.md`, predates the power-down and the new clocking), the logic's own leakage in the power-down budget, and the second sensing pair that will share the OTA.

@@ -176,7 +176,7 @@ This table keeps the faults that were found in the Varith plan before the circui
      - The comparator decided at CLK's fall, 5 µs after a trial was set. VO's own pole (about 220 kΩ against the comparator's 5 pF, 1.2 µs) left VO 0.63 to 0.75 code steps from its settled value after a trial from the ceiling, and 0.02 to 0.10 steps after one from the floor.
      - serious
      - The plan's "decision later in the period". CLK is high for 0.5 µs of its 10 µs period, the comparator decides at its rising edge, and the logic runs on CLK inverted, so each trial is set at CLK's fall and settles for 9.5 µs. A first version with a 50 % clock and a delay chain on the logic's clock is described in row P2.
-     - Own rows ``decision_error`` (at most 0.05 steps) and ``decision_timing`` (CMP settled at least 100 ns before the logic's edge), both from the ``decision`` bench at three corners, which runs the clocked comparator after a trial from the floor and one from the ceiling. The ``cal`` rows over 8 seeds.
+     - Own rows ``decision_error`` (at most 0.05 steps) and ``decision_timing`` (CMP settled at least 100 ns before the logic's edge), both from the ``decision`` bench at three corners, which runs the clocked comparator after a trial from the floor and one from the ceiling: 0.018, 0.032 and 0.009 steps and 500, 499 and 500 ns at tt, ss_cold and ff_hot in the release run of 2026-12-23, every block extracted. The ``cal`` rows over 8 seeds.
    * - 21
      - The DAC's reference loop (17 reference stacks, the high-impedance node with its 2.2 pF, the lvt follower into about 70 pF of unit gates) is a feedback amplifier whose stability had only been shown by a transient.
      - serious
@@ -186,7 +186,7 @@ This table keeps the faults that were found in the Varith plan before the circui
      - Holding VBN at VSS in power-down would let START rise, and XM8 would fight the VBP pull-up with 0.1 mA or more. Clamping START alone keeps the start-up branch's 0.36 µA.
      - serious
      - PD drives M5's gate, which opens the branch's supply, and M9 holds START at VSS. M10 pulls VBP to VDD and M11 pulls VBN to VSS. In vr_dac, PD takes the unit gates and IA (the OTA's OUT) to VDD and the reference node to VSS, and opens the rounding unit's switch to VSS (row P3). The comparator's clock is held low, so the latch rests in reset.
-     - Own rows ``pd_current_tt`` (at most 0.1 µA) and ``pd_current_ff_hot`` (at most 2 µA) from the ``powerdown`` bench with the clock running, and ``wake`` (at most 50 µs), which shows the start-up branch firing after PD falls at every corner.
+     - Own rows ``pd_current_tt`` (at most 0.1 µA) and ``pd_current_ff_hot`` (at most 2 µA) from the ``powerdown`` bench with the clock running, and ``wake`` (at most 50 µs), which shows the start-up branch firing after PD falls at every corner. The release run of 2026-12-23, every block extracted: 0.0093 µA at tt, 0.81 µA at ff_hot, and wake-up in 21.7, 23.9 and 17.7 µs at tt, ss_cold and ff_hot.
    * - 27
      - A ``start`` at the first edge after PD falls would decide its high bits while the bias and the DAC still move.
      - minor
@@ -200,7 +200,7 @@ This table keeps the faults that were found in the Varith plan before the circui
    * - 29
      - With the decision error of finding 20, the stretch residual budget came to about 0.105 °C at ff_hot.
      - minor
-     - The decision term falls from up to 0.027 °C to under 0.001 °C, so at ff_hot (1.213 − 0.5) × 0.120 + 0.0063 + 0.007 ≈ 0.099 °C without holding the widest DAC step further.
+     - The decision term falls from up to 0.027 °C to at most 0.0034 °C (0.032 steps at ss_cold in the release run, 0.009 steps or 0.001 °C at ff_hot). With the release run's widest step at ff_hot the stacked budget is (1.236 − 0.5) × 0.120 + 0.0063 + 0.007 + 0.001 ≈ 0.103 °C, still a little over the stretch goal as a sum of worst cases, while the 72 residuals of that run reach 0.0751 °C. The widest DAC step is not held further here.
      - Own row ``dac_widest_step`` and the stretch row ``residual_stretch`` over 8 seeds at three corners.
    * - P1
      - The hold-off after PD is lost when ``rst_n`` rises after PD has fallen: with both low, PD released first and ``rst_n`` one edge later, a ``start`` at the second edge runs a search while the chain still settles (Icarus, three sequences).
@@ -215,7 +215,7 @@ This table keeps the faults that were found in the Varith plan before the circui
    * - P3
      - With PD high the OTA's OUT floated 89 mV under VDD at ff_hot, so the gain stage's lvt input and the rounding unit's lvt switch leaked 1.08 and 0.49 µA, and the sensor drew 1.74 µA. 50 nA more leakage on OUT would have crossed the 2 µA limit.
      - serious
-     - vr_dac holds IA (the OTA's OUT) at VDD in power-down and opens the rounding unit's switch to VSS through a NAND in its R buffer. The current at ff_hot fell to 0.83 µA on the schematic.
+     - vr_dac holds IA (the OTA's OUT) at VDD in power-down and opens the rounding unit's switch to VSS through a NAND in its R buffer. The current at ff_hot fell to 0.83 µA on the schematic, and to 0.81 µA with every block extracted in the release run.
      - Own row ``pd_current_ff_hot``.
    * - P4
      - The ``powerdown`` bench leaves out the logic's own leakage. The routed vr_cal's Liberty gives about 1.2 µA at the flow's fast corner (ff, 100 °C, 1.95 V), mostly its port buffers and flip-flops. This is an estimate from the Liberty, not a simulation.

@@ -17,45 +17,50 @@ Varith is a calibrated differential temperature sensor for SKY130 at 1.8 V (1.62
 
 ## Results
 
-The figures below were made by `signoff run signoff/varith.toml` on 2026-12-23, on this project's 8-core machine, and the run ended `SIGNOFF PASS`. The pnp, the OTA, the gain stage and the DAC are simulated from their extracted layouts (capacitance only). The bias cell and the comparator, which are not drawn, are simulated from their schematics with junction areas and estimated wire loads, and the sign-off command labels such mixed runs as schematic. Every bench runs at tt (1.8 V, 27 °C), ss_cold (1.62 V, −20 °C) and ff_hot (1.98 V, 85 °C), with 8 fixed mismatch seeds where a row asks for them, and every whole-circuit bench loads the pin with a tester's 50 pF and 10 MΩ. The noise figure is an estimate from `.noise` with the clock stopped, since ngspice has no periodic noise analysis.
+The figures below were made by `signoff run signoff/varith.toml --release` on 2026-12-23, on this project's 8-core machine, and the run ended `SIGNOFF PASS`. Every analog block, the pnp, the OTA, the gain stage, the DAC, the bias and the comparator, is simulated from its extracted layout (capacitance only) in every whole-circuit row: the cells file of each run names every cell as extracted by Magic, and the run names no cell as schematic. Every bench runs at tt (1.8 V, 27 °C), ss_cold (1.62 V, −20 °C) and ff_hot (1.98 V, 85 °C), with 8 fixed mismatch seeds where a row asks for them, and every whole-circuit bench loads the pin with a tester's 50 pF and 10 MΩ. The noise figure is an estimate from `.noise` with the clock stopped, since ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Sensitivity (`sense`) | ≥ 0.5 V/°C | 1.244 | 1.036 | 1.300 | met |
+| Sensitivity (`sense`) | ≥ 0.5 V/°C | 1.244 | 1.035 | 1.286 | met |
 | Noise, 10 Hz to 100 kHz (`sense`) | ≤ 0.02 °C rms | 0.0064 | 0.0064 | 0.0064 | met (stretch 0.01 met) |
-| Residual, nominal devices (`cal`) | ≤ 0.2 °C | 0.024 | 0.065 | 0.024 | met |
-| Residual, 8 seeds at ΔT = −5, 0, 5 °C (`cal`) | ≤ 0.2 °C | 0.069 | 0.063 | 0.074 | met (stretch 0.1 met in all 72) |
-| Code margin, 8 seeds at ΔT = −5, 0, 5 °C (`cal`) | ≥ 1 code | 79 | 74 | 81 | met |
-| Supply power during the search (`cal`) | ≤ 350 µW | 61.8 | | | met |
-| DAC smallest step, 8 seeds (`dac`) | > 0 LSB | 0.760 | 0.727 | 0.793 | met |
-| Start-up after the supply ramp (`startup`) | ≤ 50 µs | 14.2 | 20.6 | 9.2 | met |
-| Model sensitivity against the transistors' (`model`) | ≤ 10 % | 0.84 | 1.64 | 3.17 | met |
-| Failed checks of the logic bench (`logic`, 98 checks in 18 cases) | 0 | 0 | | | met |
+| Residual, nominal devices (`cal`) | ≤ 0.2 °C | 0.024 | 0.065 | 0.026 | met |
+| Residual, 8 seeds at ΔT = −5, 0, 5 °C (`cal`) | ≤ 0.2 °C | 0.070 | 0.066 | 0.075 | met (stretch 0.1 met in all 72) |
+| Code margin, 8 seeds at ΔT = −5, 0, 5 °C (`cal`) | ≥ 1 code | 74 | 72 | 77 | met |
+| Supply power during the search (`cal`) | ≤ 350 µW | 61.7 | | | met |
+| DAC smallest step, 8 seeds (`dac`) | > 0 LSB | 0.654 | 0.611 | 0.701 | met |
+| Start-up after the supply ramp (`startup`) | ≤ 50 µs | 14.2 | 20.6 | 9.3 | met |
+| Phase margin of the DAC's reference loop (`loop`) | ≥ 45° | 63.1 | 65.0 | 61.2 | met |
+| Model sensitivity against the transistors' (`model`) | ≤ 10 % | 0.84 | 1.64 | 3.32 | met |
+| Failed checks of the logic bench (`logic`, 20 cases) | 0 | 0 | | | met |
 | Unknown logic outputs after reset (`logic`, Icarus) | 0 | 0 | | | met |
 | Routing and DRC violations of the logic (`flow`) | 0 | 0 | | | met |
-| Worst setup slack, slow and fast corners (`flow`) | ≥ 0 ns | 2.611 | | | met |
-| Worst hold slack, slow and fast corners (`flow`) | ≥ 0 ns | 0.138 | | | met |
-| VOUT step for one code up (`sense`, own row) | −0.3 to −0.05 V | −0.138 | −0.109 | −0.156 | met |
-| Gain error of a −0.25 °C step (`cal`, own row) | ≤ 10 % | 2.02 | 1.67 | 4.01 | met |
+| Worst setup slack, slow and fast corners (`flow`) | ≥ 0 ns | 2.754 | | | met |
+| Worst hold slack, slow and fast corners (`flow`) | ≥ 0 ns | 0.109 | | | met |
+| VOUT step for one code up (`sense`, own row) | −0.3 to −0.05 V | −0.138 | −0.109 | −0.154 | met |
+| Gain error of a −0.25 °C step (`cal`, own row) | ≤ 10 % | 2.01 | 1.67 | 4.02 | met |
 | Hot block ground current (`ground`, own row) | ≤ 0.015 °C | 0.00026 | 0.00031 | 0.00024 | met |
-| DAC widest step, 8 seeds (`dac`, own row) | ≤ 1.35 LSB | 1.247 | 1.259 | 1.213 | met |
-| DAC error after a saturating trial (`recovery`, own row) | ≤ 0.1 step | 0.0059 | 0.0118 | 0.0009 | met |
-| Pin settling after `done`, from 0 V (`pin`, own row) | ≤ 50 µs | | 36.6 | | met |
-| Chain gain as the model takes it (`model`, own row) | 400 to 1050 | 709 | 619 | 727 | met |
+| DAC widest step, 8 seeds (`dac`, own row) | ≤ 1.35 LSB | 1.273 | 1.287 | 1.236 | met |
+| DAC error after a saturating trial (`recovery`, own row) | ≤ 0.1 step | 0.0063 | 0.0123 | 0.0012 | met |
+| VO error at the decision after a trial from the floor or the ceiling (`decision`, own row) | ≤ 0.05 step | 0.018 | 0.032 | 0.009 | met |
+| Time from the comparator's decision to the logic's edge (`decision`, own row) | ≥ 100 ns | 500 | 499 | 500 | met |
+| Supply current with PD high (`powerdown`, own rows) | ≤ 0.1 µA at tt, ≤ 2 µA at ff_hot | 0.0093 | | 0.81 | met |
+| Wake-up from PD's fall (`wake`, own row) | ≤ 50 µs | 21.7 | 23.9 | 17.7 | met |
+| Pin settling after `done`, from 0 V (`pin`, own row) | ≤ 50 µs | | 36.8 | | met |
+| Chain gain as the model takes it (`model`, own row) | 400 to 1050 | 708 | 619 | 720 | met |
 | DAC half span as the model takes it (`model`, own row) | 20 to 30 mV | 25.6 | 23.4 | 29.0 | met |
 | Model code against the transistors' (`model`, own row) | ≤ 3 codes | 0 | 2 | 1 | met |
 
-Where a row has seeds, the column gives its worst sample. The residual is read at the pin from an operating point of the held code with `done` high. The logic and flow rows run once, since no process corner of the analog kit bears on them. The flow times its own slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) corners with a 5 % derate. Every row and part that is not met is listed in `signoff/pending`, which `make test` prints. Only one item stands there: the CPU time of one `cal` run (see Run times).
+Where a row has seeds, the column gives its worst sample. The residual is read at the pin from an operating point of the held code with `done` high. The logic and flow rows run once, since no process corner of the analog kit bears on them. The flow times its own slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) corners with a 5 % derate. Every row and part that is not met is listed in `signoff/pending`, which `make test` prints. Two items stand there: the CPU time of one `cal` run (see Run times), and the routed logic's leakage with PD high, which the `powerdown` rows do not hold.
 
-The comparator's offset over 8 mismatch samples of the `comp` bench (100 kΩ on INP, 0.5 mV steps) has σ = 2.69 mV at ss_cold (−4.75 to +3.75 mV) and σ = 2.72 mV at ff_hot (−5.25 to +3.25 mV), against the 5 mV budget. It was run on the schematic with `signoff sim signoff/varith.toml comp --corner ss_cold --samples 8` and the same at ff_hot, in an earlier session, and the comparator has not changed since.
+The comparator's offset over 8 mismatch samples, from its extracted layout with 5 pF on each input and 100 kΩ on INP in 0.5 mV steps (row `comp_offset` of `signoff run signoff/vr_comp.toml`, 2026-12-23), lies from −2.25 to +2.25 mV at tt (σ = 1.93 mV), −2.75 to +1.75 mV at ss_cold (σ = 1.71 mV) and −2.25 to +2.25 mV at ff_hot (σ = 1.62 mV), against the plan's 5 mV σ budget. The same run of `signoff run signoff/vr_bias.toml` gave the bias's reference current, from its extracted layout, as 0.985, 0.740 and 1.327 µA at tt, ss_cold and ff_hot, within 0.70 to 1.35 µA.
 
-The blocks were also run at the crossings of the ranges (slow and hot at 1.62 V, fast at both ends, passives against transistors). `doc/crossings.md` keeps the figures and the command. The model's transfer curve, a calibration sweep over offsets and temperature differences, and the replay of the hot block's power steps at each corner are in `doc/records.md` (`make records`). `doc/datasheet.md` is the user guide for integrating the sensor.
+The blocks were also run at the crossings of the ranges (slow and hot at 1.62 V, fast at both ends, passives against transistors) before the power-down and the new clocking, and that run has not been repeated since. `doc/crossings.md` keeps its figures and the command. The model's transfer curve, a calibration sweep over offsets and temperature differences, and the replay of the hot block's power steps at each corner are in `doc/records.md` (`make records`). `doc/datasheet.md` is the user guide for integrating the sensor.
 
 Four planted faults are `[[fault]]` entries, and the sign-off command reports each caught: `startup_never_fires` (vr_bias's start-up shut-off on the wrong node, row `startup`), `dac_sink_short` (the DAC's reference sink with three of its six series devices, row `dac_span`), `window_unsigned` (the window compared unsigned, row `logic_bench`) in `signoff/varith.toml`, and `pnp_base_open` (the pnp's base strap without contacts, LVS) in `signoff/vr_pnp.toml`.
 
 ### Release
 
-`signoff run signoff/varith.toml --release` ran once on 2026-12-23, after the run above, and ended `SIGNOFF PASS` (1301 s of wall time, with a `make records` run sharing the machine). Every row's worst figure at each corner came out as in the table. It refused nothing: every row of the configuration is met, its three planted faults are caught, and no item of the configuration stands open. The one item in `signoff/pending`, the CPU time of a `cal` run, is a goal of the plan and not a row of the configuration, so the sign-off command does not judge it, and it stays listed as unmet. The release run began before one last change to the `model` bench, which moved the lines that open a model deck into `lib/modelparams.tcl`. A `model` run at tt after that change gave the same figures, and the CI run below ran the final tree.
+The table above is the run with `--release`, which ran alone on the machine in 1231 s of wall time and 8282 s of CPU. It refused nothing: every row of the configuration is met, its three planted faults are caught (`window_unsigned` by 18 failed checks, `dac_sink_short` by a half span of 47.5 to 53.0 mV, `startup_never_fires` by 70 µs at every corner), and no item of the configuration stands open. The two items in `signoff/pending` are a goal of the plan (the CPU time of a `cal` run) and a part of the power-down budget that no row of the configuration holds, so the sign-off command does not judge them, and they stay listed as unmet.
 
 ## Layout
 
@@ -128,16 +133,16 @@ Each run of `cal` is one mismatch sample. Its two ngspice runs (the search, then
 
 | Run | CPU time |
 |---|---|
-| One `cal` run at tt, the first circuit (schematic, 5 pF on VOUT) | 69.4 s |
-| One `cal` run at tt, this design on its schematic | 51.7 s |
-| One `cal` run at tt, this design with the extracted pnp, OTA, gain stage and DAC | 75.3 s |
-| One `cal` run at tt or ss_cold inside the CI run (eight sharing) | 68.4 to 69.6 s |
-| One `model` run inside the full run (eight sharing) | 72.3 s at tt, 90.2 s at ss_cold, 66.9 s at ff_hot |
-| One `flow` run inside the full run (`NUM_CORES` 4) | 122.5 s |
-| The full `signoff run signoff/varith.toml` on 8 cores | 1016 s of wall time, 6790 s of CPU |
-| The whole CI run (`.ci/run` on a clean clone: tests, then `signoff run` on the five configurations) | 1365 s of wall time on 8 cores |
+| One `cal` run at tt, the first circuit (schematic, 5 pF on VOUT) | 66.0 s (62.0 to 72.1) |
+| One `cal` run at tt, the tree before power-down (pnp, OTA, gain stage and DAC extracted) | 63.9 s (60.7 to 69.1) |
+| One `cal` run at tt, this design with every analog block extracted | 75.7 s (70.5 to 82.5) |
+| The 75 `cal` runs inside the release run (eight sharing) | 58.0 to 87.4 s |
+| One `model` run inside the release run (eight sharing) | 67.5 s at tt, 77.6 s at ss_cold, 67.8 s at ff_hot |
+| One `flow` run inside the release run (`NUM_CORES` 2) | 107.9 s |
+| The release run, `signoff run signoff/varith.toml --release`, on 8 cores | 1231 s of wall time, 8282 s of CPU |
+| The whole CI run (`.ci/run` on a clean clone: tests, then `signoff run` on the seven configurations) | see below |
 
-The `model` and `flow` times are the `cpu_s` figures that each prints, from the kernel's counters for the bench and the simulations it waited for. The three single `cal` runs ran side by side on one machine, from a clone of the first circuit and from this tree, and their `cpu_s` figures are compared here. The search now ends 3 µs after `done`, takes steps of at most 0.5 µs and reads a DAC with 887 devices in place of 1068, which brings the schematic run to 0.74 of the first circuit's. The extracted cells add the layout's dummy devices (the DAC's extracted netlist holds 1091 devices) and 2700 wiring capacitors, so the extracted run takes 1.08 times the first circuit's, and the target of half is not met. It is listed in `signoff/pending`. The CI run's time is from `.ci/run` on a clean clone of the tree of 2026-12-23 with an empty HOME, on this machine, and it ended with every configuration at SIGNOFF PASS and 132 tests passed. A machine with two cores was not tried, and it would need several times as long.
+The `cal`, `model` and `flow` times are the `cpu_s` figures that each prints, from the kernel's counters for the bench and the simulations it waited for. The first three rows are the means of three rounds on 2026-12-23, each round running one `cal` at tt from a clone of the first circuit (commit of "Search the sense bench's code at its own delta_t"), one from a clone of the tree before power-down and one from this tree side by side on this machine, with nothing else running; the range is over the rounds. This design takes 1.15 times the first circuit's CPU and 1.18 times the tree's before power-down: the extracted comparator and bias and the power-down devices add to what each time step solves, and the target of half is not met. It is listed in `signoff/pending`. The release run's CPU is the user and system time of the `signoff` process and its children. A machine with two cores was not tried, and it would need several times as long.
 
 ## Documents
 

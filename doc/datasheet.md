@@ -72,7 +72,7 @@ A new `start` drops `done`, which opens the switch and turns off the rounding un
 
 ### Power-down
 
-Raise PD to stop the sensor between tests. While PD is high the bias holds VBP at VDD and VBN at VSS, so every current source and sink stops, the DAC takes its unit gates to VDD, the comparator's clock is held low, and the logic is held in reset (`done` low, code 0, the output switch open). The sensor then draws at most 0.1 µA at tt and 2 µA at ff_hot with CLK running.
+Raise PD to stop the sensor between tests. While PD is high the bias holds VBP at VDD and VBN at VSS, so every current source and sink stops, the DAC takes its unit gates to VDD, the comparator's clock is held low, and the logic is held in reset (`done` low, code 0, the output switch open). The analog core then draws at most 0.1 µA at tt and 2 µA at ff_hot with CLK running (the `powerdown` rows). The routed logic's own leakage comes on top of that: its Liberty gives about 1.2 µA at the flow's fast corner, and no run here has simulated it.
 
 When PD falls, the bias starts again on its own and the chain settles within 24 µs at every corner. The logic ignores `start` and `load` on the first six falling edges of CLK after PD falls, so raise `start` no earlier than the seventh (60 µs at 100 kHz). A reset by `rst_n` alone gives no hold-off, and a reset that ends after PD has fallen ends the hold-off early, so after either one wait the 50 µs above before the first `start`.
 
@@ -84,39 +84,44 @@ The test modes of the reference paper (Testing RF Circuits With True Non-Intrusi
 
 ## Characteristics
 
-The figures come from `signoff run signoff/varith.toml`, the full run of 2026-12-23 on this project's 8-core machine, whose last line read SIGNOFF PASS. The whole-circuit benches simulate the pnp, the OTA, the gain stage and the DAC from their extracted layouts (capacitance only), and the bias and the comparator from their schematics with junction areas and estimated wire loads. The sign-off command labels such mixed runs as schematic. Every whole-circuit bench loads VOUT with 50 pF and 10 MΩ. Corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, −20 °C) and ff_hot (1.98 V, 85 °C). Where a row has mismatch seeds, the column gives its worst of 8 seeds, at temperature differences of −5, 0 and +5 °C where the row asks for them.
+The figures come from `signoff run signoff/varith.toml --release`, the run of 2026-12-23 on this project's 8-core machine, whose last line read SIGNOFF PASS. The whole-circuit benches simulate every analog block, the pnp, the OTA, the gain stage, the DAC, the bias and the comparator, from its extracted layout (capacitance only). Every whole-circuit bench loads VOUT with 50 pF and 10 MΩ. Corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, −20 °C) and ff_hot (1.98 V, 85 °C). Where a row has mismatch seeds, the column gives its worst of 8 seeds, at temperature differences of −5, 0 and +5 °C where the row asks for them.
 
 | Figure | Bench | Source | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Sensitivity, V/°C | `sense` | extracted core | ≥ 0.5 | 1.244 | 1.036 | 1.300 |
+| Sensitivity, V/°C | `sense` | extracted core | ≥ 0.5 | 1.244 | 1.035 | 1.286 |
 | Noise, 10 Hz to 100 kHz, °C rms | `sense` | extracted core | ≤ 0.02 (stretch 0.01) | 0.0064 | 0.0064 | 0.0064 |
-| Residual, nominal devices, °C | `cal` | extracted core | ≤ 0.2 | 0.024 | 0.065 | 0.024 |
-| Residual, 8 seeds at ΔT = −5, 0, +5 °C, °C | `cal` | extracted core | ≤ 0.2 (stretch 0.1) | 0.069 | 0.063 | 0.074 |
-| Code margin to the nearer end, 8 seeds at ΔT = −5, 0, +5 °C, codes | `cal` | extracted core | ≥ 1 | 79 | 74 | 81 |
-| Supply power during the search, µW | `cal` | extracted core | ≤ 350 | 61.8 | | |
-| DAC smallest step, 8 seeds, LSB | `dac` | extracted DAC | > 0 | 0.760 | 0.727 | 0.793 |
-| DAC widest step, 8 seeds, LSB | `dac` | extracted DAC | ≤ 1.35 | 1.247 | 1.259 | 1.213 |
-| Start-up after the supply ramp, µs | `startup` | extracted core | ≤ 50 | 14.2 | 20.6 | 9.2 |
-| VOUT step for one code up, V | `sense` | extracted core | −0.3 to −0.05 | −0.138 | −0.109 | −0.156 |
-| Gain error of a −0.25 °C step, % | `cal` | extracted core | ≤ 10 | 2.02 | 1.67 | 4.01 |
+| Residual, nominal devices, °C | `cal` | extracted core | ≤ 0.2 | 0.024 | 0.065 | 0.026 |
+| Residual, 8 seeds at ΔT = −5, 0, +5 °C, °C | `cal` | extracted core | ≤ 0.2 (stretch 0.1) | 0.070 | 0.066 | 0.075 |
+| Code margin to the nearer end, 8 seeds at ΔT = −5, 0, +5 °C, codes | `cal` | extracted core | ≥ 1 | 74 | 72 | 77 |
+| Supply power during the search, µW | `cal` | extracted core | ≤ 350 | 61.7 | | |
+| DAC smallest step, 8 seeds, LSB | `dac` | extracted DAC and bias | > 0 | 0.654 | 0.611 | 0.701 |
+| DAC widest step, 8 seeds, LSB | `dac` | extracted DAC and bias | ≤ 1.35 | 1.273 | 1.287 | 1.236 |
+| Start-up after the supply ramp, µs | `startup` | extracted core | ≤ 50 | 14.2 | 20.6 | 9.3 |
+| Wake-up after PD falls, µs | `wake` | extracted core | ≤ 50 | 21.7 | 23.9 | 17.7 |
+| Supply current with PD high, analog core, µA | `powerdown` | extracted core | ≤ 0.1 at tt, ≤ 2 at ff_hot | 0.0093 | | 0.81 |
+| Phase margin of the DAC's reference loop, degrees | `loop` | extracted core | ≥ 45 | 63.1 | 65.0 | 61.2 |
+| VOUT step for one code up, V | `sense` | extracted core | −0.3 to −0.05 | −0.138 | −0.109 | −0.154 |
+| Gain error of a −0.25 °C step, % | `cal` | extracted core | ≤ 10 | 2.01 | 1.67 | 4.02 |
 | Hot block's ground current, °C | `ground` | extracted core | ≤ 0.015 | 0.00026 | 0.00031 | 0.00024 |
-| DAC error after a saturating trial, code steps | `recovery` | extracted DAC | ≤ 0.1 | 0.0059 | 0.0118 | 0.0009 |
-| Pin settling after `done`, from 0 V, µs | `pin` | extracted core | ≤ 50 | | 36.6 | |
-| Model sensitivity against the transistors', % | `model` | model and extracted core | ≤ 10 | 0.84 | 1.64 | 3.17 |
-| Chain gain | `model` | extracted blocks | 400 to 1050 | 709 | 619 | 727 |
+| DAC error after a saturating trial, code steps | `recovery` | extracted DAC and bias | ≤ 0.1 | 0.0063 | 0.0123 | 0.0012 |
+| VO error at the decision after a trial from the floor or the ceiling, code steps | `decision` | extracted core | ≤ 0.05 | 0.018 | 0.032 | 0.009 |
+| Time from the comparator's decision to the logic's edge, ns | `decision` | extracted core | ≥ 100 | 500 | 499 | 500 |
+| Pin settling after `done`, from 0 V, µs | `pin` | extracted core | ≤ 50 | | 36.8 | |
+| Model sensitivity against the transistors', % | `model` | model and extracted core | ≤ 10 | 0.84 | 1.64 | 3.32 |
+| Chain gain | `model` | extracted blocks | 400 to 1050 | 708 | 619 | 720 |
 | DAC half span, input-referred, mV | `model` | extracted blocks | 20 to 30 | 25.6 | 23.4 | 29.0 |
 | Model code against the transistors', codes | `model` | model and extracted core | ≤ 3 | 0 | 2 | 1 |
 | Failed checks of the logic bench | `logic` | RTL and model | 0 | 0 | | |
 | Unknown outputs after reset | `logic` | RTL | 0 | 0 | | |
 | Routing and DRC violations | `flow` | routed logic | 0 | 0 | | |
-| Worst setup slack, slow and fast corners, ns | `flow` | routed logic | ≥ 0 | 2.611 | | |
-| Worst hold slack, slow and fast corners, ns | `flow` | routed logic | ≥ 0 | 0.138 | | |
+| Worst setup slack, slow and fast corners, ns | `flow` | routed logic | ≥ 0 | 2.754 | | |
+| Worst hold slack, slow and fast corners, ns | `flow` | routed logic | ≥ 0 | 0.109 | | |
 
-"Extracted core" means the pnp, OTA, gain stage and DAC from their extracted layouts with the bias and the comparator from their schematics. The logic's rows run once. The flow's slack is the worse of its slow corner (ss, 100 °C, 1.60 V) and its fast corner (ff, −40 °C, 1.95 V), with a 5 % derate.
+"Extracted core" means every analog block from its extracted layout, with the kit's logic cells of `design/vr_sensor.spice` and the logic in Icarus through d_cosim. The logic's rows run once. The flow's slack is the worse of its slow corner (ss, 100 °C, 1.60 V) and its fast corner (ff, −40 °C, 1.95 V), with a 5 % derate.
 
 In the 8 mismatch seeds at three corners, the code at ΔT = 0 lay between −7 and +6. The plan's 3σ input offset of 4.8 mV is about 24 codes, so a mode DC-TS window of −24 to +24 is a starting point until you set one from your own population.
 
-The noise is an estimate from `.noise` at the calibrated point with the clock stopped, since ngspice has no periodic noise analysis. The comparator's offset over 8 mismatch samples has σ = 2.69 mV at ss_cold and 2.72 mV at ff_hot at VO (schematic, `signoff sim signoff/varith.toml comp --corner ss_cold --samples 8` and the same at ff_hot), against a 5 mV budget, and it is included in the residual.
+The noise is an estimate from `.noise` at the calibrated point with the clock stopped, since ngspice has no periodic noise analysis. The comparator's offset over 8 mismatch samples, from its extracted layout with 5 pF on each input, lies within −2.75 to +2.25 mV at the three corners (σ of 1.6 to 1.9 mV; row `comp_offset` of `signoff run signoff/vr_comp.toml`, 2026-12-23), against the plan's 5 mV σ budget, and it is included in the residual.
 
 ### Model
 
@@ -153,7 +158,7 @@ The transfer curve of the model around the calibrated point at each corner (`mak
 
 ![Residual](residual.png)
 
-The calibration residual of every mismatch seed at each corner and temperature difference, from the whole transistor circuit (`cal` bench in the same run). The dashed line is the limit of the specification, 0.2 °C, and the dash-dotted line the stretch goal of 0.1 °C.
+The calibration residual of every mismatch seed at each corner and temperature difference, from the whole circuit with every analog block extracted (`cal` bench in the release run above). The dashed line is the limit of the specification, 0.2 °C, and the dash-dotted line the stretch goal of 0.1 °C.
 
 ![Power-step replay](replay.png)
 
@@ -200,7 +205,7 @@ The method and the test modes follow Testing RF Circuits With True Non-Intrusive
 
 Every row of the specification is built and met in the run above, at every corner it names, with the stretch goals for the residual (0.1 °C) and the noise (0.01 °C) met too. The own rows of the project are met as well.
 
-One goal of the plan is not met. A `cal` run of the extracted sensor at tt takes 75.3 s of CPU against 69.4 s for the first circuit, side by side on one machine, where the plan asked for half. The layout's dummy devices and 2700 wiring capacitors outweigh the shorter search. It is listed in `signoff/pending`.
+One goal of the plan is not met. A `cal` run of the sensor at tt with every analog block extracted takes 75.7 s of CPU against 66.0 s for the first circuit, the means of three rounds side by side on one machine, where the plan asked for half. The layout's dummy devices and wiring capacitors outweigh the shorter search. It is listed in `signoff/pending`, with the routed logic's leakage in power-down, which no row holds.
 
 Four planted faults are caught by the sign-off command:
 

@@ -35,3 +35,62 @@ proc tie {net y x} {
     sky130::via2_draw
     lappend reach($net) $y
 }
+
+# Drop a metal1 to metal2 via: upright to fit on a source or drain stripe,
+# or square from the kit's generator
+proc via1 {x y {shape upright}} {
+    box [expr {$x - 0.13}]um [expr {$y - 0.13}]um [expr {$x + 0.13}]um [expr {$y + 0.13}]um
+    if {$shape eq "upright"} {
+        paint via1
+        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+        rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    } else {
+        sky130::via1_draw
+    }
+}
+
+# Draw each net's metal3 trunk from its lowest tie to overhang above its
+# highest, and keep a port spot at the trunk's top
+proc trunks {overhang} {
+    global trunk reach spot
+    foreach net [array names trunk] {
+        set ys [lsort -real $reach($net)]
+        set top [expr {[lindex $ys end] + $overhang}]
+        set xt $trunk($net)
+        rect metal3 [expr {$xt - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$xt + 0.2}] $top
+        set spot($net) [list [expr {$xt - 0.2}] [expr {$top - 0.4}] [expr {$xt + 0.2}] $top]
+    }
+}
+
+# Label the ports on their spots in the schematic's order; each is a net,
+# or a net and its layer where that is not metal3
+proc ports {nets} {
+    global spot
+    set order 1
+    foreach item $nets {
+        lassign $item net layer
+        if {$layer eq ""} {set layer metal3}
+        lassign $spot($net) x1 y1 x2 y2
+        box ${x1}um ${y1}um ${x2}um ${y2}um
+        label $net c $layer
+        port make $order
+        incr order
+    }
+}
+
+# Check the whole cell against Magic's rules, write its GDS and leave
+proc finish {cell} {
+    select top cell
+    puts [format "%s: %.2f x %.2f um" $cell [magic::i2u [box width]] [magic::i2u [box height]]]
+    drc on
+    drc check
+    drc catchup
+    set errors [drc listall count total]
+    puts "$cell: $errors Magic DRC errors"
+    if {$errors > 0} {
+        puts [drc listall why]
+    }
+    gds write build/layout/$cell.gds
+    puts "$cell: wrote build/layout/$cell.gds"
+    quit -noprompt
+}

@@ -5,18 +5,6 @@ load vr_bias -silent
 box 0 0 0 0
 source layout/drawing.tcl
 
-# Drop a metal1 to metal2 via, upright to fit on a source or drain stripe
-proc via1 {x y {shape upright}} {
-    box [expr {$x - 0.13}]um [expr {$y - 0.13}]um [expr {$x + 0.13}]um [expr {$y + 0.13}]um
-    if {$shape eq "upright"} {
-        paint via1
-        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-        rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    } else {
-        sky130::via1_draw
-    }
-}
-
 # Metal3 trunks on the left, one a net
 array set trunk {VSS 1.0 VDD 2.2 PD 3.4 VBP 4.6 VBN 5.8 DEGEN 7.0 START 8.2 PD_B 9.4}
 array set reach {}
@@ -253,35 +241,10 @@ strap DEGEN [lindex $pairdegen 0] [concat [lrange $pairdegen 1 end] [unit 0]]
 strap VSS [lindex $pairvss 0] [concat [lrange $pairvss 1 end] $left]
 
 # Draw the trunks
-foreach net [array names trunk] {
-    set ys [lsort -real $reach($net)]
-    set top [expr {[lindex $ys end] + 0.6}]
-    set xt $trunk($net)
-    rect metal3 [expr {$xt - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$xt + 0.2}] $top
-    set spot($net) [list [expr {$xt - 0.2}] [expr {$top - 0.4}] [expr {$xt + 0.2}] $top]
-}
+trunks 0.6
 
 # Label the ports in the schematic's order
-set order 1
-foreach net {VDD VSS PD VBP VBN} {
-    lassign $spot($net) x1 y1 x2 y2
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $net c metal3
-    port make $order
-    incr order
-}
+ports {VDD VSS PD VBP VBN}
 
 # Check and write the layout
-select top cell
-puts [format "vr_bias: %.2f x %.2f um" [magic::i2u [box width]] [magic::i2u [box height]]]
-drc on
-drc check
-drc catchup
-set errors [drc listall count total]
-puts "vr_bias: $errors Magic DRC errors"
-if {$errors > 0} {
-    puts [drc listall why]
-}
-gds write build/layout/vr_bias.gds
-puts "vr_bias: wrote build/layout/vr_bias.gds"
-quit -noprompt
+finish vr_bias

@@ -5,18 +5,6 @@ load vr_gain -silent
 box 0 0 0 0
 source layout/drawing.tcl
 
-# Drop a metal1 to metal2 via, upright to fit on a source or drain stripe
-proc via1 {x y {shape upright}} {
-    box [expr {$x - 0.13}]um [expr {$y - 0.13}]um [expr {$x + 0.13}]um [expr {$y + 0.13}]um
-    if {$shape eq "upright"} {
-        paint via1
-        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-        rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    } else {
-        sky130::via1_draw
-    }
-}
-
 # Metal3 trunks on the left, one a net
 array set trunk {VSS 1.0 VDD 2.2 VBN 3.4 EN 4.6 IN 5.8 OUT 7.0 VOUT 8.2 SP 9.4 EN_BAR 10.6}
 array set reach {}
@@ -196,35 +184,10 @@ rect metal2 [expr {[bar 1] - 0.15}] 1.85 [expr {[bar 1] + 0.15}] [expr {$yc - 26
 tie OUT 2.0 [expr {[bar 1] + 0.15}]
 
 # Draw the trunks
-foreach net [array names trunk] {
-    set ys [lsort -real $reach($net)]
-    set top [expr {[lindex $ys end] + 0.6}]
-    set xt $trunk($net)
-    rect metal3 [expr {$xt - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$xt + 0.2}] $top
-    set spot($net) [list [expr {$xt - 0.2}] [expr {$top - 0.4}] [expr {$xt + 0.2}] $top]
-}
+trunks 0.6
 
 # Label the ports in the schematic's order
-set order 1
-foreach net {VDD VSS VBN EN IN OUT VOUT} {
-    lassign $spot($net) x1 y1 x2 y2
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $net c metal3
-    port make $order
-    incr order
-}
+ports {VDD VSS VBN EN IN OUT VOUT}
 
 # Check and write the layout
-select top cell
-puts [format "vr_gain: %.2f x %.2f um" [magic::i2u [box width]] [magic::i2u [box height]]]
-drc on
-drc check
-drc catchup
-set errors [drc listall count total]
-puts "vr_gain: $errors Magic DRC errors"
-if {$errors > 0} {
-    puts [drc listall why]
-}
-gds write build/layout/vr_gain.gds
-puts "vr_gain: wrote build/layout/vr_gain.gds"
-quit -noprompt
+finish vr_gain

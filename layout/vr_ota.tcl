@@ -5,12 +5,6 @@ load vr_ota -silent
 box 0 0 0 0
 source layout/drawing.tcl
 
-# Drop a metal1 to metal2 via
-proc via1 {x y} {
-    box [expr {$x - 0.13}]um [expr {$y - 0.13}]um [expr {$x + 0.13}]um [expr {$y + 0.13}]um
-    sky130::via1_draw
-}
-
 # Metal3 trunks on the left, one a net
 array set trunk {VSS 1.0 VDD 2.2 TAIL 3.4 SH 4.6 SO 5.8 EH 7.0 ER 8.2 DH 9.4 OUT 10.6}
 array set reach {}
@@ -39,7 +33,7 @@ proc bus {x0 pitch units offsets y} {
     foreach i $units {
         foreach dx $offsets {
             set x [expr {$x0 + $i*$pitch + $dx}]
-            via1 $x $y
+            via1 $x $y square
             lappend xs $x
         }
     }
@@ -52,7 +46,7 @@ proc bus {x0 pitch units offsets y} {
 proc gates {x0 pitch first last half y1 y2} {
     rect metal1 [expr {$x0 + $first*$pitch - $half}] $y1 [expr {$x0 + $last*$pitch + $half}] $y2
     set y [expr {($y1 + $y2)/2.0}]
-    via1 [expr {$x0 + $first*$pitch}] $y
+    via1 [expr {$x0 + $first*$pitch}] $y square
     return $y
 }
 
@@ -94,7 +88,7 @@ set cells {}
 for {set i 0} {$i < 10} {incr i} {lappend cells $tail -0.155}
 set right [row $cells $x0 $pitch $yc 4 0.39 1.26]
 ring $ringleft 4.4 $right 11.9 psub
-via1 $ringleft [expr {$yc - 1.2}]
+via1 $ringleft [expr {$yc - 1.2}] square
 tie VSS [expr {$yc - 1.2}] [bus $x0 $pitch {1 2 3 4 5 6 7 8} -1.145 [expr {$yc - 1.2}]]
 tie TAIL [expr {$yc + 1.0}] [bus $x0 $pitch {1 2 3 4 5 6 7 8} 1.145 [expr {$yc + 1.0}]]
 set y [gates $x0 $pitch 1 8 0.98 [expr {$yc + 2.21}] [expr {$yc + 2.39}]]
@@ -109,7 +103,7 @@ set cells [list $pairtop -0.155 $pairtop -0.155 $pairbottom 0.155 \
     $pairbottom 0.155 $pairtop -0.155 $pairtop -0.155]
 set right [row $cells $x0 $pitch $yc 7.5 0.39 1.905]
 ring $ringleft 14.2 $right 25.8 psub
-via1 $ringleft 14.8
+via1 $ringleft 14.8 square
 tie VSS 14.8 $ringleft
 tie TAIL [expr {$yc - 2.2}] [bus $x0 $pitch {1 2 3 4} {-1.79 1.79} [expr {$yc - 2.2}]]
 tie DH $yc [bus $x0 $pitch {1 4} 0 $yc]
@@ -126,7 +120,7 @@ set x0 [expr {$ringleft + 1.6 + 0.5}]
 place $degeneration [expr {$x0 + 5.5*$pitch}] $yc
 set right [expr {[bar 11] + 0.5 + 1.6}]
 ring $ringleft 27.2 $right 45.0 psub
-via1 $ringleft 44.4
+via1 $ringleft 44.4 square
 tie VSS 44.4 $ringleft
 
 # Tie the dummy bars to the ring
@@ -139,8 +133,8 @@ foreach end {-1 1} {
 # Join the RDH bars with metal2 on their heads
 foreach {a b end} {1 3 -1  3 5 1  5 7 -1  7 9 1} {
     set y [expr {$yc + $end*5.0}]
-    via1 [bar $a] $y
-    via1 [bar $b] $y
+    via1 [bar $a] $y square
+    via1 [bar $b] $y square
     rect metal2 [bar $a] [expr {$y - 0.15}] [bar $b] [expr {$y + 0.15}]
 }
 
@@ -157,13 +151,13 @@ foreach {a b end} {2 4 -1  4 6 1  6 8 -1  8 10 1} {
 
 # Take VDD to both strings, and SH and SO out
 rect metal1 [bar 1] [expr {$yc + 4.8}] [bar 2] [expr {$yc + 5.2}]
-via1 [bar 1] [expr {$yc + 5.0}]
+via1 [bar 1] [expr {$yc + 5.0}] square
 tie VDD [expr {$yc + 5.0}] [bar 1]
-via1 [bar 9] [expr {$yc - 5.0}]
+via1 [bar 9] [expr {$yc - 5.0}] square
 rect metal2 [expr {[bar 9] - 0.15}] [expr {$yc - 8.0}] [expr {[bar 9] + 0.15}] [expr {$yc - 5.0}]
 tie SH [expr {$yc - 8.0}] [expr {[bar 9] + 0.15}]
 rect metal1 [expr {[bar 10] - 0.15}] [expr {$yc - 9.15}] [expr {[bar 10] + 0.15}] [expr {$yc - 6.0}]
-via1 [bar 10] [expr {$yc - 9.0}]
+via1 [bar 10] [expr {$yc - 9.0}] square
 tie SO [expr {$yc - 9.0}] [bar 10]
 
 # Mirror row: dummy, M3, M4, M4, M3, M3, M4, M4, M3, dummy, two fingers a unit
@@ -174,7 +168,7 @@ set cells {}
 for {set i 0} {$i < 10} {incr i} {lappend cells $load -0.18}
 set right [row $cells $x0 $pitch $yc 10 0.435 2.905]
 ring $ringleft 46.8 $right 60.4 nwell
-via1 $ringleft 47.4
+via1 $ringleft 47.4 square
 tie VDD 47.4 $ringleft
 tie SH [expr {$yc - 3.6}] [bus $x0 $pitch {1 4 5 8} {-2.79 2.79} [expr {$yc - 3.6}]]
 tie SO [expr {$yc - 1.8}] [bus $x0 $pitch {2 3 6 7} {-2.79 2.79} [expr {$yc - 1.8}]]
@@ -191,7 +185,7 @@ set cells {}
 for {set i 0} {$i < 10} {incr i} {lappend cells $emitter -0.18}
 set right [row $cells $x0 $pitch $yc 4 0.435 2.26]
 ring $ringleft 62.6 $right 70.1 nwell
-via1 $ringleft [expr {$yc - 1.3}]
+via1 $ringleft [expr {$yc - 1.3}] square
 tie VDD [expr {$yc - 1.3}] [bus $x0 $pitch {1 2 3 4 5 6 7 8} -2.145 [expr {$yc - 1.3}]]
 tie EH $yc [bus $x0 $pitch {1 4 5 8} 2.145 $yc]
 tie ER [expr {$yc + 1.3}] [bus $x0 $pitch {2 3 6 7} 2.145 [expr {$yc + 1.3}]]
@@ -207,7 +201,7 @@ set x0 [expr {$left + 1.6 + 0.4}]
 place $gain [expr {$x0 + 9.5*$pitch}] $yc
 set right [expr {[bar 19] + 0.4 + 1.6}]
 ring $left 3.4 $right 110.6 psub
-via1 $left 13.0
+via1 $left 13.0 square
 tie VSS 13.0 $left
 
 # Tie the dummy bars to the ring
@@ -225,41 +219,16 @@ for {set i 1} {$i < 18} {incr i} {
 
 # Take DH and OUT out under the ring
 foreach {i net y} {1 DH 2.0  18 OUT 1.0} {
-    via1 [bar $i] [expr {$yc - 51.0}]
+    via1 [bar $i] [expr {$yc - 51.0}] square
     rect metal2 [expr {[bar $i] - 0.15}] [expr {$y - 0.15}] [expr {[bar $i] + 0.15}] [expr {$yc - 51.0}]
     tie $net $y [expr {[bar $i] + 0.15}]
 }
 
 # Draw the trunks
-foreach net [array names trunk] {
-    set ys [lsort -real $reach($net)]
-    set top [expr {[lindex $ys end] + 0.2}]
-    set xt $trunk($net)
-    rect metal3 [expr {$xt - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$xt + 0.2}] $top
-    set spot($net) [list [expr {$xt - 0.2}] [expr {$top - 0.4}] [expr {$xt + 0.2}] $top]
-}
+trunks 0.2
 
 # Label the ports in the schematic's order
-set order 1
-foreach {net layer} {VDD metal3 VSS metal3 VBP metal2 VBN metal2 EH metal3 ER metal3 DH metal3 OUT metal3} {
-    lassign $spot($net) x1 y1 x2 y2
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $net c $layer
-    port make $order
-    incr order
-}
+ports {VDD VSS {VBP metal2} {VBN metal2} EH ER DH OUT}
 
 # Check and write the layout
-select top cell
-puts [format "vr_ota: %.2f x %.2f um" [magic::i2u [box width]] [magic::i2u [box height]]]
-drc on
-drc check
-drc catchup
-set errors [drc listall count total]
-puts "vr_ota: $errors Magic DRC errors"
-if {$errors > 0} {
-    puts [drc listall why]
-}
-gds write build/layout/vr_ota.gds
-puts "vr_ota: wrote build/layout/vr_ota.gds"
-quit -noprompt
+finish vr_ota

@@ -3,6 +3,7 @@
 drc off
 load vr_pnp -silent
 box 0 0 0 0
+source layout/drawing.tcl
 
 # Place the kit pnp
 magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 xq1
@@ -33,15 +34,4 @@ label VSS c metal1
 port make 3
 
 # Check and write the layout
-select top cell
-drc on
-drc check
-drc catchup
-set errors [drc listall count total]
-puts "vr_pnp: $errors Magic DRC errors"
-if {$errors > 0} {
-    puts [drc listall why]
-}
-gds write build/layout/vr_pnp.gds
-puts "vr_pnp: wrote build/layout/vr_pnp.gds"
-quit -noprompt
+finish vr_pnp

@@ -2,6 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib sensorbench.tcl]
+source [file join $root lib decision.tcl]
 sensorbench::begin decision
 
 set path [sensorbench::dtemp_path $netlist]
@@ -75,23 +76,16 @@ if {$floor > 0.3 || $ceiling < $vdd - 0.5} {
     error [format "decision: the trials reached only %.3f V and %.3f V, not the floor and the ceiling" $floor $ceiling]
 }
 
-# Check that each decision reached CMP soon after its edge and before LCLK rose
+# Each decision must reach CMP soon after its edge and before LCLK rises
 dict with measured {}
-foreach {edge cmp lclk} [list 30e-6 $cmp_rise $lclk_first 70e-6 $cmp_fall $lclk_second] {
-    if {$cmp < $edge || $cmp > $edge + 100e-9 || $lclk < $edge || $lclk > $edge + 1e-6} {
-        error [format "decision: at the %.0f us edge CMP changed at %.4f us and LCLK rose at %.4f us" \
-            [expr {1e6 * $edge}] [expr {1e6 * $cmp}] [expr {1e6 * $lclk}]]
-    }
-}
-set margin [expr {min($lclk_first - $cmp_rise, $lclk_second - $cmp_fall)}]
-set after_floor [expr {abs($vo_after_floor - [dict get $found vo_trim]) / $step}]
-set after_ceiling [expr {abs($vo_after_ceiling - [dict get $found vo_next]) / $step}]
+set margin [decision::margin [list 30e-6 $cmp_rise $lclk_first 70e-6 $cmp_fall $lclk_second]]
+set errors [decision::errors [dict get $found vo_trim] [dict get $found vo_next] $vo_after_floor $vo_after_ceiling]
 
 puts [format "vo_floor_v = %.4f" $floor]
 puts [format "vo_ceiling_v = %.4f" $ceiling]
-puts [format "step_v = %.5f" $step]
-puts [format "floor_error_step = %.4f" $after_floor]
-puts [format "ceiling_error_step = %.4f" $after_ceiling]
-puts [format "decision_error_step = %.4f" [expr {max($after_floor, $after_ceiling)}]]
+puts [format "step_v = %.5f" [dict get $errors step]]
+puts [format "floor_error_step = %.4f" [dict get $errors floor]]
+puts [format "ceiling_error_step = %.4f" [dict get $errors ceiling]]
+puts [format "decision_error_step = %.4f" [dict get $errors worst]]
 puts [format "logic_margin_ns = %.3f" [expr {1e9 * $margin}]]
 puts [format "cpu_s = %.1f" [measure::cpu_s]]

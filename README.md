@@ -142,7 +142,7 @@ Each run of `cal` is one mismatch sample. Its two ngspice runs (the search, then
 | The release run, `signoff run signoff/varith.toml --release`, on 8 cores | 1231 s of wall time, 8282 s of CPU |
 | The whole CI run (`.ci/run` on a clean clone: tests, then `signoff run` on the seven configurations) | 1312 s of wall time on 8 cores, against 1365 s for the tree before power-down |
 
-The `cal`, `model` and `flow` times are the `cpu_s` figures that each prints, from the kernel's counters for the bench and the simulations it waited for. The first three rows are the means of three rounds on 2026-12-23, each round running one `cal` at tt from a clone of the first circuit (commit of "Search the sense bench's code at its own delta_t"), one from a clone of the tree before power-down and one from this tree side by side on this machine, with nothing else running; the range is over the rounds. This design takes 1.15 times the first circuit's CPU and 1.18 times the tree's before power-down: the extracted comparator and bias and the power-down devices add to what each time step solves, and the target of half is not met. It is listed in `signoff/pending`. The release run's CPU is the user and system time of the `signoff` process and its children. The CI run's time is from `.ci/run` on a clean clone of this tree on 2026-12-23, at a 38-character folder path with an empty HOME, on this machine with nothing else running, and it ended with all seven configurations at SIGNOFF PASS and 170 tests passed (an earlier run of this stage, before the drawing steps were shared and the decision bench's figures got their tests, took 1467 s); the 1365 s is the recorded CI run of the tree before power-down on a machine of the same kind. A machine with two cores was not tried, and it would need several times as long.
+The `cal`, `model` and `flow` times are the `cpu_s` figures that each prints, from the kernel's counters for the bench and the simulations it waited for. The first three rows are the means of three rounds on 2026-12-23, each round running one `cal` at tt from a clone of the first circuit (commit of "Search the sense bench's code at its own delta_t"), one from a clone of the tree before power-down and one from this tree side by side on this machine, with nothing else running; the range is over the rounds. This design takes 1.15 times the first circuit's CPU and 1.18 times the tree's before power-down: the extracted comparator and bias and the power-down devices add to what each time step solves, and the target of half is not met. It is listed in `signoff/pending`. The release run's CPU is the user and system time of the `signoff` process and its children. The CI run's time is from `.ci/run` on a clean clone of this tree on 2026-12-23, at a 31-character folder path with an empty HOME, on this machine with nothing else running, and it ended with all seven configurations at SIGNOFF PASS and 170 tests passed (an earlier run of this stage, before the drawing steps were shared and the decision bench's figures got their tests, took 1467 s); the 1365 s is the recorded CI run of the tree before power-down on a machine of the same kind. A machine with two cores was not tried, and it would need several times as long.
 
 ## Documents
 

@@ -62,6 +62,24 @@ set degeneration [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69
 # L/2 + 0.145 um and its diffusion edges L/2 + 0.29 um from that centre, and
 # its gate contact starts 0.16 um (nfet) or 0.205 um (pfet) above the diffusion.
 
+# Place a row of devices from the ring's left side, 1 um apart, each given as
+# its cell, gate length and width, with its diffusion's lower edge at base and
+# its origin lift above its diffusion's centre; return each device's centre,
+# length and width, and the x of the row's ring on the right
+proc devices {list base lift} {
+    global ringleft
+    set xs {}
+    set x [expr {$ringleft + 1.6}]
+    foreach {cell length width} $list {
+        set half [expr {$length/2.0 + 0.29}]
+        set x [expr {$x + $half}]
+        place $cell $x [expr {$base + $width/2.0 + $lift}]
+        lappend xs [list $x $length $width]
+        set x [expr {$x + $half + 1.0}]
+    }
+    return [list $xs [expr {$x - 1.0 + 1.6}]]
+}
+
 # Pair row: dummy, M2A, M2B, M1, M2C, M2D, dummy, then M7
 set yc 4.1
 set pitch 3.3
@@ -104,16 +122,7 @@ tie VBN $y [unit 7]
 # Sources run down to the ring, drains down to their straps, gates up to theirs.
 set bottom [expr {$yc + 5.4}]
 set base [expr {$bottom + 2.9}]
-set xs {}
-set x [expr {$ringleft + 1.6}]
-foreach {cell length width} [list $kick 0.5 1 $hold 0.5 0.42 $clampn 0.15 1 $invertern 0.15 0.42] {
-    set half [expr {$length/2.0 + 0.29}]
-    set x [expr {$x + $half}]
-    place $cell $x [expr {$base + $width/2.0 + 0.155}]
-    lappend xs [list $x $length $width]
-    set x [expr {$x + $half + 1.0}]
-}
-set rowright [expr {$x - 1.0 + 1.6}]
+lassign [devices [list $kick 0.5 1 $hold 0.5 0.42 $clampn 0.15 1 $invertern 0.15 0.42] $base 0.155] xs rowright
 ring $ringleft $bottom $rowright [expr {$base + 3.3}] psub
 via1 $ringleft [expr {$base + 0.5}]
 tie VSS [expr {$base + 0.5}] $ringleft
@@ -141,16 +150,7 @@ ties
 # Start-up and power-down pfets: M5, M6, M10, M12
 set bottom [expr {$base + 4.8}]
 set base [expr {$bottom + 3.0}]
-set xs {}
-set x [expr {$ringleft + 1.6}]
-foreach {cell length width} [list $pullup 15 0.42 $pullup 15 0.42 $clampp 0.15 1 $inverterp 0.15 0.84] {
-    set half [expr {$length/2.0 + 0.29}]
-    set x [expr {$x + $half}]
-    place $cell $x [expr {$base + $width/2.0 + 0.18}]
-    lappend xs [list $x $length $width]
-    set x [expr {$x + $half + 1.0}]
-}
-set rowright [expr {$x - 1.0 + 1.6}]
+lassign [devices [list $pullup 15 0.42 $pullup 15 0.42 $clampp 0.15 1 $inverterp 0.15 0.84] $base 0.18] xs rowright
 set pullright $rowright
 ring $ringleft $bottom $rowright [expr {$base + 3.7}] nwell
 via1 $ringleft [expr {$base + 0.5}]

@@ -39,6 +39,14 @@ module vr_cal_reset_tb;
         #5 clk = 1'b0;
     endtask
 
+    // Hold start high across one clock edge, then give one more period
+    task automatic start_pulse;
+        start = 1'b1;
+        period();
+        start = 1'b0;
+        period();
+    endtask
+
     // Compare trim and done with what a step should leave
     task automatic expect_state(input string when, input logic [7:0] want_trim, input logic want_done);
         if (trim !== want_trim || done !== want_done) begin
@@ -77,10 +85,7 @@ module vr_cal_reset_tb;
         pd = 1'b0;
         idle_inputs();
         rst_n = 1'b1;
-        start = 1'b1;
-        period();
-        start = 1'b0;
-        period();
+        start_pulse();
         period();
 
         // Power down in the middle of the search with every other input unknown
@@ -95,26 +100,17 @@ module vr_cal_reset_tb;
         idle_inputs();
         pd = 1'b0;
         #1 count("after power-down");
-        start = 1'b1;
-        period();
-        start = 1'b0;
-        period();
+        start_pulse();
         expect_state("start at the first edge", 8'd128, 1'b0);
         repeat (3) period();
-        start = 1'b1;
-        period();
-        start = 1'b0;
-        period();
+        start_pulse();
         expect_state("start at the sixth edge", 8'd128, 1'b0);
 
         // Power down briefly without a clock edge, then start at the seventh edge
         #1 pd = 1'b1;
         #1 pd = 1'b0;
         repeat (6) period();
-        start = 1'b1;
-        period();
-        start = 1'b0;
-        period();
+        start_pulse();
         expect_state("start at the seventh edge", 8'd64, 1'b0);
         count("search after wake-up");
 
@@ -139,10 +135,7 @@ module vr_cal_reset_tb;
         // A reset alone leaves no wake-up time
         #1 rst_n = 1'b0;
         #1 rst_n = 1'b1;
-        start = 1'b1;
-        period();
-        start = 1'b0;
-        period();
+        start_pulse();
         expect_state("start at the first edge after a reset", 8'd64, 1'b0);
 
         $display("wake_failures = %0d", wake_failures);

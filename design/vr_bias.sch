@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 -30 2 0 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=VDD}
 T {M3 W=4 L=4} 70 -20 0 0 0.2 0.2 {}
-T {reference pfet of the bias convention, std vt as the convention fixes} 70 0 0 0 0.15 0.15 {}
+T {VBP diode at 1 uA, the geometry that every pfet source copies} 70 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M4
 W=4
 L=4
@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 420 -30 2 0 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 0 2 0 {name=l8 sig_type=std_logic lab=VDD}
 T {M4 W=4 L=4} 470 -20 0 0 0.2 0.2 {}
-T {copies M3 into the nfet reference, std vt as the convention fixes} 470 0 0 0 0.15 0.15 {}
+T {copies M3 into the VBN diode, 1:1} 470 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M1
 W=4
 L=2
@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 380 200 0 0 {name=l10 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 420 230 2 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 200 2 0 {name=l12 sig_type=std_logic lab=VSS}
 T {M1 W=4 L=2} 470 180 0 0 0.2 0.2 {}
-T {reference nfet of the bias convention, std vt as the convention fixes} 470 200 0 0 0.15 0.15 {}
+T {VBN diode, the geometry that every nfet sink copies} 470 200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M2A
 W=4
 L=2
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l14 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 20 230 2 0 {name=l15 sig_type=std_logic lab=DEGEN}
 C {devices/lab_pin.sym} 20 200 2 0 {name=l16 sig_type=std_logic lab=VSS}
 T {M2A W=4 L=2} 70 180 0 0 0.2 0.2 {}
-T {one of four copies of M1, ratio 4, std vt as the convention fixes} 70 200 0 0 0.15 0.15 {}
+T {one of four copies of M1, ratio 4 sets the PTAT drop on R1} 70 200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M2B
 W=4
 L=2
@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} -20 300 0 0 {name=l18 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 20 330 2 0 {name=l19 sig_type=std_logic lab=DEGEN}
 C {devices/lab_pin.sym} 20 300 2 0 {name=l20 sig_type=std_logic lab=VSS}
 T {M2B W=4 L=2} 70 280 0 0 0.2 0.2 {}
-T {one of four copies of M1, ratio 4, std vt as the convention fixes} 70 300 0 0 0.15 0.15 {}
+T {second copy of M1} 70 300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M2C
 W=4
 L=2
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=l22 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 20 430 2 0 {name=l23 sig_type=std_logic lab=DEGEN}
 C {devices/lab_pin.sym} 20 400 2 0 {name=l24 sig_type=std_logic lab=VSS}
 T {M2C W=4 L=2} 70 380 0 0 0.2 0.2 {}
-T {one of four copies of M1, ratio 4, std vt as the convention fixes} 70 400 0 0 0.15 0.15 {}
+T {third copy of M1} 70 400 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=M2D
 W=4
 L=2
@@ -150,7 +150,7 @@ C {devices/lab_pin.sym} -20 500 0 0 {name=l26 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 20 530 2 0 {name=l27 sig_type=std_logic lab=DEGEN}
 C {devices/lab_pin.sym} 20 500 2 0 {name=l28 sig_type=std_logic lab=VSS}
 T {M2D W=4 L=2} 70 480 0 0 0.2 0.2 {}
-T {one of four copies of M1, ratio 4, std vt as the convention fixes} 70 500 0 0 0.15 0.15 {}
+T {fourth copy of M1} 70 500 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 0 650 0 0 {name=R1
 W=0.69
 L=110
@@ -201,7 +201,7 @@ C {devices/lab_pin.sym} 780 100 0 0 {name=l37 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 70 2 0 {name=l38 sig_type=std_logic lab=PULLMID}
 C {devices/lab_pin.sym} 820 100 2 0 {name=l39 sig_type=std_logic lab=VDD}
 T {M6 W=0.42 L=15} 870 80 0 0 0.2 0.2 {}
-T {second half of the weak pull-up, std vt as the convention fixes} 870 100 0 0 0.15 0.15 {}
+T {second L=15 in series, because the ss bin of a single L=20 has a negative Pclm that stops ngspice} 870 100 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 250 0 0 {name=M7
 W=4
 L=2
@@ -221,7 +221,7 @@ C {devices/lab_pin.sym} 780 250 0 0 {name=l41 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 820 280 2 0 {name=l42 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 250 2 0 {name=l43 sig_type=std_logic lab=VSS}
 T {M7 W=4 L=2} 870 230 0 0 0.2 0.2 {}
-T {bias copy, overpowers M5 and M6 once the core runs, std vt as the convention fixes} 870 250 0 0 0.15 0.15 {}
+T {copies VBN at about 1 uA, so it overpowers the 0.36 uA pull-up once the core runs} 870 250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=M8
 W=1
 L=0.5
@@ -241,7 +241,7 @@ C {devices/lab_pin.sym} 780 400 0 0 {name=l45 sig_type=std_logic lab=START}
 C {devices/lab_pin.sym} 820 430 2 0 {name=l46 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 400 2 0 {name=l47 sig_type=std_logic lab=VSS}
 T {M8 W=1 L=0.5} 870 380 0 0 0.2 0.2 {}
-T {pulls VBP down fast against the DAC gates, std vt as the convention fixes} 870 400 0 0 0.15 0.15 {}
+T {pulls VBP down fast against the 25 pF of DAC gates} 870 400 0 0 0.15 0.15 {}
 T {Power-down} 1150 200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M9
 W=0.42

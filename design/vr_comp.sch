@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 20 -30 2 0 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=VDD}
 T {M8 W=0.5 L=0.15} 70 -20 0 0 0.2 0.2 {}
-T {resets PI, small for low clock load, std vt, 1.8 V leaves headroom} 70 0 0 0 0.15 0.15 {}
+T {precharges PI while CLK is low, small to keep the clock load low} 70 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M9
 W=0.5
 L=0.15
@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 220 -30 2 0 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 0 2 0 {name=l8 sig_type=std_logic lab=VDD}
 T {M9 W=0.5 L=0.15} 270 -20 0 0 0.2 0.2 {}
-T {resets ON, std vt, 1.8 V leaves headroom} 270 0 0 0 0.15 0.15 {}
+T {precharges ON, as M8} 270 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M6
 W=1
 L=0.3
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=OP}
 C {devices/lab_pin.sym} 420 -30 2 0 {name=l11 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 0 2 0 {name=l12 sig_type=std_logic lab=VDD}
 T {M6 W=1 L=0.3} 470 -20 0 0 0.2 0.2 {}
-T {latch pfet, L=0.3 for matching, std vt, 1.8 V leaves headroom} 470 0 0 0 0.15 0.15 {}
+T {cross-coupled pfet, L=0.3 for matching in the latch} 470 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M7
 W=1
 L=0.3
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=l14 sig_type=std_logic lab=ON}
 C {devices/lab_pin.sym} 620 -30 2 0 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 0 2 0 {name=l16 sig_type=std_logic lab=VDD}
 T {M7 W=1 L=0.3} 670 -20 0 0 0.2 0.2 {}
-T {latch pfet, matches M6, std vt, 1.8 V leaves headroom} 670 0 0 0 0.15 0.15 {}
+T {twin of M6} 670 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M10
 W=0.5
 L=0.15
@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l18 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 820 -30 2 0 {name=l19 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 0 2 0 {name=l20 sig_type=std_logic lab=VDD}
 T {M10 W=0.5 L=0.15} 870 -20 0 0 0.2 0.2 {}
-T {resets OP, std vt, 1.8 V leaves headroom} 870 0 0 0 0.15 0.15 {}
+T {precharges OP, as M8} 870 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M11
 W=0.5
 L=0.15
@@ -131,7 +131,7 @@ C {devices/lab_pin.sym} 980 0 0 0 {name=l22 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 1020 -30 2 0 {name=l23 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1020 0 2 0 {name=l24 sig_type=std_logic lab=VDD}
 T {M11 W=0.5 L=0.15} 1070 -20 0 0 0.2 0.2 {}
-T {resets NI, std vt, 1.8 V leaves headroom} 1070 0 0 0 0.15 0.15 {}
+T {precharges NI, as M8} 1070 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=M4
 W=1
 L=0.3
@@ -151,7 +151,7 @@ C {devices/lab_pin.sym} 380 150 0 0 {name=l26 sig_type=std_logic lab=OP}
 C {devices/lab_pin.sym} 420 180 2 0 {name=l27 sig_type=std_logic lab=PI}
 C {devices/lab_pin.sym} 420 150 2 0 {name=l28 sig_type=std_logic lab=VSS}
 T {M4 W=1 L=0.3} 470 130 0 0 0.2 0.2 {}
-T {latch nfet, L=0.3 for matching, std vt, 1.8 V leaves headroom} 470 150 0 0 0.15 0.15 {}
+T {cross-coupled nfet, L=0.3 for matching in the latch} 470 150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=M5
 W=1
 L=0.3
@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} 580 150 0 0 {name=l30 sig_type=std_logic lab=ON}
 C {devices/lab_pin.sym} 620 180 2 0 {name=l31 sig_type=std_logic lab=NI}
 C {devices/lab_pin.sym} 620 150 2 0 {name=l32 sig_type=std_logic lab=VSS}
 T {M5 W=1 L=0.3} 670 130 0 0 0.2 0.2 {}
-T {latch nfet, matches M4, std vt, 1.8 V leaves headroom} 670 150 0 0 0.15 0.15 {}
+T {twin of M4} 670 150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M2A
 W=1.5
 L=1
@@ -191,7 +191,7 @@ C {devices/lab_pin.sym} 380 300 0 0 {name=l34 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 420 330 2 0 {name=l35 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 420 300 2 0 {name=l36 sig_type=std_logic lab=VSS}
 T {M2A W=1.5 L=1} 470 280 0 0 0.2 0.2 {}
-T {input, W*L=6 in four quarters for offset sigma under 5 mV, std vt, 1.8 V leaves headroom} 470 300 0 0 0.15 0.15 {}
+T {input, W*L=6 in four quarters for an offset sigma under 5 mV} 470 300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M3A
 W=1.5
 L=1
@@ -211,7 +211,7 @@ C {devices/lab_pin.sym} 580 300 0 0 {name=l38 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 620 330 2 0 {name=l39 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 620 300 2 0 {name=l40 sig_type=std_logic lab=VSS}
 T {M3A W=1.5 L=1} 670 280 0 0 0.2 0.2 {}
-T {input, matches M2A, std vt, 1.8 V leaves headroom} 670 300 0 0 0.15 0.15 {}
+T {input on INN, twin of M2A} 670 300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M2B
 W=1.5
 L=1
@@ -351,7 +351,7 @@ C {devices/lab_pin.sym} 480 450 0 0 {name=l42 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 520 480 2 0 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 520 450 2 0 {name=l44 sig_type=std_logic lab=VSS}
 T {M1A W=1 L=0.15} 570 430 0 0 0.2 0.2 {}
-T {tail switch in two halves, W=2 in all, short L for a fast start, std vt, 1.8 V leaves headroom} 570 450 0 0 0.15 0.15 {}
+T {tail switch in two halves, W=2 in all, minimum L for a fast regeneration} 570 450 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 450 0 0 {name=M1B
 W=1
 L=0.15
@@ -391,7 +391,7 @@ C {devices/lab_pin.sym} 1280 450 0 0 {name=l46 sig_type=std_logic lab=ON}
 C {devices/lab_pin.sym} 1320 420 2 0 {name=l47 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1320 450 2 0 {name=l48 sig_type=std_logic lab=VDD}
 T {M20 W=0.42 L=0.15} 1370 430 0 0 0.2 0.2 {}
-T {buffer, keeps the latch state off ON, std vt, 1.8 V leaves headroom} 1370 450 0 0 0.15 0.15 {}
+T {inverter on ON, minimum size for a light load that does not follow the SR state} 1370 450 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 600 0 0 {name=M21
 W=0.42
 L=0.15
@@ -411,7 +411,7 @@ C {devices/lab_pin.sym} 1280 600 0 0 {name=l50 sig_type=std_logic lab=ON}
 C {devices/lab_pin.sym} 1320 630 2 0 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 600 2 0 {name=l52 sig_type=std_logic lab=VSS}
 T {M21 W=0.42 L=0.15} 1370 580 0 0 0.2 0.2 {}
-T {buffer, minimum size, std vt, 1.8 V leaves headroom} 1370 600 0 0 0.15 0.15 {}
+T {nfet of the ON inverter} 1370 600 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 450 0 0 {name=M22
 W=0.42
 L=0.15
@@ -431,7 +431,7 @@ C {devices/lab_pin.sym} 1480 450 0 0 {name=l54 sig_type=std_logic lab=ONB}
 C {devices/lab_pin.sym} 1520 420 2 0 {name=l55 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1520 450 2 0 {name=l56 sig_type=std_logic lab=VDD}
 T {M22 W=0.42 L=0.15} 1570 430 0 0 0.2 0.2 {}
-T {buffer, minimum size, std vt, 1.8 V leaves headroom} 1570 450 0 0 0.15 0.15 {}
+T {drives SETB, minimum size for the small NAND gate} 1570 450 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=M23
 W=0.42
 L=0.15
@@ -451,7 +451,7 @@ C {devices/lab_pin.sym} 1480 600 0 0 {name=l58 sig_type=std_logic lab=ONB}
 C {devices/lab_pin.sym} 1520 630 2 0 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 600 2 0 {name=l60 sig_type=std_logic lab=VSS}
 T {M23 W=0.42 L=0.15} 1570 580 0 0 0.2 0.2 {}
-T {buffer, minimum size, std vt, 1.8 V leaves headroom} 1570 600 0 0 0.15 0.15 {}
+T {nfet of the SETB driver} 1570 600 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 450 0 0 {name=M24
 W=0.42
 L=0.15
@@ -471,7 +471,7 @@ C {devices/lab_pin.sym} 1780 450 0 0 {name=l62 sig_type=std_logic lab=OP}
 C {devices/lab_pin.sym} 1820 420 2 0 {name=l63 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1820 450 2 0 {name=l64 sig_type=std_logic lab=VDD}
 T {M24 W=0.42 L=0.15} 1870 430 0 0 0.2 0.2 {}
-T {buffer, keeps the latch state off OP, std vt, 1.8 V leaves headroom} 1870 450 0 0 0.15 0.15 {}
+T {inverter on OP, twin of M20} 1870 450 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=M25
 W=0.42
 L=0.15
@@ -491,7 +491,7 @@ C {devices/lab_pin.sym} 1780 600 0 0 {name=l66 sig_type=std_logic lab=OP}
 C {devices/lab_pin.sym} 1820 630 2 0 {name=l67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 600 2 0 {name=l68 sig_type=std_logic lab=VSS}
 T {M25 W=0.42 L=0.15} 1870 580 0 0 0.2 0.2 {}
-T {buffer, minimum size, std vt, 1.8 V leaves headroom} 1870 600 0 0 0.15 0.15 {}
+T {nfet of the OP inverter} 1870 600 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 450 0 0 {name=M26
 W=0.42
 L=0.15
@@ -511,7 +511,7 @@ C {devices/lab_pin.sym} 1980 450 0 0 {name=l70 sig_type=std_logic lab=OPB}
 C {devices/lab_pin.sym} 2020 420 2 0 {name=l71 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2020 450 2 0 {name=l72 sig_type=std_logic lab=VDD}
 T {M26 W=0.42 L=0.15} 2070 430 0 0 0.2 0.2 {}
-T {buffer, minimum size, std vt, 1.8 V leaves headroom} 2070 450 0 0 0.15 0.15 {}
+T {drives RESETB, twin of M22} 2070 450 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=M27
 W=0.42
 L=0.15
@@ -531,7 +531,7 @@ C {devices/lab_pin.sym} 1980 600 0 0 {name=l74 sig_type=std_logic lab=OPB}
 C {devices/lab_pin.sym} 2020 630 2 0 {name=l75 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2020 600 2 0 {name=l76 sig_type=std_logic lab=VSS}
 T {M27 W=0.42 L=0.15} 2070 580 0 0 0.2 0.2 {}
-T {buffer, minimum size, std vt, 1.8 V leaves headroom} 2070 600 0 0 0.15 0.15 {}
+T {nfet of the RESETB driver} 2070 600 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=M12
 W=1
 L=0.15
@@ -551,7 +551,7 @@ C {devices/lab_pin.sym} 1280 0 0 0 {name=l78 sig_type=std_logic lab=SETB}
 C {devices/lab_pin.sym} 1320 -30 2 0 {name=l79 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1320 0 2 0 {name=l80 sig_type=std_logic lab=VDD}
 T {M12 W=1 L=0.15} 1370 -20 0 0 0.2 0.2 {}
-T {NAND pull-up, minimum L, std vt, 1.8 V leaves headroom} 1370 0 0 0 0.15 0.15 {}
+T {set pull-up on SETB, W=1 for a sharp edge into the output buffer} 1370 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M13
 W=1
 L=0.15
@@ -571,7 +571,7 @@ C {devices/lab_pin.sym} 1480 0 0 0 {name=l82 sig_type=std_logic lab=OUTB}
 C {devices/lab_pin.sym} 1520 -30 2 0 {name=l83 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1520 0 2 0 {name=l84 sig_type=std_logic lab=VDD}
 T {M13 W=1 L=0.15} 1570 -20 0 0 0.2 0.2 {}
-T {NAND pull-up, std vt, 1.8 V leaves headroom} 1570 0 0 0 0.15 0.15 {}
+T {feedback pull-up from OUTB} 1570 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 150 0 0 {name=M14
 W=1
 L=0.15
@@ -591,7 +591,7 @@ C {devices/lab_pin.sym} 1280 150 0 0 {name=l86 sig_type=std_logic lab=SETB}
 C {devices/lab_pin.sym} 1320 180 2 0 {name=l87 sig_type=std_logic lab=SETMID}
 C {devices/lab_pin.sym} 1320 150 2 0 {name=l88 sig_type=std_logic lab=VSS}
 T {M14 W=1 L=0.15} 1370 130 0 0 0.2 0.2 {}
-T {NAND pull-down, std vt, 1.8 V leaves headroom} 1370 150 0 0 0.15 0.15 {}
+T {series pull-down on SETB, the stack of two W=1 nfets matches the pull-up} 1370 150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=M15
 W=1
 L=0.15
@@ -611,7 +611,7 @@ C {devices/lab_pin.sym} 1280 300 0 0 {name=l90 sig_type=std_logic lab=OUTB}
 C {devices/lab_pin.sym} 1320 330 2 0 {name=l91 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 300 2 0 {name=l92 sig_type=std_logic lab=VSS}
 T {M15 W=1 L=0.15} 1370 280 0 0 0.2 0.2 {}
-T {NAND pull-down, std vt, 1.8 V leaves headroom} 1370 300 0 0 0.15 0.15 {}
+T {series pull-down on OUTB} 1370 300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M16
 W=1
 L=0.15
@@ -631,7 +631,7 @@ C {devices/lab_pin.sym} 1780 0 0 0 {name=l94 sig_type=std_logic lab=RESETB}
 C {devices/lab_pin.sym} 1820 -30 2 0 {name=l95 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1820 0 2 0 {name=l96 sig_type=std_logic lab=VDD}
 T {M16 W=1 L=0.15} 1870 -20 0 0 0.2 0.2 {}
-T {NAND pull-up, mirrors M12, std vt, 1.8 V leaves headroom} 1870 0 0 0 0.15 0.15 {}
+T {reset pull-up on RESETB, twin of M12} 1870 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M17
 W=1
 L=0.15
@@ -651,7 +651,7 @@ C {devices/lab_pin.sym} 1980 0 0 0 {name=l98 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 2020 -30 2 0 {name=l99 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2020 0 2 0 {name=l100 sig_type=std_logic lab=VDD}
 T {M17 W=1 L=0.15} 2070 -20 0 0 0.2 0.2 {}
-T {NAND pull-up, std vt, 1.8 V leaves headroom} 2070 0 0 0 0.15 0.15 {}
+T {feedback pull-up from OUT} 2070 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 150 0 0 {name=M18
 W=1
 L=0.15
@@ -671,7 +671,7 @@ C {devices/lab_pin.sym} 1780 150 0 0 {name=l102 sig_type=std_logic lab=RESETB}
 C {devices/lab_pin.sym} 1820 180 2 0 {name=l103 sig_type=std_logic lab=RESETMID}
 C {devices/lab_pin.sym} 1820 150 2 0 {name=l104 sig_type=std_logic lab=VSS}
 T {M18 W=1 L=0.15} 1870 130 0 0 0.2 0.2 {}
-T {NAND pull-down, mirrors M14, std vt, 1.8 V leaves headroom} 1870 150 0 0 0.15 0.15 {}
+T {series pull-down on RESETB, twin of M14} 1870 150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=M19
 W=1
 L=0.15
@@ -691,7 +691,7 @@ C {devices/lab_pin.sym} 1780 300 0 0 {name=l106 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1820 330 2 0 {name=l107 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 300 2 0 {name=l108 sig_type=std_logic lab=VSS}
 T {M19 W=1 L=0.15} 1870 280 0 0 0.2 0.2 {}
-T {NAND pull-down, std vt, 1.8 V leaves headroom} 1870 300 0 0 0.15 0.15 {}
+T {series pull-down on OUT} 1870 300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -30 2 0 {name=l109 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 2400 30 2 0 {name=l110 sig_type=std_logic lab=VSS}

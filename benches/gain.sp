@@ -149,5 +149,15 @@ op
 let vout_floor_v = v(out)
 let in_floor_v = v(in)
 print vout_floor_v in_floor_v
+
+* Pull IN to VSS through 400 kOhm, about 3 uA like the OTA at the ceiling, so
+* that the ceiling clamp holds IN under VOUT
+echo "gain: ceiling clamp with IN pulled to VSS"
+alter rin = 400k
+alter vin dc = 0
+op
+let vout_ceiling_v = v(out)
+let in_ceiling_v = v(in)
+print vout_ceiling_v in_ceiling_v
 .endc
 .end

@@ -439,7 +439,28 @@ C {devices/lab_pin.sym} 420 150 0 0 {name=l192 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 420 120 0 0 {name=l193 sig_type=std_logic lab=VSS}
 T {MC[4:0] W=4 L=2 nf=1} 440 100 0 0 0.2 0.2 {}
 T {floor clamp, VBN reference copies} 440 125 0 0 0.2 0.2 {}
-T {Holds IN, the OTA's OUT, about 0.4 V under VDD while OUT sits at its floor, so the DAC's IA stacks stay saturated and the OTA recovers within half a clock period.} 440 140 0 0 0.2 0.2 {}
+T {Holds IN, the OTA's OUT, about 0.4 V under VDD while OUT sits at its floor, so the DAC's IA stacks stay saturated and the OTA recovers early in the next trial.} 440 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 360 0 0 {name=MH
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 330 0 0 {name=l194 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 380 360 0 1 {name=l195 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 420 390 0 0 {name=l196 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 420 360 0 0 {name=l197 sig_type=std_logic lab=VSS}
+T {MH W=4 L=0.15 nf=1} 440 340 0 0 0.2 0.2 {}
+T {ceiling clamp, lvt, drawn as MTN} 440 365 0 0 0.2 0.2 {}
+T {Follows OUT down to IN once OUT sits at its ceiling, so IN stays about 0.65 V under OUT instead of falling to 0.3 V, and OUT leaves the ceiling early in the next trial. Over OUT's linear range its VGS stays 0.3 V or more under the 0.53 to 0.70 V at which it carries 3 uA, so it is off.} 440 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 120 0 0 {name=MTN
 W=4
 L=0.15

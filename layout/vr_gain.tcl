@@ -101,6 +101,20 @@ gate EN $xa [expr {$yc + 2.275}] 0.145 1.0
 strap EN_BAR [expr {$yc + 0.79}] [expr {$xb + 0.22}]
 gate EN $xb [expr {$yc + 1.275}] 0.145 1.0
 rect metal1 [expr {$xb - 0.335}] [expr {$yc - 3.6}] [expr {$xb - 0.105}] [expr {$yc + 0.58}]
+set nright [expr {$xb + 2.1}]
+
+# Ceiling clamp MH in its own ring right of the switch nfets. Its ties run
+# at heights between the two switch rows, clear of their metal2.
+set yh 18.6
+set xh [expr {$nright + 3.8}]
+place $switchn $xh [expr {$yh + 0.155}]
+ring [expr {$xh - 2.1}] [expr {$yh - 3.6}] [expr {$xh + 2.1}] [expr {$yh + 3.9}] psub
+
+# Join its ring to the switch ring and tie it
+rect metal1 $nright [expr {$yc + 0.5}] [expr {$xh - 2.1}] [expr {$yc + 0.9}]
+strap IN [expr {$yh - 0.5}] [expr {$xh - 0.22}]
+strap VDD [expr {$yh + 0.9}] [expr {$xh + 0.22}]
+gate OUT $xh [expr {$yh + 2.275}] 0.145 1.0
 
 # Switch pfets: MTP, then MEP with its diffusion top 1.5 um above the centre
 set yc 25.3

@@ -29,11 +29,30 @@ proc decision::errors {vo_trim vo_next vo_after_floor vo_after_ceiling} {
     return [dict create step $step floor $floor ceiling $ceiling worst [expr {max($floor, $ceiling)}]]
 }
 
+# CLK's high time in seconds from a bench parameter in microseconds, 0.5 us
+# when the parameter is unset or empty
+proc decision::pulse_width {text} {
+    if {[string trim $text] eq ""} {
+        return 0.5e-6
+    }
+    number clk_high_us $text
+    if {$text <= 0 || $text >= 5} {
+        error "decision: CLK high for $text us lies outside 0 to 5 us, half the 10 us period"
+    }
+    return [expr {$text * 1e-6}]
+}
+
 # The least time from CMP's change to LCLK's rise over the decisions. Each
-# entry is an edge of CLK, the time CMP changed after it and the time LCLK rose
-# after it. CMP must change within 100 ns of its edge and LCLK must rise after
-# CMP and within 1 us of the edge, or the decision was not the one the logic took.
-proc decision::margin {decisions} {
+# entry is a rising edge of CLK, the time CMP changed after it and the time
+# LCLK rose after it. CMP must change within 100 ns of the rising edge, and
+# LCLK must rise after CMP, no earlier than CLK's fall (the edge plus the
+# pulse width) and within 100 ns of it, or the decision was not the one the
+# logic took.
+proc decision::margin {decisions width} {
+    number width $width
+    if {$width <= 0} {
+        error "decision: the pulse width $width s is not positive"
+    }
     if {[llength $decisions] == 0 || [llength $decisions] % 3 != 0} {
         error "decision: expected triples of edge, CMP and LCLK times, got \"$decisions\""
     }
@@ -42,9 +61,10 @@ proc decision::margin {decisions} {
         foreach name {edge cmp lclk} {
             number $name [set $name]
         }
-        if {$cmp < $edge || $cmp > $edge + 100e-9 || $lclk <= $cmp || $lclk > $edge + 1e-6} {
-            error [format "decision: at the %.3f us edge CMP changed at %.4f us and LCLK rose at %.4f us" \
-                [expr {1e6 * $edge}] [expr {1e6 * $cmp}] [expr {1e6 * $lclk}]]
+        set fall [expr {$edge + $width}]
+        if {$cmp < $edge || $cmp > $edge + 100e-9 || $lclk <= $cmp || $lclk < $fall || $lclk > $fall + 100e-9} {
+            error [format "decision: at the %.3f us edge CMP changed at %.4f us and LCLK rose at %.4f us, with CLK falling at %.4f us" \
+                [expr {1e6 * $edge}] [expr {1e6 * $cmp}] [expr {1e6 * $lclk}] [expr {1e6 * $fall}]]
         }
         set margin [expr {$lclk - $cmp}]
         if {$least eq "" || $margin < $least} {

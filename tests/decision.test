@@ -28,27 +28,54 @@ test decision-5 {a garbled or missing value is refused} -body {
         [catch {decision::errors 0.90 0.86 0.9 0.9x} c] $a
 } -result {1 1 1 {decision: vo_after_floor is not a number: ""}}
 
+# CLK rises at 30 and 70 us and falls one pulse width later; LCLK follows the fall by 2 ns
 test decision-6 {margin: the lesser time from CMP to LCLK, in both orders} -body {
-    set a [decision::margin {30e-6 30.02e-6 30.5e-6 70e-6 70.01e-6 70.3e-6}]
-    set b [decision::margin {30e-6 30.01e-6 30.3e-6 70e-6 70.02e-6 70.5e-6}]
+    set a [decision::margin {30e-6 30.02e-6 30.502e-6 70e-6 70.01e-6 70.502e-6} 0.5e-6]
+    set b [decision::margin {30e-6 30.01e-6 30.502e-6 70e-6 70.02e-6 70.502e-6} 0.5e-6]
     list [format %.1f [expr {1e9 * $a}]] [format %.1f [expr {1e9 * $b}]]
-} -result {290.0 290.0}
+} -result {482.0 482.0}
 
-test decision-7 {a decision later than 100 ns after its edge is refused} -body {
-    decision::margin {30e-6 30.2e-6 30.5e-6}
+test decision-7 {margin follows the pulse width: 0.2 and 1 us} -body {
+    set short [decision::margin {30e-6 30.01e-6 30.202e-6 70e-6 70.02e-6 70.202e-6} 0.2e-6]
+    set long [decision::margin {30e-6 30.01e-6 31.002e-6 70e-6 70.02e-6 71.002e-6} 1e-6]
+    list [format %.1f [expr {1e9 * $short}]] [format %.1f [expr {1e9 * $long}]]
+} -result {182.0 982.0}
+
+test decision-8 {a decision later than 100 ns after its edge is refused} -body {
+    decision::margin {30e-6 30.2e-6 30.502e-6} 0.5e-6
 } -returnCodes error -match glob -result {decision: at the 30.000 us edge CMP changed at 30.2000 us*}
 
-test decision-8 {LCLK rising before CMP changes is refused: the logic took the old decision} -body {
-    decision::margin {30e-6 30.05e-6 30.04e-6}
-} -returnCodes error -match glob -result {decision: at the 30.000 us edge*LCLK rose at 30.0400 us}
+test decision-9 {LCLK rising before CMP changes is refused: the logic took the old decision} -body {
+    decision::margin {30e-6 30.05e-6 30.04e-6} 0.5e-6
+} -returnCodes error -match glob -result {decision: at the 30.000 us edge*LCLK rose at 30.0400 us*}
 
-test decision-9 {LCLK later than 1 us after the edge is refused} -body {
-    decision::margin {30e-6 30.05e-6 31.5e-6}
-} -returnCodes error -match glob -result {decision: at the 30.000 us edge*}
+test decision-10 {LCLK on CLK's rise, not its fall, is refused} -body {
+    decision::margin {30e-6 30.01e-6 30.02e-6} 1e-6
+} -returnCodes error -match glob -result {decision: at the 30.000 us edge*LCLK rose at 30.0200 us, with CLK falling at 31.0000 us}
 
-test decision-10 {a missing time or a garbled list is refused} -body {
-    list [catch {decision::margin {30e-6 30.05e-6}}] [catch {decision::margin {}}] \
-        [catch {decision::margin {30e-6 x 30.5e-6}}]
+test decision-11 {LCLK more than 100 ns after CLK's fall is refused, at either width} -body {
+    list [catch {decision::margin {30e-6 30.05e-6 30.65e-6} 0.5e-6}] \
+        [catch {decision::margin {30e-6 30.05e-6 31.15e-6} 1e-6}] \
+        [catch {decision::margin {30e-6 30.05e-6 30.502e-6 70e-6 70.05e-6 70.8e-6} 0.5e-6}]
 } -result {1 1 1}
+
+test decision-12 {a 1 us pulse judged as a 0.5 us pulse is refused} -body {
+    decision::margin {30e-6 30.01e-6 31.002e-6} 0.5e-6
+} -returnCodes error -match glob -result {decision: at the 30.000 us edge*with CLK falling at 30.5000 us}
+
+test decision-13 {a missing time, a garbled list or a bad width is refused} -body {
+    list [catch {decision::margin {30e-6 30.05e-6} 0.5e-6}] [catch {decision::margin {} 0.5e-6}] \
+        [catch {decision::margin {30e-6 x 30.502e-6} 0.5e-6}] [catch {decision::margin {30e-6 30.05e-6 30.502e-6} {}}] \
+        [catch {decision::margin {30e-6 30.05e-6 30.502e-6} -0.5e-6}] [catch {decision::margin {30e-6 30.05e-6 30.502e-6}}]
+} -result {1 1 1 1 1 1}
+
+test decision-14 {pulse width: microseconds to seconds, 0.5 us when unset} -body {
+    list [decision::pulse_width 0.2] [decision::pulse_width 1] [decision::pulse_width {}] [decision::pulse_width " "]
+} -result {2e-7 1e-6 0.5e-6 0.5e-6}
+
+test decision-15 {pulse width: garbled or out of range is refused} -body {
+    list [catch {decision::pulse_width 1us}] [catch {decision::pulse_width 0}] \
+        [catch {decision::pulse_width -0.2}] [catch {decision::pulse_width 5}] [catch {decision::pulse_width nan}]
+} -result {1 1 1 1 1}
 
 cleanupTests

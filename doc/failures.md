@@ -82,3 +82,9 @@ The first drawing of vr_comp ran every net through trunks on one side. Its extra
 
 ## The start-up fault missed the drawn bias (planted fault)
 The planted fault `startup_never_fires` changed only vr_bias's schematic. Once the bias was drawn and the sensor simulated its extracted layout, the patched copy would have simulated an unchanged bias. The patch now moves M7's gate to VBP in the layout script too, and its build step draws the layouts. Run: `signoff run signoff/vr_bias.toml` in a patched copy (DRC and LVS pass, the bias current is zero at every corner).
+
+## VO stuck at its ceiling after a trial from code 0 (decision bench)
+On slow transistors at 85 °C the decision after a trial from the ceiling missed its 0.05 step budget: 0.052 steps at 1.62 V and 0.0885 steps at 1.98 V. During that trial the OTA's OUT, which is the gain stage's IN, fell to 0.31 V against its settled 1.51 V, the DAC's IA groups followed it, and the gain stage's input device was driven hard on. IN then needed about 2.5 µs to slew back, and VO left the ceiling only about 2.5 µs into the next trial, which left too little of the 9.5 µs for its 1.1 µs pole. The error grew with the supply because VO's ceiling rises with it. vr_gain now has a ceiling clamp MH, an nfet_01v8_lvt follower from VDD to IN with its gate on VO, which holds IN about 0.65 V under VO at the ceiling and is off over VO's linear range. The error is now 0.015 and 0.025 steps. Runs: `decision` on the extracted layouts at ss, 85 °C, 1.62 and 1.98 V, and probes on copies of the extracted netlist.
+
+## A pfet ceiling clamp leaked at the calibrated point (vr_gain)
+The first clamp tried was a pfet_01v8_lvt diode from OUT to IN. It held IN within 0.08 V of its settled level at the ceiling, but it conducted at the calibrated point: VO settled 7 mV (0.04 steps) above its unclamped value, and the decision error came to 0.059 steps after the ceiling and 0.042 after the floor. It was replaced by the nfet follower above. nfet followers of other sizes gave 0.024 to 0.040 steps, and W=4 L=0.15, the size of the output switch's nfet, was kept. Run: probes on copies of the extracted netlist at ss, 85 °C, 1.98 V.

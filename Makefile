@@ -32,13 +32,19 @@ build/layout/%.gds: layout/%.tcl layout/drawing.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@ || { echo "magic wrote no layout for $*"; exit 1; }
 
-# Run each block's shortest bench at the crossings of the ranges, outside CI
-CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_rlow,ff_hot_rhigh
-crossings: netlists
+# Run each block's shortest bench at the crossings of the ranges, then the
+# decision with the shortest and longest clock pulses, outside CI
+CROSSINGS := ss_hot_low,ss_hot_high,ff_hot_low,ff_cold_high,ss_cold_rlow,ff_hot_rhigh
+CROSSING_BENCHES := pnp ota gain comp dac startup sense recovery decision loop wake powerdown
+crossings: netlists layouts build/layout/vr_cal.spice
 	@mkdir -p build/crossings
-	@status=0; signoff sim signoff/crossings/crossings.toml pnp ota gain comp dac startup sense recovery \
-	    --corner $(CROSSINGS) -j 4 --out build/crossings/run > build/crossings/summary.log 2>&1 || status=1; \
-	cat build/crossings/summary.log; exit $$status
+	@status=0; signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) \
+	    --corner $(CROSSINGS) --samples 0 -j 4 --out build/crossings/run > build/crossings/summary.log 2>&1 || status=1; \
+	signoff sim signoff/crossings/crossings.toml decision --corner $(CROSSINGS) --samples 0 \
+	    --at clk_high_us=0.2,1 -j 4 --out build/crossings/pulse > build/crossings/pulse.log 2>&1 || status=1; \
+	signoff sim signoff/varith.toml decision --corner tt,ss_cold,ff_hot --samples 0 \
+	    --at clk_high_us=0.2,1 -j 4 --out build/crossings/pulse_corners > build/crossings/pulse_corners.log 2>&1 || status=1; \
+	cat build/crossings/summary.log build/crossings/pulse.log build/crossings/pulse_corners.log; exit $$status
 
 # Run the model over corners from the block benches' figures, outside CI
 records: netlists layouts
@@ -54,6 +60,16 @@ plots:
 flow:
 	tclsh flow/run.tcl build/flow
 
+# Route the logic and extract its GDS, which holds the kit's cell layouts
+FLOW_GDS := build/flow/results/sky130hd/vr_cal/base/6_final.gds
+$(FLOW_GDS): rtl/vr_cal.sv $(wildcard flow/*)
+	tclsh flow/run.tcl build/flow
+
+build/layout/vr_cal.spice: layout/vr_cal_extract.tcl $(FLOW_GDS)
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@ || { echo "magic wrote no netlist for vr_cal"; exit 1; }
+
 # Place the drawn cells and the pnp pair, then render the layout pictures in doc/
 build/layout/vr_floorplan.gds: layout/vr_floorplan.tcl $(LAYOUTS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
@@ -68,7 +84,7 @@ check: netlists
 	tclsh tests/all.tcl
 
 # Sign off every configuration, then list what is still open
-signoff: netlists layouts
+signoff: netlists layouts build/layout/vr_cal.spice
 	@status=0; for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || status=1; \

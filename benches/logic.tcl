@@ -91,12 +91,25 @@ proc case_deck {case} {
         ".control" "pre_osdi $osdi" ".endc" \
         ".include [file join $root model vr_sensor_model.spice]" "" \
         "vdd vdd 0 $vdd" "vref vref_source 0 $vref" "rref vref_source vref 1k" \
-        "vp p 0 pwl([join $power_points " "])" "vlow low 0 0" "vhigh high 0 $vdd" "" \
-        "vclk clk_source 0 pulse(0 $vdd 5u 1n 1n 5u 10u)" "rclk clk_source clk 1k" \
+        "vp p 0 pwl([join $power_points " "])" "vlow low 0 0" "vhigh high 0 $vdd" ""]
+
+    # Clock the logic on a square wave, or on LCLK as the sensor makes it from
+    # its short CLK pulse with a kit nor2 that PD holds low
+    if {[dict get $case gated]} {
+        set cells $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+        lappend lines ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" ".include $cells" \
+            "vclk clk_source 0 pulse(0 $vdd 5u 1n 1n 0.5u 10u)" "rclk clk_source clk 1k" \
+            "xlogicclk clk pd 0 0 vdd vdd lclk sky130_fd_sc_hd__nor2_1" "cwire_lclk lclk 0 20f"
+        set logic_clock lclk
+    } else {
+        lappend lines "vclk clk_source 0 pulse(0 $vdd 5u 1n 1n 5u 10u)" "rclk clk_source clk 1k"
+        set logic_clock clk
+    }
+    lappend lines \
         "vrst rst_n 0 pwl([join $reset_points " "])" \
         "vstart start 0 [pulses [dict get $case starts]]" \
         "vload load 0 [pulses [dict get $case loads]]" \
-        "vpd pd 0 [pulses [dict get $case power_downs]]" ""]
+        "vpd pd 0 [pulses [dict get $case power_downs]]" ""
 
     # Hold the comparator's input at mid-supply where the case asks for an unknown.
     # Only this bridge has a band that reads as unknown, because a clock passing
@@ -110,7 +123,7 @@ proc case_deck {case} {
     lappend lines \
         "aadc \[$levels load\] \[[lrange $inputs 1 25]\] to_logic" \
         "acmp \[cmp_logic\] \[dcmp\] to_logic_unknown" \
-        "actl \[pd start rst_n clk\] \[dpd dstart drst dclk\] to_logic" \
+        "actl \[pd start rst_n $logic_clock\] \[dpd dstart drst dclk\] to_logic" \
         ".model to_logic adc_bridge(in_low=$half in_high=$half)" \
         ".model to_logic_unknown adc_bridge(in_low=[expr {0.3 * $vdd}] in_high=[expr {0.7 * $vdd}])" \
         "alogic \[$inputs\] \[dwin ddone dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0\] search" \
@@ -142,7 +155,8 @@ proc expect_search {delta_t offset win_lo win_hi} {
 # Build one case with its checks
 proc make_case {name delta_t offset args} {
     set case [dict create name $name delta_t $delta_t offset $offset win_lo -100 win_hi 100 \
-        code_in 0 starts {2e-6 8e-6} resets {} loads {} power_downs {} unknown {} steps {} end 90e-6 checks {}]
+        code_in 0 starts {2e-6 8e-6} resets {} loads {} power_downs {} unknown {} steps {} end 90e-6 checks {} \
+        gated 0]
     foreach {key value} $args {
         dict set case $key $value
     }
@@ -226,6 +240,51 @@ lappend cases [make_case start_after_power_down 2 $offset power_downs {0.5e-6 11
     starts {12e-6 18e-6 72e-6 78e-6} end 160e-6 \
     checks [list 6e-6 $asleep 28e-6 {trim 10000000 done 0} 68e-6 {trim 10000000 done 0} \
         153e-6 {done 0} 158e-6 [expect_search 2 $offset -100 100]]]
+
+# Time of the logic's k-th clock edge after PD falls in the gated cases, at
+# CLK's falls
+proc gated_edge {index} {
+    return [expr {15.5e-6 + 10e-6 * $index}]
+}
+
+# Start windows across the gated edges from first to last, none before PD falls
+proc every_period {fall first last} {
+    set windows {}
+    for {set index $first} {$index <= $last} {incr index} {
+        set edge [gated_edge $index]
+        lappend windows [expr {max($edge - 4e-6, $fall + 0.1e-6)}] [expr {$edge + 3e-6}]
+    }
+    return $windows
+}
+
+# Wake-up on the sensor's gated clock. PD falling while CLK is low raises LCLK
+# as the reset releases, and that edge counts towards the wake-up time, so start
+# is ignored at the first five CLK falls after PD. Falling while CLK is high,
+# PD leaves start ignored at six. Start is pulsed at every period: up to the
+# last ignored edge, then once more two periods later, or up to the first
+# edge taken.
+foreach {phase fall ignored delta_t} {clk_low 21e-6 5 2 clk_high 25.2e-6 6 -2} {
+    set offset [nudged_offset $delta_t 0]
+    set expected [expect_search $delta_t $offset -100 100]
+    set first_bit "[string index [dict get $expected trim] 0]1000000"
+    set late [expr {$ignored + 3}]
+    set done_edge [gated_edge [expr {$late + 8}]]
+    lappend cases [make_case wake_${phase}_ignored $delta_t $offset gated 1 power_downs [list 0.5e-6 $fall] \
+        starts [concat [every_period $fall 1 $ignored] [every_period $fall $late $late]] \
+        end [expr {$done_edge + 4.5e-6}] \
+        checks [list [expr {$fall - 1e-6}] $asleep \
+            [expr {[gated_edge [expr {$ignored + 1}]] + 2e-6}] {trim 10000000 done 0} \
+            [expr {[gated_edge [expr {$ignored + 2}]] + 2e-6}] {trim 10000000 done 0} \
+            [expr {$done_edge - 2e-6}] {done 0} [expr {$done_edge + 2e-6}] $expected]]
+    set taken [expr {$ignored + 1}]
+    set done_edge [gated_edge [expr {$taken + 8}]]
+    lappend cases [make_case wake_${phase}_taken $delta_t $offset gated 1 power_downs [list 0.5e-6 $fall] \
+        starts [every_period $fall 1 $taken] end [expr {$done_edge + 4.5e-6}] \
+        checks [list [expr {$fall - 1e-6}] $asleep \
+            [expr {[gated_edge $taken] + 2e-6}] {trim 10000000 done 0} \
+            [expr {[gated_edge [expr {$taken + 1}]] + 2e-6}] [dict create trim $first_bit done 0] \
+            [expr {$done_edge - 2e-6}] {done 0} [expr {$done_edge + 2e-6}] $expected]]
+}
 
 # Run every case and compare each check
 if {$wake_failures > 0} {

@@ -74,8 +74,9 @@ xcomp VDD VSS CLKC VO VREF CMPR vr_comp
 xbufcmp CMPR VSS VSS VDD VDD CMP sky130_fd_sc_hd__buf_1
 cwire_vref VREF VSS 30f
 
-* Logic clock, CLK inverted
-xclkinv CLK VSS VSS VDD VDD LCLK sky130_fd_sc_hd__inv_1
+* Logic clock, CLK inverted while PD is low
+* PD holds it low, so the logic's clock tree stops in power-down.
+xlogicclk CLK PD VSS VSS VDD VDD LCLK sky130_fd_sc_hd__nor2_1
 cwire_lclk LCLK VSS 20f
 
 .ends vr_sensor

@@ -95,3 +95,25 @@ proc logicbench::reset_counts {output} {
     }
     return $counts
 }
+
+# Value of a word that must hold still over a window, from each bit's lowest
+# and highest voltage, most significant first. A bit is 1 when its lowest
+# voltage lies above 80 % of the supply and 0 when its highest lies below 20 %.
+# A bit between or moving, a garbled voltage or a word of other than 8 bits
+# raises an error.
+proc logicbench::held_value {lowest highest vdd} {
+    if {[llength $lowest] != 8 || [llength $highest] != 8} {
+        error "logicbench: need 8 bits, got [llength $lowest] and [llength $highest]"
+    }
+    set value 0
+    set bit 7
+    foreach low $lowest high $highest {
+        if {[logicbench::level $low $vdd] eq "1"} {
+            set value [expr {$value | (1 << $bit)}]
+        } elseif {[logicbench::level $high $vdd] ne "0"} {
+            error [format "logicbench: bit %d lies between %.3f and %.3f V" $bit $low $high]
+        }
+        incr bit -1
+    }
+    return $value
+}

@@ -68,4 +68,24 @@ test logicbench-15 {a count printed twice fails} -body {
     logicbench::reset_counts "reset_unknowns = 0\nwake_failures = 0\nreset_unknowns = 0\n"
 } -returnCodes error -result {logicbench: the reset test printed 2 lines of reset_unknowns}
 
+# Held words
+test logicbench-16 {a held word reads most significant first} -body {
+    list [logicbench::held_value {1.79 0 0 0 0 0 0 0} {1.8 0.01 0 0 0 0 0 0.02} 1.8] \
+        [logicbench::held_value {0 0 0 0 0 0 0 1.79} {0 0 0 0 0 0 0 1.8} 1.8] \
+        [logicbench::held_value {1.5 0 1.5 0 0 0 0 1.5} {1.8 0 1.8 0 0 0 0.3 1.8} 1.8]
+} -result {128 1 161}
+
+test logicbench-17 {a bit that moves across the window fails} -body {
+    logicbench::held_value {1.79 0 0 0 0 0 0 0} {1.8 0 0 0 0 1.8 0 0} 1.8
+} -returnCodes error -result {logicbench: bit 2 lies between 0.000 and 1.800 V}
+
+test logicbench-18 {a bit held at mid-supply fails} -body {
+    logicbench::held_value {0.9 0 0 0 0 0 0 0} {0.9 0 0 0 0 0 0 0} 1.8
+} -returnCodes error -result {logicbench: bit 7 lies between 0.900 and 0.900 V}
+
+test logicbench-19 {a garbled voltage or a short word fails} -body {
+    list [catch {logicbench::held_value {1.8 0 0 0 0 0 0 0} {1.8 0 0 0 nan 0 0 0} 1.8} message] $message \
+        [catch {logicbench::held_value {1.8 0 0 0 0 0 0} {1.8 0 0 0 0 0 0} 1.8} message] $message
+} -result {1 {logicbench: 'nan' is not a number} 1 {logicbench: need 8 bits, got 7 and 7}}
+
 cleanupTests

@@ -47,7 +47,7 @@ Varith is a calibrated differential temperature sensor for SKY130 at 1.8 V. It t
 | done | digital output | High once the search has ended or a code has been loaded |
 | in_window | digital output | High while `done` is high and win_lo ≤ code ≤ win_hi |
 
-Inside the IP, vr_cal drives the DAC with the offset-binary value u through kit buffers (`sky130_fd_sc_hd__buf_1`), and `done` also drives the DAC's rounding unit and the output switch. A larger u lowers VOUT. vr_cal runs on LCLK, which is CLK inverted by a kit inverter, so it takes the comparator's decision and sets the next trial at CLK's falling edge.
+Inside the IP, vr_cal drives the DAC with the offset-binary value u through kit buffers (`sky130_fd_sc_hd__buf_1`), and `done` also drives the DAC's rounding unit and the output switch. A larger u lowers VOUT. vr_cal runs on LCLK, a kit nor2 of CLK and PD, so it takes the comparator's decision and sets the next trial at CLK's falling edge, and its clock stops while PD is high.
 
 ## Operating conditions
 
@@ -74,7 +74,7 @@ A new `start` drops `done`, which opens the switch and turns off the rounding un
 
 Raise PD to stop the sensor between tests. While PD is high the bias holds VBP at VDD and VBN at VSS, so every current source and sink stops, the DAC takes its unit gates to VDD, the comparator's clock is held low, and the logic is held in reset (`done` low, code 0, the output switch open). The analog core then draws at most 0.1 µA at tt and 2 µA at ff_hot with CLK running (the `powerdown` rows). The routed logic's own leakage comes on top of that: its Liberty gives about 1.2 µA at the flow's fast corner, and no run here has simulated it.
 
-When PD falls, the bias starts again on its own and the chain settles within 24 µs at every corner. The logic ignores `start` and `load` on the first six falling edges of CLK after PD falls, so raise `start` no earlier than the seventh (60 µs at 100 kHz). A reset by `rst_n` alone gives no hold-off, and a reset that ends after PD has fallen ends the hold-off early, so after either one wait the 50 µs above before the first `start`.
+When PD falls, the bias starts again on its own and the chain settles within 24 µs at every corner. The logic counts six edges of its own clock before it takes `start` or `load`. If PD falls while CLK is low, LCLK rises together with the release of the reset and may count as the first of them, so the logic ignores `start` and `load` on the first five or six falling edges of CLK after PD falls (in the `logic` bench the first `start` taken is at the sixth falling edge when PD falls while CLK is low, and at the seventh when PD falls while CLK is high). Raise `start` no earlier than the seventh falling edge (60 µs at 100 kHz). A reset by `rst_n` alone gives no hold-off, and a reset that ends after PD has fallen ends the hold-off early, so after either one wait the 50 µs above before the first `start`.
 
 The test modes of the reference paper (Testing RF Circuits With True Non-Intrusive Built-In Sensors, Section IV) run as follows.
 

@@ -8,7 +8,7 @@ DRAWN := vr_pnp vr_ota vr_gain vr_dac vr_bias vr_comp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all calibrate netlists layouts pictures crossings flow records plots test check signoff clean
+.PHONY: all calibrate netlists layouts pictures crossings flow records plots unitspread test check signoff clean
 
 all: calibrate
 
@@ -50,6 +50,11 @@ crossings: netlists layouts build/layout/vr_cal.spice
 records: netlists layouts
 	signoff sim signoff/varith.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/records/model
 	tclsh model/records.tcl build/records/model build/records doc/records.md
+
+# Compare 300 mismatch samples of a DAC unit's current, stack against single device, outside CI
+UNITSPREAD := build/unitspread
+unitspread:
+	tclsh benches/unitspread.tcl $(UNITSPREAD)
 
 # Draw the datasheet's curves from the records and the last sign-off run
 plots:

@@ -231,6 +231,7 @@ set bottom_bus -1.3
 set top_bus [expr {$top_row + 1.3}]
 
 # Draw the stacks
+set assignment {}
 set bundles {}
 set drops {}
 for {set stack 0} {$stack < $stacks} {incr stack} {
@@ -245,6 +246,7 @@ for {set stack 0} {$stack < $stacks} {incr stack} {
         if {$column >= 0 && $column < $columns && $row > 0 && $row <= $rows} {
             set net $slot($column,[expr {$row - 1}])
         }
+        lappend assignment [list $net $edge [expr {$y - 0.5}] $right [expr {$y + 0.5}]]
         if {$net eq "spare"} {
             set dummy vr_dac_dummy
             if {$stack == 0} {
@@ -316,6 +318,13 @@ foreach x [list [expr {$left - 0.625}] [expr {[stack_left $stacks] - 0.625}]] {
     lappend bundles [expr {$x - 1.0}] [expr {$x + 1.0}]
 }
 puts "vr_dac: array of $stacks by $array_rows stacks drawn"
+
+# List each stack's group and outline for the layout picture
+set channel [open [file rootname $output]_groups.txt w]
+foreach stack $assignment {
+    puts $channel [join [lmap value $stack {expr {[string is double -strict $value] ? [format %.3f $value] : $value}}]]
+}
+close $channel
 
 # Channel tracks below the array
 set nets [list unit_gate ref_drain group_round]

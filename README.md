@@ -31,7 +31,7 @@ The figures below were made by `signoff run signoff/varith.toml --release` on 20
 | Start-up after the supply ramp (`startup`) | ≤ 50 µs | 14.2 | 20.6 | 9.3 | met |
 | Phase margin of the DAC's reference loop (`loop`) | ≥ 45° | 63.1 | 65.0 | 61.2 | met |
 | Model sensitivity against the transistors' (`model`) | ≤ 10 % | 0.84 | 1.64 | 3.32 | met |
-| Failed checks of the logic bench (`logic`, 20 cases) | 0 | 0 | | | met |
+| Failed checks of the logic bench (`logic`, 24 cases) | 0 | 0 | | | met |
 | Unknown logic outputs after reset (`logic`, Icarus) | 0 | 0 | | | met |
 | Routing and DRC violations of the logic (`flow`) | 0 | 0 | | | met |
 | Worst setup slack, slow and fast corners (`flow`) | ≥ 0 ns | 2.754 | | | met |
@@ -88,10 +88,11 @@ You need the sky130A PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code mode
 | `make` | Netlists and draws the cells and calibrates the whole sensor once at tt, printing the code, VOUT and the residual on nominal devices (`signoff sim signoff/varith.toml cal --corner tt --samples 0`, about two minutes). |
 | `make test` | Runs the Tcl and Icarus tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. CI (`.ci/run`) calls it. |
 | `signoff sim signoff/varith.toml BENCH --corner CORNER` | Runs one bench at one corner while you work on a block. |
-| `make crossings` | Runs each block's shortest bench at the crossings of the ranges (outside CI). |
+| `make crossings` | Runs each block's shortest bench, and the `decision`, `loop`, `wake` and `powerdown` benches, at the crossings of the ranges, then `decision` with CLK high for 0.2 and 1 µs (outside CI). |
 | `make records` | Runs the `model` bench at tt, ss_cold and ff_hot, then the model's transfer curve, calibration sweep and power-step replay, and writes `doc/records.md` (outside CI, about 3 minutes). |
 | `make plots` | Draws the datasheet's curves in `doc/` from the records and the last `signoff run` of the sensor. |
-| `make flow` | Routes the calibration logic through the stock OpenROAD flow into `build/flow`. |
+| `make flow` | Routes the calibration logic through the stock OpenROAD flow into `build/flow`. `make test` routes it there too and extracts the routed layout with Magic into `build/layout/vr_cal.spice` for the `powerdown` bench. |
+| `make unitspread` | Simulates 300 mismatch samples of one DAC unit's current, as a stack of three devices and as one device of the same gate area, and prints each one's spread (outside CI). |
 | `make pictures` | Draws the floorplan and renders the layout pictures. |
 
 ## Cells and benches
@@ -100,13 +101,13 @@ You need the sky130A PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code mode
 |---|---|---|
 | `vr_pnp` | E B VSS | One `pnp_05v5_W3p40L3p40`, collector on the substrate. |
 | `vr_ota` | VDD VSS VBP VBN EH ER DH OUT | 4 µA pfet emitter sources, nfet_01v8_lvt pair, pfet_01v8_lvt mirror with source resistors, 8 µA tail, gain resistor between DH and OUT. |
-| `vr_gain` | VDD VSS VBN EN IN OUT VOUT | pfet_01v8_lvt common-source stage with source resistor, resistor load, a VBN sink and a floor clamp that holds IN about 0.4 V under VDD while OUT sits at its floor. Its output OUT is the sensor's VO. An lvt transmission gate joins it to the pin VOUT while EN is high. |
+| `vr_gain` | VDD VSS VBN EN IN OUT VOUT | pfet_01v8_lvt common-source stage with source resistor, resistor load, a VBN sink a floor clamp that holds IN about 0.4 V under VDD while OUT sits at its floor, and a ceiling clamp, an lvt nfet follower from VDD to IN with its gate on OUT, that holds IN about 0.65 V under OUT while OUT sits at its ceiling. Its output OUT is the sensor's VO. An lvt transmission gate joins it to the pin VOUT while EN is high. |
 | `vr_dac` | VDD VSS VBP PD T0..T7 R IA IB | 255 units of about 8.7 nA (three-device stacks) in binary groups steered to IA or IB, a rounding unit steered to IA while R is high, and a reference loop of 17 stacks whose lvt follower drives the units' gates. PD takes the unit gates and IA to VDD, the loop's reference node to VSS, and opens the rounding unit's switch to VSS. |
 | `vr_comp` | VDD VSS CLK INP INN OUT | StrongARM latch with buffered outputs and an SR latch, 5 pF of MIM on each input. |
 | `vr_bias` | VDD VSS PD VBP VBN | Beta multiplier with a `res_high_po` resistor and a start-up branch that switches itself off. PD opens the start-up branch's supply, holds START low and pulls VBP to VDD and VBN to VSS. |
 | `vr_cal` | see `rtl/vr_cal.sv` | Search on the offset-binary value u, `code` = u − 128, `load` and the window flag. `pd` holds it in reset, and it ignores `start` and `load` for six clock periods after `pd` falls. |
 
-The schematics are in `design/*.sch` and are netlisted into `build/` by the Makefile with the kit's xschemrc. `design/vr_sensor.spice` connects them with the quiet base lines, the kit gate that holds the comparator's clock low while PD is high, the kit inverter that makes the logic's clock LCLK from CLK, and the kit buffers between the logic and the analog blocks, one of which takes `done` to the DAC's R and the switch's EN.
+The schematics are in `design/*.sch` and are netlisted into `build/` by the Makefile with the kit's xschemrc. `design/vr_sensor.spice` connects them with the quiet base lines, the kit gate that holds the comparator's clock low while PD is high, the kit nor2 that makes the logic's clock LCLK from CLK and stops it while PD is high, and the kit buffers between the logic and the analog blocks, one of which takes `done` to the DAC's R and the switch's EN.
 
 | Bench | Kind | Prints |
 |---|---|---|
@@ -118,11 +119,11 @@ The schematics are in `design/*.sch` and are netlisted into `build/` by the Make
 | `dac` | deck | `min_step_lsb`, `max_step_lsb` over all 256 codes. |
 | `startup` | deck | `settle_us`, the latest of the bias current (to 2 %), the DAC's current and the OTA's OUT (each to half a code step), each against a separately solved conducting operating point. |
 | `wake` | deck | `settle_us` as `startup` times it, from PD's fall at 20 µs with the supply steady. |
-| `powerdown` | Tcl command | `pd_current_ua`, the whole sensor's supply current with PD high and the clock running, averaged from 20 to 40 µs of a transient. |
-| `decision` | Tcl command | A DC search of the trim just above VREF, then a transient with a trial from the floor and one from the ceiling, each followed by a trial within one step of VREF and the clocked comparator's decision on it: `decision_error_step`, VO's distance from its settled value at the decision in code steps, and `logic_margin_ns`, the time from CMP's change to the logic's clock edge. |
+| `powerdown` | Tcl command | `pd_current_ua`, the whole sensor's supply current with PD high and the clock running, averaged from 20 to 40 µs of a transient, and `pd_logic_ua`, the share of the routed vr_cal. The logic is its routed layout extracted by Magic, instanced by port name from its `.subckt` line (`lib/portmap.tcl`), and the bench refuses a run whose logic does not read trim 128 and `done` low. |
+| `decision` | Tcl command | A DC search of the trim just above VREF, then a transient with a trial from the floor and one from the ceiling, each followed by a trial within one step of VREF and the clocked comparator's decision on it: `decision_error_step`, VO's distance from its settled value at the decision in code steps, and `logic_margin_ns`, the time from CMP's change to the logic's clock edge. The parameter `clk_high_us` sets CLK's high time (0.5 µs when unset). |
 | `loop` | Tcl command | The DAC's reference loop broken at its follower's gate in a copy of the netlist (1 GH to the DC point, 1 F to a unit AC source), with the closed loop's operating point checked: `phase_margin_deg`, `unity_gain_hz`, `gain_margin_db`. |
 | `model` | Tcl command | Runs the `pnp`, `ota`, `gain` and `dac` decks at the corner, turns their figures into the model's parameters (`lib/modelparams.tcl`), compiles `model/vr_sensor.va` with OpenVAF and runs it through OSDI, then calibrates the transistors: `sens_error_pct`, the model's own figures (`chain_gain`, `dac_span_mv`, `code_error_codes` and more) and a replay of the paper's power steps. |
-| `logic` | Tcl command | `reset_unknowns` from the Icarus reset test, then 20 cases in ngspice with vr_cal through d_cosim and the model through OSDI (a sweep of ΔT and offsets, both ends, both window edges, a load, a start during a search and after a load, a reset mid-search, an unknown comparator input, PD in the middle of a search, a start at the first edge after PD falls): `failures`, each check against the code and flag that the model's parameters predict. |
+| `logic` | Tcl command | `reset_unknowns` from the Icarus reset test, then 24 cases in ngspice with vr_cal through d_cosim and the model through OSDI (a sweep of ΔT and offsets, both ends, both window edges, a load, a start during a search and after a load, a reset mid-search, an unknown comparator input, PD in the middle of a search, a start at the first edge after PD falls, and PD falling while CLK is low and while it is high with the logic clocked through the kit nor2 as in the sensor): `failures`, each check against the code and flag that the model's parameters predict. |
 | `flow` | Tcl command | `flow/run.tcl` through the stock ORFS flow for sky130hd, stopping before `make lvs`, then `lib/flowreport.tcl` on its reports: `violations`, `setup_slack_ns`, `hold_slack_ns`. The tools get a private temporary folder under /tmp, and each stage runs under a time-out. |
 | `bias_current`, `comp_offset` | decks | The rows of vr_bias's and vr_comp's own configurations. |
 | `pnp`, `ota`, `gain`, `comp` | decks | Block figures for design work, the crossings and the model. The `ota`, `gain` and `dac` decks take their bias from vr_bias, as in the sensor. |

@@ -460,7 +460,7 @@ C {devices/lab_pin.sym} 420 390 0 0 {name=l196 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 420 360 0 0 {name=l197 sig_type=std_logic lab=VSS}
 T {MH W=4 L=0.15 nf=1} 440 340 0 0 0.2 0.2 {}
 T {ceiling clamp, lvt, drawn as MTN} 440 365 0 0 0.2 0.2 {}
-T {Follows OUT down to IN once OUT sits at its ceiling, so IN stays about 0.65 V under OUT instead of falling to 0.3 V, and OUT leaves the ceiling early in the next trial. Over OUT's linear range its VGS stays 0.3 V or more under the 0.53 to 0.70 V at which it carries 3 uA, so it is off.} 440 380 0 0 0.2 0.2 {}
+T {Follows OUT down to IN once OUT sits at its ceiling, so IN stays about 0.65 V under OUT instead of falling to 0.3 V, and OUT leaves the ceiling early in the next trial. Over OUT's linear range at tt, ss and ff its VGS stays 0.3 V or more under the 0.53 to 0.70 V at which it carries 3 uA, so it is off. With slow pfets and fast nfets at 85 C the margin falls to 0.25 V, and its leakage lowers the gain above about 1.17 V.} 440 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 120 0 0 {name=MTN
 W=4
 L=0.15

@@ -56,7 +56,7 @@ Inside the IP, vr_cal drives the DAC with the offset-binary value u through kit 
 | Supply | 1.62 to 1.98 V |
 | Temperature | −20 to 85 °C |
 | VREF | 0.9 V, source impedance up to 1 kΩ |
-| CLK | 100 kHz, high for 0.5 µs (0.2 to 1 µs) of each period, edges of about 1 ns, source impedance up to 1 kΩ |
+| CLK | 100 kHz, high for 0.5 µs (0.2 to 0.5 µs) of each period, edges of about 1 ns, source impedance up to 1 kΩ |
 | Load on VOUT | up to 50 pF in parallel with at least 10 MΩ (a production tester) |
 | Hot pnp | a few microns from the hot device, with its base on its own line to the OTA's ground point |
 | Reference pnp | about 450 µm from the hot pnp and away from every other heat source |

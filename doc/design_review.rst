@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the faults that were found in the Varith plan before the circuit was designed, together with the cases of a second review of the plan. Rows 14 to 18 are the findings on the changes after the first circuit. Where the built design departs from their fixes (the DAC's follower loop in place of a larger diode bank, vr_gain's floor clamp kept as the clamp on the OTA's OUT, VO's 5 pF inside vr_comp, the output switch's sizes, the residual from an operating point and the three-part start-up figure), a reviewer with no part in the changes worked cases through them by reading and by short single simulations. It found no fatal or serious fault. It measured the follower loop's phase margin at about 60° at ss_cold and 66° at ff_hot with 70 pF on the unit gates, and VO's error 5 µs after a saturating trial at 0.3 to 10.5 mV. Its three minor findings are rows R4 to R6. It did not check the loop at tt or under mismatch, the open switch's leakage at ff_hot, or the extracted netlists. Rows M1 to M7 are the findings of a further reviewer, who had no part in it, on the plan for the model, its bench and the self-checking logic bench. It worked the plan by reading and by short single runs in a copy, and checked the predicted code against an emulation of the logic for every threshold from −10 to 275. Rows 19 to 29 are the findings of the review of the built design and of the plan's power-down, with findings 22, 23, 25 and 26 left for the second sensing pair. Where the fixes depart from the plan's (the decision taken at the end of the period on a short clock pulse, the power-down devices in vr_dac, the logic's hold-off flag), a reviewer with no part in them worked cases through them by reading, by an Icarus testbench and by single runs of the ``decision`` and ``powerdown`` benches at and beyond the corners. Its findings are rows P1 to P6, and the first fix of row 20 is among them. It did not check the layouts, mismatch samples or the ``cal`` and ``sense`` benches. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
+This table keeps the faults that were found in the Varith plan before the circuit was designed, together with the cases of a second review of the plan. Rows 14 to 18 are the findings on the changes after the first circuit. Where the built design departs from their fixes (the DAC's follower loop in place of a larger diode bank, vr_gain's floor clamp kept as the clamp on the OTA's OUT, VO's 5 pF inside vr_comp, the output switch's sizes, the residual from an operating point and the three-part start-up figure), a reviewer with no part in the changes worked cases through them by reading and by short single simulations. It found no fatal or serious fault. It measured the follower loop's phase margin at about 60° at ss_cold and 66° at ff_hot with 70 pF on the unit gates, and VO's error 5 µs after a saturating trial at 0.3 to 10.5 mV. Its three minor findings are rows R4 to R6. It did not check the loop at tt or under mismatch, the open switch's leakage at ff_hot, or the extracted netlists. Rows M1 to M7 are the findings of a further reviewer, who had no part in it, on the plan for the model, its bench and the self-checking logic bench. It worked the plan by reading and by short single runs in a copy, and checked the predicted code against an emulation of the logic for every threshold from −10 to 275. Rows 19 to 29 are the findings of the review of the built design and of the plan's power-down, with findings 22, 23, 25 and 26 left for the second sensing pair. Where the fixes depart from the plan's (the decision taken at the end of the period on a short clock pulse, the power-down devices in vr_dac, the logic's hold-off flag), a reviewer with no part in them worked cases through them by reading, by an Icarus testbench and by single runs of the ``decision`` and ``powerdown`` benches at and beyond the corners. Its findings are rows P1 to P6, and the first fix of row 20 is among them. It did not check the layouts, mismatch samples or the ``cal`` and ``sense`` benches. Rows 30 to 40 are the findings of the review of the drawn sensor with power-down. Where a fix departs from the plan's (the ceiling clamp in vr_gain, and the DAC left as it was because the plan's longer unit device has no model), a reviewer with no part in it read the specification, the plan and the change and worked cases through it by single runs at and beyond the corners, with its own probe of the clamp's leakage and loop gain. It found no fatal or serious fault, and its two minor findings are rows Q1 and Q2. It did not check mismatch samples, the ``powerdown``, ``pin`` and ``cal`` benches with the clamp, or the corner with fast nfets and slow pfets when cold. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -220,8 +220,8 @@ This table keeps the faults that were found in the Varith plan before the circui
    * - P4
      - The ``powerdown`` bench leaves out the logic's own leakage. The routed vr_cal's Liberty gives about 1.2 µA at the flow's fast corner (ff, 100 °C, 1.95 V), mostly its port buffers and flip-flops. This is an estimate from the Liberty, not a simulation.
      - serious
-     - Not mended here. The rows cover the analog core, and the logic's leakage is listed in ``signoff/pending`` until the flow reports it and the budget holds both.
-     - ``signoff/pending`` item ``pd_logic_leakage``.
+     - Mended with row 31. The ``powerdown`` bench now simulates the routed logic, extracted from its layout, and the rows hold the whole sensor.
+     - Own rows ``pd_current_tt`` and ``pd_current_ff_hot``.
    * - P5
      - The first ``decision_timing`` row claimed a fixed overdrive, but the bench's overdrive was whatever the DC search left, down to 1.2 mV.
      - minor
@@ -232,3 +232,68 @@ This table keeps the faults that were found in the Varith plan before the circui
      - minor
      - The logic now samples at CLK's falling edge. The datasheet asks you to change these inputs while CLK is low, away from the falling edge.
      - The datasheet's pin table.
+   * - 30
+     - A ``cal`` run costs too much for a second pair. It is 75 of the sign-off run's runs and 6078 of its 9336 CPU-seconds, and two pairs in each run would take CI past 30 minutes. The extracted DAC holds 1098 of the sensor's 1310 devices and 2517 of its 2826 capacitors.
+     - serious
+     - Not met. The plan's lever, one L=60 device a unit, can't be simulated (row 39). Dummies cost nothing, because their nodes never move. Joining the two inner nodes of every stack of a group (546 nets to 20) gave 66 to 79 % of the search deck's transient in side-by-side pairs, and one device a unit with no inner nodes about 26 %, so the devices that move, not the nodes, hold most of the time. A single W=1.26 L=20 device a unit has 1.92 times the stack's current spread, which the widest-step row can't take. The DAC is unchanged, and ``cal_cpu`` stays in ``signoff/pending`` with its figures.
+     - ``cal`` at tt, three rounds side by side with the tree before this stage (README, Run times). ``make unitspread``. Experiments on copies of the extracted search deck, not committed.
+   * - 31
+     - The ``powerdown`` rows held the analog core only, while the routed vr_cal stayed powered, in reset, with CLK running.
+     - serious
+     - The ``powerdown`` bench simulates the routed vr_cal from its layout extracted by Magic (row 37), on the sensor's supply with ``pd`` high. Its share is 0.0022 µA at tt and 0.029 µA at ff_hot. Its leakage in the kit's SPICE models is far below its Liberty (a dfrtp_1 at ff, 100 °C, 1.95 V leaks 0.62 nA in ngspice against 18 nA in the Liberty), so even the Liberty's figures would keep the 2 µA budget.
+     - Own rows ``pd_current_tt`` and ``pd_current_ff_hot``, with the logic's outputs checked at trim 128 and ``done`` low. ``make crossings`` (the bench at six crossings, 0.834 µA at worst).
+   * - 32
+     - At ss, 85 °C, 1.62 V the decision after a trial from the ceiling came to 0.052 steps, over the 0.05 budget.
+     - serious
+     - During a trial from code 0 the OTA's OUT (the gain stage's IN) fell to 0.31 V and needed about 2.5 µs to come back, so VO left its ceiling late. vr_gain now has a ceiling clamp, an nfet_01v8_lvt follower from VDD to IN with its gate on VO, which holds IN about 0.65 V under VO at the ceiling and is off over VO's linear range. The error is 0.015 steps at 1.62 V and 0.025 at 1.98 V.
+     - Own row ``decision_error_slow_hot`` (row 38). ``make crossings``.
+   * - 33
+     - The ``decision`` bench refused a 1 µs clock pulse by its own guard, so the datasheet's upper end of the range had never run.
+     - minor
+     - The bench takes CLK's high time as the parameter ``clk_high_us``, places its trials from it, and requires the logic's edge after CMP, no earlier than CLK's fall and within 100 ns of it. With 1 µs the decision error is 0.057 steps at ff, 1.98 V, 85 °C with high resistors and capacitors, so the datasheet gives 0.2 to 0.5 µs, and the miss is listed in ``signoff/pending``.
+     - ``tests/decision.test`` (known answers at 0.2, 0.5 and 1 µs, both orders, late and swapped edges, garbled input). ``decision`` at 0.2 and 1 µs at three corners and six crossings in ``make crossings``.
+   * - 34
+     - The crossings record predated power-down and the new clocking, and the ``decision``, ``loop``, ``wake`` and ``powerdown`` benches had never run at a crossing.
+     - minor
+     - ``make crossings`` runs them too, adds slow transistors at 85 °C and 1.98 V, and simulates the extracted cells.
+     - ``doc/crossings.md``, made on 2026-12-23.
+   * - 35
+     - Device comments repeated a refrain instead of a reason, and the DAC's picture showed only its n-well.
+     - minor
+     - Every device of vr_comp and vr_bias gives its own reason. The DAC's layout script lists each stack's group, and the picture colours every stack by it.
+     - Reading the schematics. ``make pictures``.
+   * - 36
+     - With PD high the running clock into the routed logic used the whole 0.1 µA budget at tt.
+     - serious
+     - LCLK comes from a kit nor2 of CLK and PD. The hold-off after PD is five or six periods, and the datasheet says so.
+     - The check run of row 37. ``logic`` cases with PD falling while CLK is low (``start`` first taken at the sixth falling edge) and while it is high (the seventh).
+   * - 37
+     - The kit's cell netlists carry no wiring, capacitors or junction areas and would read the clock's current about a third low.
+     - serious
+     - The flow's final GDS, which holds the kit's cell layouts, is extracted flat by Magic with capacitance only (2013 devices and 10353 capacitors), as a build product of ``make test``. The extraction fails when a logic cell comes without devices.
+     - Check run on 2026-12-23 with the gate taken out of a copy of the sensor: the logic's share at tt was 0.1125 µA, 17 % above the Liberty's 0.096 µA, and the whole sensor 0.1246 µA, over the budget. With the gate the sensor draws 0.0075 µA.
+   * - 38
+     - The slow process had never run at 1.98 V and 85 °C, where a ceiling trial's overdrive is largest.
+     - serious
+     - The ceiling clamp of row 32 is sized there. An nfet follower of W=4 L=0.15 gave 0.025 steps, against 0.024 to 0.040 for other sizes.
+     - Own row ``decision_error_slow_hot`` on the slow corner at 85 °C, 1.62 and 1.98 V.
+   * - 39
+     - One L=60 device a DAC unit would not halve a ``cal`` run on its own.
+     - serious
+     - It can't be built at all in simulation. The kit's models that the sign-off command loads give pfet_01v8 (and its lvt and hvt flavours) length bins only up to 20.2 µm, and a W=0.42 L=60 device stops ngspice with "could not find a valid modelname". The 20 to 100 µm bins exist only in model files that the kit's combined library does not load. The stacks of three L=20 stay.
+     - ``make unitspread``: 300 samples at tt, stack of three W=0.42 L=20 at 1.00 % against one W=1.26 L=20 of the same gate area at 1.92 %. The DAC's rows over 8 seeds at three corners are those of the release run.
+   * - 40
+     - The routed block's port order is not the RTL's, so an instance line written in the RTL's order would tie its inputs to the wrong nets without a word from ngspice.
+     - minor
+     - ``lib/portmap.tcl`` builds the instance line by port name from the extracted ``.subckt`` line and refuses a netlist missing a port or a supply, and a map that names a port the block lacks.
+     - ``tests/portmap.test`` (reordered ports against a known line, a missing port, a missing supply, a garbled port, an absent or doubled ``.subckt``, no ``.ends``, an unknown or unmapped port, a missing file). The ``powerdown`` bench prints the logic's own trim and ``done``.
+   * - Q1
+     - The ceiling clamp leaks on slow pfets and fast nfets at 85 °C and 1.62 V, a skewed corner outside the specification's: 1.4 nA into IN with VO at 1.23 V, which lowers the chain's slope there to 74 % and moves the top of VO's linear range from about 1.27 V to about 1.17 V. At the calibrated point VO is unchanged, and at ss, 85 °C the slope near 1.29 V falls by 1.6 %.
+     - minor
+     - Not changed. No row reads VO above about 1.06 V, since mode RF and the search move it down from VREF. The schematic's note now gives the margin at that corner. A longer or standard-Vt clamp was not tried.
+     - The reviewer's probe at sf, 85 °C, 1.62 V, with and without the clamp.
+   * - Q2
+     - The README and the crossings did not yet carry the clamp's figures or runs at both ends of the clock range.
+     - minor
+     - Both are written from the runs of this stage.
+     - README results table, ``doc/crossings.md``.

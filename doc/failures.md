@@ -88,3 +88,6 @@ On slow transistors at 85 °C the decision after a trial from the ceiling missed
 
 ## A pfet ceiling clamp leaked at the calibrated point (vr_gain)
 The first clamp tried was a pfet_01v8_lvt diode from OUT to IN. It held IN within 0.08 V of its settled level at the ceiling, but it conducted at the calibrated point: VO settled 7 mV (0.04 steps) above its unclamped value, and the decision error came to 0.059 steps after the ceiling and 0.042 after the floor. It was replaced by the nfet follower above. nfet followers of other sizes gave 0.024 to 0.040 steps, and W=4 L=0.15, the size of the output switch's nfet, was kept. Run: probes on copies of the extracted netlist at ss, 85 °C, 1.98 V.
+
+## A DAC unit of one L=60 device has no model (vr_dac)
+The first try at a cheaper DAC replaced each unit's stack of three pfet_01v8 W=0.42 L=20 with one W=0.42 L=60 device. ngspice stopped at once with "could not find a valid modelname": the kit's combined models, which the sign-off runs load, give pfet_01v8 length bins only up to 20.2 µm. One W=1.26 L=20 device of the same gate area has 1.92 times the stack's current spread over 300 samples, which the widest-step row (1.287 of 1.35 mean steps today) can't take, so the stacks stay. Runs: a single-device deck at tt, and `make unitspread`.

@@ -23,9 +23,9 @@ The figures below were made by `signoff run signoff/varith.toml --release` on 20
 |---|---|---|---|---|---|
 | Sensitivity (`sense`) | ≥ 0.5 V/°C | 1.244 | 1.035 | 1.286 | met |
 | Noise, 10 Hz to 100 kHz (`sense`) | ≤ 0.02 °C rms | 0.0064 | 0.0064 | 0.0064 | met (stretch 0.01 met) |
-| Residual, nominal devices (`cal`) | ≤ 0.2 °C | 0.024 | 0.065 | 0.026 | met |
-| Residual, 8 seeds at ΔT = −5, 0, 5 °C (`cal`) | ≤ 0.2 °C | 0.070 | 0.066 | 0.075 | met (stretch 0.1 met in all 72) |
-| Code margin, 8 seeds at ΔT = −5, 0, 5 °C (`cal`) | ≥ 1 code | 74 | 72 | 77 | met |
+| Residual, nominal devices (`cal`) | ≤ 0.2 °C | 0.024 | 0.065 | 0.025 | met |
+| Residual, 8 seeds at ΔT = −5, 0, 5 °C (`cal`) | ≤ 0.2 °C | 0.065 | 0.069 | 0.055 | met (stretch 0.1 met in all 72) |
+| Code margin, 8 seeds at ΔT = −5, 0, 5 °C (`cal`) | ≥ 1 code | 75 | 73 | 79 | met |
 | Supply power during the search (`cal`) | ≤ 350 µW | 61.7 | | | met |
 | DAC smallest step, 8 seeds (`dac`) | > 0 LSB | 0.654 | 0.611 | 0.701 | met |
 | Start-up after the supply ramp (`startup`) | ≤ 50 µs | 14.2 | 20.6 | 9.3 | met |
@@ -40,27 +40,28 @@ The figures below were made by `signoff run signoff/varith.toml --release` on 20
 | Gain error of a −0.25 °C step (`cal`, own row) | ≤ 10 % | 2.01 | 1.67 | 4.02 | met |
 | Hot block ground current (`ground`, own row) | ≤ 0.015 °C | 0.00026 | 0.00031 | 0.00024 | met |
 | DAC widest step, 8 seeds (`dac`, own row) | ≤ 1.35 LSB | 1.273 | 1.287 | 1.236 | met |
-| DAC error after a saturating trial (`recovery`, own row) | ≤ 0.1 step | 0.0063 | 0.0123 | 0.0012 | met |
-| VO error at the decision after a trial from the floor or the ceiling (`decision`, own row) | ≤ 0.05 step | 0.018 | 0.032 | 0.009 | met |
+| DAC error after a saturating trial (`recovery`, own row) | ≤ 0.1 step | 0.0067 | 0.0127 | 0.0017 | met |
+| VO error at the decision after a trial from the floor or the ceiling (`decision`, own row) | ≤ 0.05 step | 0.0035 | 0.0083 | 0.0018 | met |
+| The same on slow transistors at 85 °C, 1.62 and 1.98 V (`decision`, own row) | ≤ 0.05 step | | 0.0151, 0.0251 | | met |
 | Time from the comparator's decision to the logic's edge (`decision`, own row) | ≥ 100 ns | 500 | 499 | 500 | met |
-| Supply current with PD high (`powerdown`, own rows) | ≤ 0.1 µA at tt, ≤ 2 µA at ff_hot | 0.0093 | | 0.81 | met |
+| Supply current with PD high, the routed logic included (`powerdown`, own rows) | ≤ 0.1 µA at tt, ≤ 2 µA at ff_hot | 0.0075 | | 0.84 | met |
 | Wake-up from PD's fall (`wake`, own row) | ≤ 50 µs | 21.7 | 23.9 | 17.7 | met |
 | Pin settling after `done`, from 0 V (`pin`, own row) | ≤ 50 µs | | 36.8 | | met |
 | Chain gain as the model takes it (`model`, own row) | 400 to 1050 | 708 | 619 | 720 | met |
 | DAC half span as the model takes it (`model`, own row) | 20 to 30 mV | 25.6 | 23.4 | 29.0 | met |
 | Model code against the transistors' (`model`, own row) | ≤ 3 codes | 0 | 2 | 1 | met |
 
-Where a row has seeds, the column gives its worst sample. The residual is read at the pin from an operating point of the held code with `done` high. The logic and flow rows run once, since no process corner of the analog kit bears on them. The flow times its own slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) corners with a 5 % derate. Every row and part that is not met is listed in `signoff/pending`, which `make test` prints. Two items stand there: the CPU time of one `cal` run (see Run times), and the routed logic's leakage with PD high, which the `powerdown` rows do not hold.
+Where a row has seeds, the column gives its worst sample. The residual is read at the pin from an operating point of the held code with `done` high. The logic and flow rows run once, since no process corner of the analog kit bears on them. The flow times its own slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) corners with a 5 % derate. Every row and part that is not met is listed in `signoff/pending`, which `make test` prints. Two items stand there: the CPU time of one `cal` run (see Run times), and the decision with CLK high for 1 µs at one crossing of the ranges (see below). The `powerdown` bench simulates the routed vr_cal, extracted from its layout by Magic, on the sensor's supply: the logic takes 0.0022 µA at tt and 0.029 µA at ff_hot of the figures above.
 
-The comparator's offset over 8 mismatch samples, from its extracted layout with 5 pF on each input and 100 kΩ on INP in 0.5 mV steps (row `comp_offset` of `signoff run signoff/vr_comp.toml`, 2026-12-23), lies from −2.25 to +2.25 mV at tt (σ = 1.93 mV), −2.75 to +1.75 mV at ss_cold (σ = 1.71 mV) and −2.25 to +2.25 mV at ff_hot (σ = 1.62 mV), against the plan's 5 mV σ budget. The same run of `signoff run signoff/vr_bias.toml` gave the bias's reference current, from its extracted layout, as 0.985, 0.740 and 1.327 µA at tt, ss_cold and ff_hot, within 0.70 to 1.35 µA.
+The comparator's offset over 8 mismatch samples, from its extracted layout with 5 pF on each input and 100 kΩ on INP in 0.5 mV steps (row `comp_offset` of `signoff run signoff/vr_comp.toml` in the CI run of 2026-12-23), lies from −2.25 to +2.25 mV at tt (σ = 1.93 mV), −2.75 to +1.75 mV at ss_cold (σ = 1.71 mV) and −2.25 to +2.25 mV at ff_hot (σ = 1.62 mV), against the plan's 5 mV σ budget. The same CI run of `signoff run signoff/vr_bias.toml` gave the bias's reference current, from its extracted layout, as 0.985, 0.740 and 1.327 µA at tt, ss_cold and ff_hot, within 0.70 to 1.35 µA.
 
-The blocks were also run at the crossings of the ranges (slow and hot at 1.62 V, fast at both ends, passives against transistors) before the power-down and the new clocking, and that run has not been repeated since. `doc/crossings.md` keeps its figures and the command. The model's transfer curve, a calibration sweep over offsets and temperature differences, and the replay of the hot block's power steps at each corner are in `doc/records.md` (`make records`). `doc/datasheet.md` is the user guide for integrating the sensor.
+The extracted blocks were also run at six crossings of the ranges (slow and hot at both supplies, fast and hot at 1.62 V, fast and cold at 1.98 V, passives against transistors) by `make crossings` on 2026-12-23, with the `decision`, `loop`, `wake` and `powerdown` benches, and `decision` with CLK high for 0.2 and 1 µs there and at the three corners. Every figure with a limit meets it except one: with CLK high for 1 µs at ff, 1.98 V, 85 °C with high resistors and capacitors, VO is 0.057 steps from its settled value at the decision after a ceiling trial (0.0415 with 0.5 µs). The datasheet therefore gives CLK high for 0.2 to 0.5 µs. `doc/crossings.md` keeps the figures and the commands. The model's transfer curve, a calibration sweep over offsets and temperature differences, and the replay of the hot block's power steps at each corner are in `doc/records.md` (`make records`). `doc/datasheet.md` is the user guide for integrating the sensor.
 
 Four planted faults are `[[fault]]` entries, and the sign-off command reports each caught: `startup_never_fires` (vr_bias's start-up shut-off on the wrong node, row `startup`), `dac_sink_short` (the DAC's reference sink with three of its six series devices, row `dac_span`), `window_unsigned` (the window compared unsigned, row `logic_bench`) in `signoff/varith.toml`, and `pnp_base_open` (the pnp's base strap without contacts, LVS) in `signoff/vr_pnp.toml`.
 
 ### Release
 
-The table above is the run with `--release`, which ran alone on the machine in 1231 s of wall time and 8282 s of CPU. It refused nothing: every row of the configuration is met, its three planted faults are caught (`window_unsigned` by 18 failed checks, `dac_sink_short` by a half span of 47.5 to 53.0 mV, `startup_never_fires` by 70 µs at every corner), and no item of the configuration stands open. The two items in `signoff/pending` are a goal of the plan (the CPU time of a `cal` run) and a part of the power-down budget that no row of the configuration holds, so the sign-off command does not judge them, and they stay listed as unmet.
+The table above is the run with `--release` on 2026-12-23, in a clean clone of this tree, which ran alone on the machine in 1341 s of wall time and 9083 s of CPU. It refused nothing: every row of the configuration is met, its three planted faults are caught (`window_unsigned` by 22 failed checks, `dac_sink_short` by a half span of 47.5 to 53.0 mV, `startup_never_fires` by 70 µs at every corner), and no item of the configuration stands open. The two items in `signoff/pending` are a goal of the plan (the CPU time of a `cal` run) and a case at a crossing of the ranges outside the datasheet's clock range, so the sign-off command does not judge them, and they stay listed as unmet.
 
 ## Layout
 
@@ -134,16 +135,18 @@ Each run of `cal` is one mismatch sample. Its two ngspice runs (the search, then
 
 | Run | CPU time |
 |---|---|
-| One `cal` run at tt, the first circuit (schematic, 5 pF on VOUT) | 66.0 s (62.0 to 72.1) |
-| One `cal` run at tt, the tree before power-down (pnp, OTA, gain stage and DAC extracted) | 63.9 s (60.7 to 69.1) |
-| One `cal` run at tt, this design with every analog block extracted | 75.7 s (70.5 to 82.5) |
-| The 75 `cal` runs inside the release run (eight sharing) | 58.0 to 87.4 s |
-| One `model` run inside the release run (eight sharing) | 67.5 s at tt, 77.6 s at ss_cold, 67.8 s at ff_hot |
-| One `flow` run inside the release run (`NUM_CORES` 2) | 107.9 s |
-| The release run, `signoff run signoff/varith.toml --release`, on 8 cores | 1231 s of wall time, 8282 s of CPU |
-| The whole CI run (`.ci/run` on a clean clone: tests, then `signoff run` on the seven configurations) | 1312 s of wall time on 8 cores, against 1365 s for the tree before power-down |
+| One `cal` run at tt, the first circuit (schematic, 5 pF on VOUT) | 66.0 s (62.0 to 72.1), earlier rounds |
+| One `cal` run at tt, the tree before this stage (every analog block extracted, logic clock from an inverter, no ceiling clamp) | 84.5 s (81.1 to 87.0) |
+| One `cal` run at tt, this design | 75.8 s (74.2 to 76.9) |
+| The 75 `cal` runs inside the release run (eight sharing) | 54.8 to 92.1 s |
+| One `model` run inside the release run (eight sharing) | 70.8 s at tt, 85.8 s at ss_cold, 79.7 s at ff_hot |
+| One `flow` run inside the release run (`NUM_CORES` 2) | 110.2 s |
+| The release run, `signoff run signoff/varith.toml --release`, on 8 cores | 1341 s of wall time, 9083 s of CPU |
+| The whole CI run (`.ci/run` on a clean clone: tests, the flow and the routed logic's extraction, then `signoff run` on the seven configurations) | 1610 s of wall time on 8 cores, against 1312 s for the tree before this stage |
 
-The `cal`, `model` and `flow` times are the `cpu_s` figures that each prints, from the kernel's counters for the bench and the simulations it waited for. The first three rows are the means of three rounds on 2026-12-23, each round running one `cal` at tt from a clone of the first circuit (commit of "Search the sense bench's code at its own delta_t"), one from a clone of the tree before power-down and one from this tree side by side on this machine, with nothing else running; the range is over the rounds. This design takes 1.15 times the first circuit's CPU and 1.18 times the tree's before power-down: the extracted comparator and bias and the power-down devices add to what each time step solves, and the target of half is not met. It is listed in `signoff/pending`. The release run's CPU is the user and system time of the `signoff` process and its children. The CI run's time is from `.ci/run` on a clean clone of this tree on 2026-12-23, at a 31-character folder path with an empty HOME, on this machine with nothing else running, and it ended with all seven configurations at SIGNOFF PASS and 170 tests passed (an earlier run of this stage, before the drawing steps were shared and the decision bench's figures got their tests, took 1467 s); the 1365 s is the recorded CI run of the tree before power-down on a machine of the same kind. A machine with two cores was not tried, and it would need several times as long.
+The `cal`, `model` and `flow` times are the `cpu_s` figures that each prints, from the kernel's counters for the bench and the simulations it waited for. The second and third rows are the means of three rounds on 2026-12-23, each round running one `cal` at tt from a clone of the tree before this stage (commit "Give the reset testbench one task for a start pulse in place of five copies") and one from this tree side by side on this machine, with nothing else running; the range is over the rounds. The first row is from earlier rounds of the same kind and is not comparable with them. This design takes 0.90 times the earlier tree's CPU (the cause of the difference was not measured), and the goal of half is not met. It is listed in `signoff/pending`, with the analysis in the design review (rows 30 and 39). The kit's models that the sign-off runs load stop at L = 20.2 µm, so the DAC unit of one L=60 device in place of a stack of three L=20 can't be simulated, and one W=1.26 L=20 device of the same gate area has 1.92 times the stack's current spread (`make unitspread`, 300 samples at tt), which the widest-step row can't take. The DAC is therefore unchanged, and its smallest and widest steps over 8 seeds are those of the tree before (0.654, 0.611 and 0.701, and 1.273, 1.287 and 1.236 mean steps at tt, ss_cold and ff_hot, in both trees' runs of the `dac` bench). In copies of the extracted search deck, removing the DAC's dummies saved nothing, and joining the two inner nodes of every stack of a group left 66 to 79 % of the transient's CPU; these were not built.
+
+The release run's CPU is the user and system time of the `signoff` process and its children. The CI run's time is from `.ci/run` on a clean clone of this tree on 2026-12-23 (before the last README and datasheet edits), at a 31-character folder path with an empty HOME, on this machine with nothing else running; it ended with all seven configurations at SIGNOFF PASS and 205 tests passed. Against the tree before, it also routes the logic and extracts it once for the `powerdown` bench (about 3 minutes) and runs two more `decision` points and four more logic cases. A machine with two cores was not tried, and it would need several times as long.
 
 ## Documents
 

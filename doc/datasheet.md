@@ -21,7 +21,7 @@ Varith is a calibrated differential temperature sensor for SKY130 at 1.8 V. It t
 |---|---|
 | vr_pnp | One `pnp_05v5_W3p40L3p40`, collector on the substrate, 4 µA of emitter current from the OTA |
 | vr_ota | nfet_01v8_lvt input pair, pfet_01v8_lvt mirror load, 8 µA tail, the two emitter sources |
-| vr_gain | pfet_01v8_lvt common-source stage (gain about 17), floor clamp, lvt output switch to the pin |
+| vr_gain | pfet_01v8_lvt common-source stage (gain about 17), floor and ceiling clamps, lvt output switch to the pin |
 | vr_dac | 255 units of about 8.7 nA in binary groups steered between the OTA's two drains, a rounding unit and power-down switches |
 | vr_comp | StrongARM latch with an SR latch, 5 pF of MIM on each input |
 | vr_bias | Beta multiplier with a `res_high_po` resistor, a start-up branch and power-down switches |
@@ -72,7 +72,7 @@ A new `start` drops `done`, which opens the switch and turns off the rounding un
 
 ### Power-down
 
-Raise PD to stop the sensor between tests. While PD is high the bias holds VBP at VDD and VBN at VSS, so every current source and sink stops, the DAC takes its unit gates to VDD, the comparator's clock is held low, and the logic is held in reset (`done` low, code 0, the output switch open). The analog core then draws at most 0.1 µA at tt and 2 µA at ff_hot with CLK running (the `powerdown` rows). The routed logic's own leakage comes on top of that: its Liberty gives about 1.2 µA at the flow's fast corner, and no run here has simulated it.
+Raise PD to stop the sensor between tests. While PD is high the bias holds VBP at VDD and VBN at VSS, so every current source and sink stops, the DAC takes its unit gates to VDD, the comparator's clock is held low, and the logic is held in reset (`done` low, code 0, the output switch open). The logic's clock stops too, since LCLK is a nor2 of CLK and PD. The whole sensor, with the routed logic simulated from its extracted layout, then draws 0.0075 µA at tt and 0.84 µA at ff_hot with CLK running (limits 0.1 and 2 µA, the `powerdown` rows), of which the logic takes 0.0022 and 0.029 µA.
 
 When PD falls, the bias starts again on its own and the chain settles within 24 µs at every corner. The logic counts six edges of its own clock before it takes `start` or `load`. If PD falls while CLK is low, LCLK rises together with the release of the reset and may count as the first of them, so the logic ignores `start` and `load` on the first five or six falling edges of CLK after PD falls (in the `logic` bench the first `start` taken is at the sixth falling edge when PD falls while CLK is low, and at the seventh when PD falls while CLK is high). Raise `start` no earlier than the seventh falling edge (60 µs at 100 kHz). A reset by `rst_n` alone gives no hold-off, and a reset that ends after PD has fallen ends the hold-off early, so after either one wait the 50 µs above before the first `start`.
 
@@ -90,21 +90,22 @@ The figures come from `signoff run signoff/varith.toml --release`, the run of 20
 |---|---|---|---|---|---|---|
 | Sensitivity, V/°C | `sense` | extracted core | ≥ 0.5 | 1.244 | 1.035 | 1.286 |
 | Noise, 10 Hz to 100 kHz, °C rms | `sense` | extracted core | ≤ 0.02 (stretch 0.01) | 0.0064 | 0.0064 | 0.0064 |
-| Residual, nominal devices, °C | `cal` | extracted core | ≤ 0.2 | 0.024 | 0.065 | 0.026 |
-| Residual, 8 seeds at ΔT = −5, 0, +5 °C, °C | `cal` | extracted core | ≤ 0.2 (stretch 0.1) | 0.070 | 0.066 | 0.075 |
-| Code margin to the nearer end, 8 seeds at ΔT = −5, 0, +5 °C, codes | `cal` | extracted core | ≥ 1 | 74 | 72 | 77 |
+| Residual, nominal devices, °C | `cal` | extracted core | ≤ 0.2 | 0.024 | 0.065 | 0.025 |
+| Residual, 8 seeds at ΔT = −5, 0, +5 °C, °C | `cal` | extracted core | ≤ 0.2 (stretch 0.1) | 0.065 | 0.069 | 0.055 |
+| Code margin to the nearer end, 8 seeds at ΔT = −5, 0, +5 °C, codes | `cal` | extracted core | ≥ 1 | 75 | 73 | 79 |
 | Supply power during the search, µW | `cal` | extracted core | ≤ 350 | 61.7 | | |
 | DAC smallest step, 8 seeds, LSB | `dac` | extracted DAC and bias | > 0 | 0.654 | 0.611 | 0.701 |
 | DAC widest step, 8 seeds, LSB | `dac` | extracted DAC and bias | ≤ 1.35 | 1.273 | 1.287 | 1.236 |
 | Start-up after the supply ramp, µs | `startup` | extracted core | ≤ 50 | 14.2 | 20.6 | 9.3 |
 | Wake-up after PD falls, µs | `wake` | extracted core | ≤ 50 | 21.7 | 23.9 | 17.7 |
-| Supply current with PD high, analog core, µA | `powerdown` | extracted core | ≤ 0.1 at tt, ≤ 2 at ff_hot | 0.0093 | | 0.81 |
+| Supply current with PD high, µA | `powerdown` | extracted core and routed logic | ≤ 0.1 at tt, ≤ 2 at ff_hot | 0.0075 | | 0.84 |
 | Phase margin of the DAC's reference loop, degrees | `loop` | extracted core | ≥ 45 | 63.1 | 65.0 | 61.2 |
 | VOUT step for one code up, V | `sense` | extracted core | −0.3 to −0.05 | −0.138 | −0.109 | −0.154 |
 | Gain error of a −0.25 °C step, % | `cal` | extracted core | ≤ 10 | 2.01 | 1.67 | 4.02 |
 | Hot block's ground current, °C | `ground` | extracted core | ≤ 0.015 | 0.00026 | 0.00031 | 0.00024 |
-| DAC error after a saturating trial, code steps | `recovery` | extracted DAC and bias | ≤ 0.1 | 0.0063 | 0.0123 | 0.0012 |
-| VO error at the decision after a trial from the floor or the ceiling, code steps | `decision` | extracted core | ≤ 0.05 | 0.018 | 0.032 | 0.009 |
+| DAC error after a saturating trial, code steps | `recovery` | extracted DAC and bias | ≤ 0.1 | 0.0067 | 0.0127 | 0.0017 |
+| VO error at the decision after a trial from the floor or the ceiling, code steps | `decision` | extracted core | ≤ 0.05 | 0.0035 | 0.0083 | 0.0018 |
+| The same on slow transistors at 85 °C, 1.62 and 1.98 V, code steps | `decision` | extracted core | ≤ 0.05 | | 0.0151, 0.0251 | |
 | Time from the comparator's decision to the logic's edge, ns | `decision` | extracted core | ≥ 100 | 500 | 499 | 500 |
 | Pin settling after `done`, from 0 V, µs | `pin` | extracted core | ≤ 50 | | 36.8 | |
 | Model sensitivity against the transistors', % | `model` | model and extracted core | ≤ 10 | 0.84 | 1.64 | 3.32 |
@@ -119,9 +120,9 @@ The figures come from `signoff run signoff/varith.toml --release`, the run of 20
 
 "Extracted core" means every analog block from its extracted layout, with the kit's logic cells of `design/vr_sensor.spice` and the logic in Icarus through d_cosim. The logic's rows run once. The flow's slack is the worse of its slow corner (ss, 100 °C, 1.60 V) and its fast corner (ff, −40 °C, 1.95 V), with a 5 % derate.
 
-In the 8 mismatch seeds at three corners, the code at ΔT = 0 lay between −7 and +6. The plan's 3σ input offset of 4.8 mV is about 24 codes, so a mode DC-TS window of −24 to +24 is a starting point until you set one from your own population.
+In the 8 mismatch seeds at three corners, the code at ΔT = 0 lay between −3 and +8. The plan's 3σ input offset of 4.8 mV is about 24 codes, so a mode DC-TS window of −24 to +24 is a starting point until you set one from your own population.
 
-The noise is an estimate from `.noise` at the calibrated point with the clock stopped, since ngspice has no periodic noise analysis. The comparator's offset over 8 mismatch samples, from its extracted layout with 5 pF on each input, lies within −2.75 to +2.25 mV at the three corners (σ of 1.6 to 1.9 mV; row `comp_offset` of `signoff run signoff/vr_comp.toml`, 2026-12-23), against the plan's 5 mV σ budget, and it is included in the residual.
+The noise is an estimate from `.noise` at the calibrated point with the clock stopped, since ngspice has no periodic noise analysis. The comparator's offset over 8 mismatch samples, from its extracted layout with 5 pF on each input, lies within −2.75 to +2.25 mV at the three corners (σ of 1.6 to 1.9 mV; row `comp_offset` of `signoff run signoff/vr_comp.toml` in the CI run of 2026-12-23), against the plan's 5 mV σ budget, and it is included in the residual.
 
 ### Model
 
@@ -205,7 +206,7 @@ The method and the test modes follow Testing RF Circuits With True Non-Intrusive
 
 Every row of the specification is built and met in the run above, at every corner it names, with the stretch goals for the residual (0.1 °C) and the noise (0.01 °C) met too. The own rows of the project are met as well.
 
-One goal of the plan is not met. A `cal` run of the sensor at tt with every analog block extracted takes 75.7 s of CPU against 66.0 s for the first circuit, the means of three rounds side by side on one machine, where the plan asked for half. The layout's dummy devices and wiring capacitors outweigh the shorter search. It is listed in `signoff/pending`, with the routed logic's leakage in power-down, which no row holds.
+One goal of the plan is not met. A `cal` run of the sensor at tt takes 75.8 s of CPU against 84.5 s for the tree before the ceiling clamp and the gated logic clock, the means of three rounds side by side on one machine, where the plan asked for half. The plan's longer DAC unit device has no model in the kit's library (see the design review, rows 30 and 39). It is listed in `signoff/pending`, with the decision at CLK high for 1 µs at one crossing of the ranges, which is why the clock's range above ends at 0.5 µs.
 
 Four planted faults are caught by the sign-off command:
 
@@ -216,4 +217,4 @@ Four planted faults are caught by the sign-off command:
 | `dac_sink_short` | vr_dac's reference sink drawn with three nfets in series in place of six | row `dac_span` of the model |
 | `window_unsigned` | the window compared as unsigned numbers | row `logic_bench` |
 
-Not yet done: the whole circuit at the crossings of the ranges with the current design (the last crossings run, in `doc/crossings.md`, predates the power-down and the new clocking), the logic's own leakage in the power-down budget, and the second sensing pair that will share the OTA.
+Not yet done: the second sensing pair that will share the OTA, and the defect coverage of the sensor's own blocks. The crossings of the ranges with the current design are in `doc/crossings.md`.

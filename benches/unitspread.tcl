@@ -2,7 +2,7 @@
 # Usage: tclsh benches/unitspread.tcl FOLDER
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root lib spicerun.tcl]
+source [file join $root lib sensorbench.tcl]
 source [file join $root lib unitspread.tcl]
 
 if {[llength $argv] != 1} {
@@ -83,10 +83,7 @@ dict for {name geometry} $candidates {
 }
 lappend lines ".endc" ".end"
 
-set deck [file join $folder unitspread.sp]
-set channel [open $deck w]
-puts $channel [join $lines "\n"]
-close $channel
+set deck [sensorbench::write $folder unitspread.sp [join $lines "\n"]]
 puts "unitspread: $count samples of [join [dict keys $candidates] { and }] at tt, seed $seed"
 spicerun::run $deck
 

@@ -20,7 +20,7 @@ lappend control "noise v(vout) vref dec 20 10 100k" \
     "let result = onoise_total" "echo RESULT onoise_total \$&result" "setplot previous" \
     "set wr_singlescale" "set wr_vecnames" "wrdata noise.txt onoise_spectrum"
 
-set deck [sensorbench::hold_deck $settings 128 {} $control 0]
+set deck [sensorbench::hold_deck $settings 128 {} $control 0 sparse]
 set log [spicerun::run [sensorbench::write $folder sense.sp $deck]]
 set found [spicerun::results $log {trim vout_plus vout_minus vout_trim vout_next onoise_total}]
 

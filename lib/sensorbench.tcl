@@ -79,13 +79,21 @@ proc sensorbench::dtemp_path {netlist} {
 }
 
 # Lines common to every deck: models, cells, supply, reference, ground and load.
-proc sensorbench::common {settings} {
+# KLU solves this circuit in about two thirds of the default solver's time with
+# the same answer, but it breaks .noise, so noise decks ask for the default sparse solver.
+proc sensorbench::common {settings {solver klu}} {
     variable root
     variable vref
     variable hot_current
     variable hot_ground_ohm
     set cells $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+    switch -- $solver {
+        klu {set option ".option klu"}
+        sparse {set option ".option sparse"}
+        default {error "sensorbench: unknown solver '$solver'"}
+    }
     return [join [list \
+        $option \
         ".include [dict get $settings header]" \
         ".include [dict get $settings netlist]" \
         ".include $cells" \
@@ -162,10 +170,10 @@ proc sensorbench::search_deck {settings image} {
 # (comparator in reset), operating points at each listed temperature difference.
 # Done is high unless told otherwise, so the rounding unit is on and the switch
 # joins VO to the pin.
-proc sensorbench::hold_deck {settings trim delta_ts {extra {}} {done 1}} {
+proc sensorbench::hold_deck {settings trim delta_ts {extra {}} {done 1} {solver klu}} {
     set vdd [dict get $settings vdd]
     set path [sensorbench::dtemp_path [dict get $settings netlist]]
-    set lines [list "Varith held trim code" [sensorbench::common $settings] ""]
+    set lines [list "Varith held trim code" [sensorbench::common $settings $solver] ""]
     lappend lines "* Clock low, so the comparator rests" "vclk clk_source 0 0" "rclk clk_source clk 1k" ""
     lappend lines "* Trim $trim"
     for {set bit 7} {$bit >= 0} {incr bit -1} {

@@ -25,7 +25,7 @@ set found [spicerun::results $log {trim vout_plus vout_minus vout_on vout_change
 set sensitivity [measure::sens_v_per_c [dict get $found vout_plus] [dict get $found vout_minus] 0.025]
 set errors {}
 foreach name {vout_changed vout_off} {
-    lappend errors [measure::ground_error_c [dict get $found vout_on] [dict get $found $name] $sensitivity]
+    lappend errors [measure::shift_c [dict get $found vout_on] [dict get $found $name] $sensitivity]
 }
 puts [format "rf_step_error_c = %.5f" [lindex $errors 0]]
 puts [format "cut_error_c = %.5f" [lindex $errors 1]]

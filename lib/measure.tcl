@@ -127,13 +127,13 @@ proc measure::noise_c_rms {frequencies densities from to sensitivity} {
     return [expr {sqrt($mean * ($to - $from)) / $sensitivity}]
 }
 
-# Ground error in degrees, the VOUT shift over the sensitivity.
-proc measure::ground_error_c {vout_quiet vout_loaded sensitivity} {
-    measure::require_numbers ground_error_c $vout_quiet $vout_loaded $sensitivity
+# Error in degrees of a VOUT shift, over the sensitivity
+proc measure::shift_c {vout_quiet vout_moved sensitivity} {
+    measure::require_numbers shift_c $vout_quiet $vout_moved $sensitivity
     if {$sensitivity <= 0} {
-        error "ground_error_c: sensitivity $sensitivity must be positive"
+        error "shift_c: sensitivity $sensitivity must be positive"
     }
-    return [expr {abs($vout_loaded - $vout_quiet) / $sensitivity}]
+    return [expr {abs($vout_moved - $vout_quiet) / $sensitivity}]
 }
 
 # Largest of a list of figures, for a worst case over several points.

@@ -114,9 +114,21 @@ test noise-4 {a garbled density fails} -body {
     measure::noise_c_rms {10 100000} {1e-6 x} 10 100e3 1.25
 } -returnCodes error -match glob -result {*not a number}
 
-test ground-1 {known ground error: 0.65 mV at 1.3 V/C is 0.5 mC} -body {
-    near [measure::ground_error_c 0.9 0.90065 1.3] 0.0005
+test shift-1 {known shift: 0.65 mV at 1.3 V/C is 0.5 mC} -body {
+    near [measure::shift_c 0.9 0.90065 1.3] 0.0005
 } -result 1
+
+test shift-2 {a fall and a rise of 0.65 mV read alike} -body {
+    list [near [measure::shift_c 0.90065 0.9 1.3] 0.0005] [near [measure::shift_c 0.9 0.89935 1.3] 0.0005]
+} -result {1 1}
+
+test shift-3 {a negative sensitivity fails} -body {
+    measure::shift_c 0.9 0.90065 -1.3
+} -returnCodes error -match glob -result {*must be positive}
+
+test shift-4 {a garbled VOUT fails} -body {
+    measure::shift_c 0.9 0.9x 1.3
+} -returnCodes error -match glob -result {*not a number}
 
 test worst-1 {the worst of two errors in both orders} -body {
     list [measure::worst {0.002 0.011}] [measure::worst {0.011 0.002}]

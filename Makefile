@@ -1,10 +1,10 @@
 # Varith
 
-CELLS := vr_pnp vr_ota vr_dac vr_gain vr_comp vr_bias
+CELLS := vr_pnp vr_mux vr_ota vr_dac vr_gain vr_comp vr_bias
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN := vr_pnp vr_ota vr_gain vr_dac vr_bias vr_comp
+DRAWN := vr_pnp vr_mux vr_ota vr_gain vr_dac vr_bias vr_comp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
@@ -35,7 +35,7 @@ build/layout/%.gds: layout/%.tcl layout/drawing.tcl
 # Run each block's shortest bench at the crossings of the ranges, then the
 # decision with the shortest and longest clock pulses, outside CI
 CROSSINGS := ss_hot_low,ss_hot_high,ff_hot_low,ff_cold_high,ss_cold_rlow,ff_hot_rhigh
-CROSSING_BENCHES := pnp ota gain comp dac startup sense recovery decision loop wake powerdown
+CROSSING_BENCHES := pnp mux ota gain comp dac startup sense recovery decision loop wake powerdown
 crossings: netlists layouts build/layout/vr_cal.spice
 	@mkdir -p build/crossings
 	@status=0; signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) \
@@ -83,7 +83,10 @@ build/layout/vr_floorplan.gds: layout/vr_floorplan.tcl $(LAYOUTS)
 pictures: $(LAYOUTS) build/layout/vr_floorplan.gds
 	klayout -zz -r doc/pictures.py
 
-test: check signoff
+# Run the tests beside the layouts, the flow and the sign-off runs, since the
+# tests and the flow use one core each
+test:
+	$(MAKE) -j 3 check signoff
 
 check: netlists
 	tclsh tests/all.tcl

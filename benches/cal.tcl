@@ -4,59 +4,97 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib sensorbench.tcl]
 sensorbench::begin cal
 
-# Run the search with the logic in Icarus
+# Run both searches with the logic in Icarus
 set image [sensorbench::compile_logic $folder]
 spicerun::run [sensorbench::write $folder search.sp [sensorbench::search_deck $settings $image]]
 set waves [wrdata::read [file join $folder search.txt]]
 set time [wrdata::vector $waves time]
 
-# Read the final trim from the bit lines
-set bits {}
-foreach bit {7 6 5 4 3 2 1 0} {
-    lappend bits [lindex [wrdata::vector $waves v(d$bit)] end]
+# Times of each pair: its code held after done, and MSEL's level while it is
+# searched. Pair 1's done rises at 85.5 us, pair 2's at 175.5 us.
+set pairs {
+    1 {suffix "" hot xq_hot held {86e-6 95e-6} searched {6e-6 95e-6} select 0}
+    2 {suffix 2 hot xq_hot2 held {176e-6 178e-6} searched {96e-6 178e-6} select 1}
 }
-if {[lindex [wrdata::vector $waves v(done)] end] < 0.8 * $vdd} {
-    error "cal: the search did not raise done"
-}
-set trim [measure::trim_value $bits $vdd]
-puts "cal: search ended at trim $trim (code [measure::code $trim])"
+set trims [dict create]
+set levels [dict create]
+dict for {pair plan} $pairs {
+    # Read the held trim from the bit lines
+    set bits {}
+    foreach bit {7 6 5 4 3 2 1 0} {
+        lappend bits [measure::mean_between $time [wrdata::vector $waves v(d$bit)] {*}[dict get $plan held]]
+    }
+    if {[measure::mean_between $time [wrdata::vector $waves v(done)] {*}[dict get $plan held]] < 0.8 * $vdd} {
+        error "cal: the search of pair $pair did not raise done"
+    }
+    dict set trims $pair [measure::trim_value $bits $vdd]
 
-# Average the sample's own levels in the last trial, before the pin joins VO
-# and its charge disturbs them, and the supply over the search
-set window {80e-6 84.5e-6}
-set final [dict create]
-foreach {key name} {er v(xsensor.er) vbn v(xsensor.vbn)} {
-    dict set final $key [measure::mean_between $time [wrdata::vector $waves $name] {*}$window]
+    # Check that the pair was selected for its whole search and hold
+    set select [expr {[measure::mean_between $time [wrdata::vector $waves v(msel)] {*}[dict get $plan searched]] / $vdd}]
+    if {abs($select - [dict get $plan select]) > 0.02} {
+        error [format "cal: MSEL sat at %.2f of VDD while pair %s was searched" $select $pair]
+    }
+
+    puts "cal: pair $pair ended at trim [dict get $trims $pair] (code [measure::code [dict get $trims $pair]])"
 }
+
+# Average the sample's own levels in pair 1's last trial, before the pin joins VO.
+# The reference emitters and VBN are read, because the OTA's inputs carry the
+# transient's tolerance of about 0.1 mV in common mode, which the operating
+# point does not.
+foreach key {er1 er2 vbn} {
+    dict set levels $key [measure::mean_between $time [wrdata::vector $waves v(xsensor.$key)] 80e-6 84.5e-6]
+}
+
+# Average the supply over pair 1's search, with pair 2 biased and unselected
 set supply_a [expr {-[measure::mean_between $time [wrdata::vector $waves i(vdd)] 5e-6 85e-6]}]
 
-# Hold the code with done high and read the pin at its operating points
-set steps [list $delta_t [expr {$delta_t + 0.025}] [expr {$delta_t - 0.025}] [expr {$delta_t - 0.25}]]
-set log [spicerun::run [sensorbench::write $folder hold.sp [sensorbench::hold_deck $settings $trim $steps]]]
-set held [spicerun::results $log {vout_0 vout_1 vout_2 vout_3 vref_0 er_0 vbn_0}]
+# Hold each pair's code with done high and read the pin at its operating points
+set offsets {0 0.025 -0.025 -0.25}
+set steps [lmap offset $offsets {expr {$delta_t + $offset}}]
+set control {}
+set names {}
+dict for {pair plan} $pairs {
+    set suffix [dict get $plan suffix]
+    lappend control "let vdd = $vdd" "let trim$suffix = [dict get $trims $pair]" \
+        {*}[sensorbench::set_bits trim$suffix] "alter vmsel = [expr {[dict get $plan select] * $vdd}]" \
+        {*}[sensorbench::held_points [sensorbench::dtemp_path $netlist [dict get $plan hot]] $steps $suffix]
+    foreach index {0 1 2 3} {
+        lappend names vout${suffix}_$index
+    }
+    lappend names vref${suffix}_0
+}
+set deck [sensorbench::hold_deck $settings [dict get $trims 1] {} $control]
+lappend names er1_0 er2_0 vbn_0
+set held [spicerun::results [spicerun::run [sensorbench::write $folder hold.sp $deck]] $names]
 
 # Refuse a run whose two parts saw different mismatch samples
-set shift [expr {1e6 * max(abs([dict get $held er_0] - [dict get $final er]),
-                           abs([dict get $held vbn_0] - [dict get $final vbn]))}]
+set shifts [lmap key {er1 er2 vbn} {expr {1e6 * abs([dict get $held ${key}_0] - [dict get $levels $key])}}]
+set shift [measure::worst $shifts]
 if {$shift > 20} {
-    error [format "cal: the held part moved ER or VBN by %.1f uV, so it is not the same sample" $shift]
+    error [format "cal: the held part moved a reference emitter or VBN by %.1f uV, so it is not the same sample" $shift]
 }
 
-set sensitivity [measure::sens_v_per_c [dict get $held vout_1] [dict get $held vout_2] 0.025]
-set residual [measure::residual_c [dict get $held vout_0] [dict get $held vref_0] $sensitivity]
-set drop [measure::drop_error_pct [dict get $held vout_0] [dict get $held vout_3] -0.25 $sensitivity]
-
-puts [format "vout_v = %.6f" [dict get $held vout_0]]
-puts [format "vref_v = %.6f" [dict get $held vref_0]]
-puts [format "sens_v_per_c = %.4f" $sensitivity]
-puts "code = [measure::code $trim]"
-puts "code_margin = [measure::code_margin $trim]"
-puts [format "residual_c = %.4f" $residual]
-puts [format "drop_error_pct = %.2f" $drop]
+# Report each pair, pair 2 under the suffix 2
+dict for {pair plan} $pairs {
+    set suffix [dict get $plan suffix]
+    set trim [dict get $trims $pair]
+    set vout [dict get $held vout${suffix}_0]
+    set sensitivity [measure::sens_v_per_c [dict get $held vout${suffix}_1] [dict get $held vout${suffix}_2] 0.025]
+    puts [format "vout${suffix}_v = %.6f" $vout]
+    puts [format "vref${suffix}_v = %.6f" [dict get $held vref${suffix}_0]]
+    puts [format "sens${suffix}_v_per_c = %.4f" $sensitivity]
+    puts "code${suffix} = [measure::code $trim]"
+    puts "code_margin${suffix} = [measure::code_margin $trim]"
+    puts [format "residual${suffix}_c = %.4f" [measure::residual_c $vout [dict get $held vref${suffix}_0] $sensitivity]]
+    puts [format "drop_error${suffix}_pct = %.2f" [measure::drop_error_pct $vout [dict get $held vout${suffix}_3] -0.25 $sensitivity]]
+}
 puts [format "supply_uw = %.2f" [expr {1e6 * $supply_a * $vdd}]]
+puts [format "supply_ua = %.3f" [expr {1e6 * $supply_a}]]
 puts [format "sample_shift_uv = %.2f" $shift]
-puts [format "sample_er_v = %.7f" [dict get $final er]]
-puts [format "sample_vbn_v = %.7f" [dict get $final vbn]]
+puts [format "sample_er_v = %.7f" [dict get $levels er1]]
+puts [format "sample_er2_v = %.7f" [dict get $levels er2]]
+puts [format "sample_vbn_v = %.7f" [dict get $levels vbn]]
 
 # Report the CPU time of this run and its simulations
 puts [format "cpu_s = %.1f" [measure::cpu_s]]

@@ -48,9 +48,6 @@ aprobe [vdd] [supply_good] probe
 * Tighten reltol, because a step is 1 % of the load current.
 .option reltol=1e-5
 
-* Solve with KLU, in about two thirds of the default solver's time
-.option klu
-
 .control
 set wr_singlescale
 set wr_vecnames

@@ -43,7 +43,7 @@ set stop [format %.6g [expr {71.5 + $width_us}]]
 set lines [list "Varith VO at the decision after saturating trials" [sensorbench::common $settings] ""]
 lappend lines "* Clock through 1 kOhm, high for $width_us us every 10 us from 10 us" \
     "vclk clk_source 0 pulse(0 $vdd 10u 1n 1n ${width_us}u 10u)" "rclk clk_source clk 1k" \
-    "vdone done 0 0" "" "* Trim bits"
+    "" "* Done low, pair 1 selected" "vdone done 0 0" "vmsel msel 0 0" "" "* Trim bits"
 foreach bit {7 6 5 4 3 2 1 0} {
     set points {}
     set previous {}

@@ -1,32 +1,43 @@
-# Hot block ground current at the calibrated point
+# Hot block ground current at each pair's calibrated point
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib sensorbench.tcl]
 sensorbench::begin ground
 
-set path [sensorbench::dtemp_path $netlist]
 set on $sensorbench::hot_current
 set changed [expr {$on - 0.71e-3}]
-puts "ground: hot block $on A, stepping to $changed A and to 0"
+puts "ground: each hot block $on A, stepping its own to $changed A and to 0"
 
-# Calibrate with the hot block on, then change only its ground current
-set control [sensorbench::search_control $vdd $sensorbench::vref]
-lappend control {*}[sensorbench::vout_at $path 0.025 vout_plus]
-lappend control {*}[sensorbench::vout_at $path -0.025 vout_minus]
-lappend control {*}[sensorbench::vout_at $path 0 vout_on]
-foreach {name current} [list vout_changed $changed vout_off 0] {
-    lappend control "alter ihot = $current" "op" "let result = v(vout)" "echo RESULT $name \$&result"
+# Calibrate each pair with its hot block on, then change only that block's ground current
+set control {}
+foreach {suffix hot source select} [list "" xq_hot ihot 0 2 xq_hot2 ihot2 $vdd] {
+    set path [sensorbench::dtemp_path $netlist $hot]
+    lappend control "alter vmsel = $select" "alter vdone = 0" \
+        {*}[sensorbench::search_control $vdd $sensorbench::vref trim$suffix]
+    lappend control {*}[sensorbench::vout_at $path 0.025 vout${suffix}_plus]
+    lappend control {*}[sensorbench::vout_at $path -0.025 vout${suffix}_minus]
+    lappend control {*}[sensorbench::vout_at $path 0 vout${suffix}_on]
+    foreach {name current} [list vout${suffix}_changed $changed vout${suffix}_off 0] {
+        lappend control "alter $source = $current" "op" "let result = v(vout)" "echo RESULT $name \$&result"
+    }
+    lappend control "alter $source = $on"
 }
 
 set deck [sensorbench::hold_deck $settings 128 {} $control 0]
 set log [spicerun::run [sensorbench::write $folder ground.sp $deck]]
-set found [spicerun::results $log {trim vout_plus vout_minus vout_on vout_changed vout_off}]
 
-set sensitivity [measure::sens_v_per_c [dict get $found vout_plus] [dict get $found vout_minus] 0.025]
-set errors {}
-foreach name {vout_changed vout_off} {
-    lappend errors [measure::shift_c [dict get $found vout_on] [dict get $found $name] $sensitivity]
+# Report pair 1's errors and each pair's worse one, pair 2 under the suffix 2
+foreach suffix {"" 2} {
+    set found [spicerun::results $log [list trim$suffix vout${suffix}_plus vout${suffix}_minus \
+        vout${suffix}_on vout${suffix}_changed vout${suffix}_off]]
+    set sensitivity [measure::sens_v_per_c [dict get $found vout${suffix}_plus] [dict get $found vout${suffix}_minus] 0.025]
+    set errors {}
+    foreach name [list vout${suffix}_changed vout${suffix}_off] {
+        lappend errors [measure::shift_c [dict get $found vout${suffix}_on] [dict get $found $name] $sensitivity]
+    }
+    if {$suffix eq ""} {
+        puts [format "rf_step_error_c = %.5f" [lindex $errors 0]]
+        puts [format "cut_error_c = %.5f" [lindex $errors 1]]
+    }
+    puts [format "ground${suffix}_error_c = %.5f" [measure::worst $errors]]
 }
-puts [format "rf_step_error_c = %.5f" [lindex $errors 0]]
-puts [format "cut_error_c = %.5f" [lindex $errors 1]]
-puts [format "ground_error_c = %.5f" [measure::worst $errors]]

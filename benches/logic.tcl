@@ -19,6 +19,7 @@ if {[catch {logicbench::reset_counts $output} counts]} {
 }
 set unknowns [dict get $counts reset_unknowns]
 set wake_failures [dict get $counts wake_failures]
+set select_failures [dict get $counts select_failures]
 
 # Model at the typical corner, as the model bench takes it from the block benches
 set vdd 1.8
@@ -27,10 +28,14 @@ set rth 0.12
 set model [dict create slope_hot 1.7965e-3 slope_ref 1.7965e-3 gain 708.7 tau 1.142e-6 r_out 144.3e3 \
     lsb 200.79e-6 vlin_lo 0.349 vlin_hi 1.482 r_on 1409]
 
-# Shorten the thermal time constant to 1 us, so that a step of the hot block's
+# Shorten the thermal time constants to 1 us, so that a step of the hot blocks'
 # power settles within one clock period and a case can move the threshold
-# between two searches
+# between two searches. Both hot blocks take the same power, and the pairs
+# differ in their offsets alone.
 dict set model tau_th 1e-6
+dict set model slope_hot2 [dict get $model slope_hot]
+dict set model slope_ref2 [dict get $model slope_ref]
+dict set model tau_th2 1e-6
 set slope [dict get $model slope_hot]
 set lsb [dict get $model lsb]
 
@@ -58,6 +63,16 @@ proc nudged_offset {delta_t offset} {
     return [centred_offset $delta_t [expr {int(floor($threshold))}]]
 }
 
+# Offset of the second pair that puts its threshold 40 codes from the first
+# pair's, on the side away from the nearer end of the range, so that a search
+# finished on the wrong pair shows in many bits
+proc distant_offset {delta_t offset} {
+    global slope lsb
+    set trim [modelparams::predict_trim [expr {$slope * $delta_t - $offset}] $lsb]
+    set codes [expr {$trim > 127 ? 40 : -40}]
+    return [expr {$offset + $codes * $lsb}]
+}
+
 # Piecewise-linear level that is high between each pair of times
 proc pulses {windows} {
     global vdd
@@ -73,13 +88,13 @@ proc pulses {windows} {
 proc case_deck {case} {
     global root vdd vref rth model osdi cosim
     set half [expr {$vdd / 2.0}]
-    set parameters [dict merge $model [dict create offset [dict get $case offset]]]
+    set parameters [dict merge $model [dict create offset [dict get $case offset] offset2 [dict get $case offset2]]]
     set power_points [list 0 [expr {[dict get $case delta_t] / $rth}]]
     foreach {time delta_t} [dict get $case steps] {
         lappend power_points $time [lindex $power_points end] [expr {$time + 1e-9}] [expr {$delta_t / $rth}]
     }
     lappend power_points 1 [lindex $power_points end]
-    set inputs {dpd dwh7 dwh6 dwh5 dwh4 dwh3 dwh2 dwh1 dwh0 dwl7 dwl6 dwl5 dwl4 dwl3 dwl2 dwl1 dwl0}
+    set inputs {dsel dpd dwh7 dwh6 dwh5 dwh4 dwh3 dwh2 dwh1 dwh0 dwl7 dwl6 dwl5 dwl4 dwl3 dwl2 dwl1 dwl0}
     lappend inputs dci7 dci6 dci5 dci4 dci3 dci2 dci1 dci0 dload dcmp dstart drst dclk
     set levels [sensorbench::levels [dict get $case win_lo] [dict get $case win_hi] [dict get $case code_in]]
     set reset_points [list 0 0 1e-6 0 1.001e-6 $vdd]
@@ -109,7 +124,8 @@ proc case_deck {case} {
         "vrst rst_n 0 pwl([join $reset_points " "])" \
         "vstart start 0 [pulses [dict get $case starts]]" \
         "vload load 0 [pulses [dict get $case loads]]" \
-        "vpd pd 0 [pulses [dict get $case power_downs]]" ""
+        "vpd pd 0 [pulses [dict get $case power_downs]]" \
+        "vsel sel 0 [pulses [dict get $case selects]]" ""
 
     # Hold the comparator's input at mid-supply where the case asks for an unknown.
     # Only this bridge has a band that reads as unknown, because a clock passing
@@ -121,44 +137,49 @@ proc case_deck {case} {
         lappend lines "bcmp cmp_logic 0 v = v(cmp)"
     }
     lappend lines \
-        "aadc \[$levels load\] \[[lrange $inputs 1 25]\] to_logic" \
+        "aadc \[$levels load\] \[[lrange $inputs 2 26]\] to_logic" \
         "acmp \[cmp_logic\] \[dcmp\] to_logic_unknown" \
-        "actl \[pd start rst_n $logic_clock\] \[dpd dstart drst dclk\] to_logic" \
+        "actl \[sel pd start rst_n $logic_clock\] \[dsel dpd dstart drst dclk\] to_logic" \
         ".model to_logic adc_bridge(in_low=$half in_high=$half)" \
         ".model to_logic_unknown adc_bridge(in_low=[expr {0.3 * $vdd}] in_high=[expr {0.7 * $vdd}])" \
-        "alogic \[$inputs\] \[dwin ddone dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0\] search" \
+        "alogic \[$inputs\] \[dmsel dwin ddone dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0\] search" \
         ".model search d_cosim simulation=\"ivlng\" sim_args=\[\"./$cosim\"\]" \
-        "adac \[dwin ddone dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0\]\
-            \[win done c7 c6 c5 c4 c3 c2 c1 c0 d7 d6 d5 d4 d3 d2 d1 d0\] from_logic" \
+        "adac \[dmsel dwin ddone dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0\]\
+            \[msel win done c7 c6 c5 c4 c3 c2 c1 c0 d7 d6 d5 d4 d3 d2 d1 d0\] from_logic" \
         ".model from_logic dac_bridge(out_low=0 out_high=$vdd out_undef=$half)" "" \
-        "xsensor vdd 0 vref d7 d6 d5 d4 d3 d2 d1 d0 done cmp vout p th vr_sensor_model\
-            rth=$rth [modelparams::instance $parameters]" \
+        "xsensor vdd 0 vref d7 d6 d5 d4 d3 d2 d1 d0 done cmp vout p th msel p th2 vr_sensor_model_pairs\
+            rth=$rth rth2=$rth [modelparams::instance $parameters]" \
         "cload vout 0 50p" "rload vout 0 10meg" "" \
         ".control" "set num_threads=1" \
         "tran 0.1u [dict get $case end] 0 0.5u" \
         "set wr_singlescale" "set wr_vecnames" \
-        "wrdata case.txt v(win) v(done) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)\
+        "wrdata case.txt v(msel) v(win) v(done) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)\
             v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xsensor.vo)" \
         ".endc" ".end"
     return [join $lines "\n"]
 }
 
-# Expected outputs once the search ends: trim, code and the window flag
-proc expect_search {delta_t offset win_lo win_hi} {
+# Expected outputs once a search on a pair (0 the first, 1 the second) ends:
+# trim, code, the window flag and the pair select. The offset is that pair's.
+proc expect_search {delta_t offset win_lo win_hi {pair 0}} {
     global slope lsb
     set trim [modelparams::predict_trim [expr {$slope * $delta_t - $offset}] $lsb]
     set code [expr {$trim - 128}]
     set inside [expr {$code >= $win_lo && $code <= $win_hi}]
-    return [dict create trim [logicbench::bits $trim] code [logicbench::bits $code] done 1 win $inside]
+    return [dict create trim [logicbench::bits $trim] code [logicbench::bits $code] done 1 win $inside msel $pair]
 }
 
-# Build one case with its checks
+# Build one case with its checks. SEL stays low unless the case raises it, and
+# the second pair sits 40 codes from the first unless the case places it.
 proc make_case {name delta_t offset args} {
     set case [dict create name $name delta_t $delta_t offset $offset win_lo -100 win_hi 100 \
-        code_in 0 starts {2e-6 8e-6} resets {} loads {} power_downs {} unknown {} steps {} end 90e-6 checks {} \
-        gated 0]
+        code_in 0 starts {2e-6 8e-6} resets {} loads {} power_downs {} selects {} unknown {} steps {} \
+        end 90e-6 checks {} gated 0]
     foreach {key value} $args {
         dict set case $key $value
+    }
+    if {![dict exists $case offset2]} {
+        dict set case offset2 [distant_offset $delta_t $offset]
     }
     return $case
 }
@@ -227,7 +248,7 @@ lappend cases [make_case unknown 5 $offset starts {2e-6 8e-6 92e-6 98e-6} unknow
 # Power down in the middle of a search while the threshold moves, then start
 # at the seventh edge after pd falls
 set offset [nudged_offset 5 0]
-set asleep [dict create trim 10000000 code 00000000 done 0 win 0]
+set asleep [dict create trim 10000000 code 00000000 done 0 win 0 msel 0]
 lappend cases [make_case power_down -2 $offset power_downs {41e-6 62e-6} steps {50e-6 5} \
     starts {2e-6 8e-6 122e-6 128e-6} end 210e-6 \
     checks [list 42e-6 $asleep 61e-6 $asleep 88e-6 {trim 10000000 done 0} 118e-6 {trim 10000000 done 0} \
@@ -286,13 +307,75 @@ foreach {phase fall ignored delta_t} {clk_low 21e-6 5 2 clk_high 25.2e-6 6 -2} {
             [expr {$done_edge - 2e-6}] {done 0} [expr {$done_edge + 2e-6}] $expected]]
 }
 
+# Check the pair select with the pairs' thresholds tens of codes apart, so that
+# a search finished on the wrong pair, or a held code beside the wrong pair,
+# shows in the code, the window flag and msel.
+
+# Raise SEL after bit 6 of a search on the first pair, which must end on that
+# pair. The next start takes SEL high, and SEL falls after bit 6 of that search,
+# which must end on the second pair. A search that followed SEL would end at
+# code 0, then at -1, both inside the window.
+set offset [centred_offset 0 160]
+set offset2 [centred_offset 0 110]
+set first [expect_search 0 $offset -24 24 0]
+set second [expect_search 0 $offset2 -24 24 1]
+lappend cases [make_case select_mid_search 0 $offset offset2 $offset2 win_lo -24 win_hi 24 \
+    starts {2e-6 8e-6 92e-6 98e-6} selects {27e-6 117e-6} end 180e-6 \
+    checks [list 24e-6 {msel 0} 28e-6 {msel 0} 83e-6 {done 0} 88e-6 $first \
+        99e-6 {msel 1 done 0} 118e-6 {msel 1} 173e-6 {done 0} 178e-6 $second]]
+
+# Change SEL while done is high after a search on the second pair, with the
+# clock running. The code, done and msel must hold.
+set offset [centred_offset 2 70]
+set offset2 [centred_offset 2 185]
+set held [expect_search 2 $offset2 -100 100 1]
+lappend cases [make_case select_while_done 2 $offset offset2 $offset2 \
+    selects {0.5e-6 90e-6 120e-6 140e-6} end 160e-6 \
+    checks [list 88e-6 $held 118e-6 $held 138e-6 $held 158e-6 $held]]
+
+# Load with SEL high, then low, on the load's edge, and change SEL 1 us after
+# each edge while load is still high. Each load holds the stored code beside
+# the pair selected at its edge.
+set offset [nudged_offset 0 0]
+set stored_code [logicbench::bits $stored]
+lappend cases [make_case select_on_load 0 $offset win_lo -40 win_hi 30 code_in $stored \
+    loads {92e-6 98e-6 112e-6 118e-6} selects {92e-6 96e-6 116e-6 130e-6} end 130e-6 \
+    checks [list 88e-6 [expect_search 0 $offset -40 30 0] \
+        99e-6 [dict create code $stored_code done 1 win 1 msel 1] \
+        108e-6 [dict create code $stored_code done 1 msel 1] \
+        119e-6 [dict create code $stored_code done 1 win 1 msel 0] \
+        128e-6 [dict create code $stored_code done 1 msel 0]]]
+
+# Start and load on one edge with SEL high after a search on the first pair.
+# Start wins, takes SEL and searches the second pair.
+set offset [nudged_offset -2 0]
+set offset2 [distant_offset -2 $offset]
+lappend cases [make_case select_start_and_load -2 $offset offset2 $offset2 code_in $stored \
+    starts {2e-6 8e-6 92e-6 98e-6} loads {92e-6 98e-6} selects {92e-6 98e-6} end 180e-6 \
+    checks [list 88e-6 [expect_search -2 $offset -100 100 0] 99e-6 {trim 10000000 done 0 msel 1} \
+        173e-6 {done 0} 178e-6 [expect_search -2 $offset2 -100 100 1]]]
+
+# Power down in a search on the second pair, with SEL high throughout. PD drops
+# msel, the start at the first edge after PD falls is ignored with its SEL, the
+# start at the seventh edge takes it, and a reset drops msel again.
+set offset [nudged_offset 5 0]
+set offset2 [distant_offset 5 $offset]
+lappend cases [make_case select_power_down 5 $offset offset2 $offset2 power_downs {41e-6 62e-6} \
+    starts {2e-6 8e-6 63e-6 68e-6 122e-6 128e-6} selects {0.5e-6 216e-6} resets {211e-6 213e-6} end 216e-6 \
+    checks [list 38e-6 {msel 1 done 0} 42e-6 $asleep 61e-6 $asleep 70e-6 {trim 10000000 done 0 msel 0} \
+        118e-6 {trim 10000000 done 0 msel 0} 203e-6 {done 0 msel 1} \
+        208e-6 [expect_search 5 $offset2 -100 100 1] 212e-6 $asleep]]
+
 # Run every case and compare each check
 if {$wake_failures > 0} {
     puts "logic: FAILED $wake_failures wake-up checks of the reset test"
 }
-set failures $wake_failures
+if {$select_failures > 0} {
+    puts "logic: FAILED $select_failures select checks of the reset test"
+}
+set failures [expr {$wake_failures + $select_failures}]
 set checks 0
-set vectors {win done c7 c6 c5 c4 c3 c2 c1 c0 d7 d6 d5 d4 d3 d2 d1 d0}
+set vectors {msel win done c7 c6 c5 c4 c3 c2 c1 c0 d7 d6 d5 d4 d3 d2 d1 d0}
 foreach case $cases {
     set name [dict get $case name]
     set case_folder [file join $folder $name]
@@ -310,8 +393,9 @@ foreach case $cases {
             trim [logicbench::word [lmap bit {d7 d6 d5 d4 d3 d2 d1 d0} {dict get $read $bit}] $vdd] \
             code [logicbench::word [lmap bit {c7 c6 c5 c4 c3 c2 c1 c0} {dict get $read $bit}] $vdd] \
             done [logicbench::level [dict get $read done] $vdd] \
-            win [logicbench::level [dict get $read win] $vdd]]
-        foreach output {trim code done win} {
+            win [logicbench::level [dict get $read win] $vdd] \
+            msel [logicbench::level [dict get $read msel] $vdd]]
+        foreach output {trim code done win msel} {
             if {![dict exists $expected $output]} {
                 continue
             }

@@ -20,7 +20,7 @@ foreach {name node} $probes {
     lappend control "let result = v($node)" "echo RESULT $name \$&result"
 }
 set closed [spicerun::run [sensorbench::write $folder closed.sp \
-    [sensorbench::hold_deck $settings 128 {} [list "op" {*}$control] 0 sparse]]]
+    [sensorbench::hold_deck $settings 128 {} [list "op" {*}$control] 0 0 sparse]]]
 set closed [spicerun::results $closed {unit_gate ref_drain}]
 
 # Run the broken loop from the same point and sweep it
@@ -29,7 +29,7 @@ lappend control "ac dec 40 1 100meg" \
     "let loop_re = real(loop)" "let loop_im = imag(loop)" \
     "set wr_singlescale" "set wr_vecnames" "wrdata loop.txt loop_re loop_im"
 set log [spicerun::run [sensorbench::write $folder broken.sp \
-    [sensorbench::hold_deck $broken_settings 128 {} [list "op" {*}$control] 0 sparse]]]
+    [sensorbench::hold_deck $broken_settings 128 {} [list "op" {*}$control] 0 0 sparse]]]
 set open_loop [spicerun::results $log {unit_gate ref_drain}]
 
 # Refuse a broken loop that moved its operating point

@@ -39,7 +39,7 @@ set osdi [file join $folder vr_sensor.osdi]
 puts "model: compiling model/vr_sensor.va"
 exec openvaf [file join $root model vr_sensor.va] -o $osdi >@ stdout 2>@ stderr
 
-# Calibrate the model, take its sensitivity, then replay the power steps
+# Calibrate the model on each pair and take its sensitivity, then replay the power steps
 set rth 0.12
 set half [expr {0.025 / $rth}]
 set lines [modelparams::deck_head "Varith model" $osdi $vdd $sensorbench::vref $rth $parameters]
@@ -49,6 +49,16 @@ foreach {name power} [list plus $half minus -$half] {
         "let result = v(vout)" "echo RESULT vout_$name \$&result" \
         "let result = v(th)" "echo RESULT th_$name \$&result"
 }
+
+# Select the second pair with the first hot block off
+lappend lines "alter vp dc = 0" "alter vdone = 0" "alter vmsel = $vdd" \
+    {*}[sensorbench::search_control $vdd $sensorbench::vref model_trim2]
+foreach {name power} [list plus $half minus -$half] {
+    lappend lines "alter vp2 dc = $power" "op" \
+        "let result = v(vout)" "echo RESULT vout2_$name \$&result" \
+        "let result = v(th2)" "echo RESULT th2_$name \$&result"
+}
+lappend lines "alter vp2 dc = 0" "alter vmsel = 0"
 
 # Replay the paper's step and its largest good drop from a calibration at full power
 set low [expr {$power_nominal - $power_drop}]
@@ -67,26 +77,39 @@ lappend lines "alter vdone = 0" "alter vp dc = $power_nominal" \
     "let result = th_drop" "echo RESULT th_drop \$&result" \
     ".endc" ".end"
 set log [spicerun::run [sensorbench::write $folder model.sp [join $lines "\n"]]]
-set model [spicerun::results $log {vout_plus vout_minus th_plus th_minus model_trim power_trim
+set model [spicerun::results $log {vout_plus vout_minus th_plus th_minus model_trim
+    vout2_plus vout2_minus th2_plus th2_minus model_trim2 power_trim
     vout_start vout_step vout_drop th_drop}]
 set model_sens [expr {([dict get $model vout_plus] - [dict get $model vout_minus])
     / ([dict get $model th_plus] - [dict get $model th_minus])}]
+set model_sens2 [expr {([dict get $model vout2_plus] - [dict get $model vout2_minus])
+    / ([dict get $model th2_plus] - [dict get $model th2_minus])}]
 
-# Calibrate the transistors at this corner and take theirs
-set path [sensorbench::dtemp_path $netlist]
-set control [list "alter $path = 0" {*}[sensorbench::search_control $vdd $sensorbench::vref]]
+# Calibrate the transistors on the first pair, then on the second, in one deck
+set path [sensorbench::dtemp_path $netlist xq_hot]
+set path2 [sensorbench::dtemp_path $netlist xq_hot2]
+set control [list "alter $path = 0" "alter $path2 = 0" {*}[sensorbench::search_control $vdd $sensorbench::vref]]
 lappend control {*}[sensorbench::vout_at $path 0.025 vout_plus]
 lappend control {*}[sensorbench::vout_at $path -0.025 vout_minus]
-set deck [sensorbench::hold_deck $settings 128 {} $control 0]
+
+# Solve the second pair's points by gmin stepping from the start. At ss_cold the
+# plain Newton iterations fail on every one of them first, and skipping them saves
+# about a third of their CPU there, though it costs more at ff_hot.
+lappend control "alter $path = 0" "alter vdone = 0" "alter vmsel = $vdd" "option noopiter" \
+    {*}[sensorbench::search_control $vdd $sensorbench::vref trim2]
+lappend control {*}[sensorbench::vout_at $path2 0.025 vout2_plus]
+lappend control {*}[sensorbench::vout_at $path2 -0.025 vout2_minus]
+set deck [sensorbench::hold_deck $settings 128 {} $control 0 0]
 set log [spicerun::run [sensorbench::write $folder transistors.sp $deck]]
-set transistors [spicerun::results $log {trim vout_plus vout_minus}]
+set transistors [spicerun::results $log {trim vout_plus vout_minus trim2 vout2_plus vout2_minus}]
 set sens [measure::sens_v_per_c [dict get $transistors vout_plus] [dict get $transistors vout_minus] 0.025]
+set sens2 [measure::sens_v_per_c [dict get $transistors vout2_plus] [dict get $transistors vout2_minus] 0.025]
 
 # Report the agreement and the model's own figures
 set lsb [dict get $parameters lsb]
 puts [format "sens_v_per_c = %.4f" $sens]
 puts [format "model_sens_v_per_c = %.4f" $model_sens]
-puts [format "sens_error_pct = %.3f" [expr {100.0 * abs($model_sens - $sens) / $sens}]]
+puts [format "sens_error_pct = %.3f" [modelparams::error_pct $model_sens $sens]]
 puts [format "chain_gain = %.1f" [dict get $parameters gain]]
 puts [format "slope_mv_per_c = %.4f" [expr {1e3 * [dict get $parameters slope_hot]}]]
 puts [format "lsb_uv = %.2f" [expr {1e6 * $lsb}]]
@@ -99,6 +122,15 @@ puts "code = $code"
 puts "model_code = $model_code"
 puts "code_error_codes = [expr {abs($model_code - $code)}]"
 puts "predicted_code = [measure::code [modelparams::predict_trim [expr {-[dict get $parameters offset]}] $lsb]]"
+puts [format "sens2_v_per_c = %.4f" $sens2]
+puts [format "model_sens2_v_per_c = %.4f" $model_sens2]
+puts [format "sens2_error_pct = %.3f" [modelparams::error_pct $model_sens2 $sens2]]
+set code2 [measure::code [expr {int([dict get $transistors trim2])}]]
+set model_code2 [measure::code [expr {int([dict get $model model_trim2])}]]
+puts "code2 = $code2"
+puts "model_code2 = $model_code2"
+puts "code2_error_codes = [expr {abs($model_code2 - $code2)}]"
+puts "predicted_code2 = [measure::code [modelparams::predict_trim [expr {-[dict get $parameters offset2]}] $lsb]]"
 puts [format "step_vout_v = %.4f" [expr {[dict get $model vout_step] - [dict get $model vout_start]}]]
 puts [format "drop_vout_v = %.4f" [expr {[dict get $model vout_drop] - [dict get $model vout_start]}]]
 puts [format "drop_margin_v = %.4f" [expr {[dict get $model vout_drop] - [dict get $parameters vlin_lo]}]]

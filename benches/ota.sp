@@ -1,23 +1,29 @@
 Varith OTA with pnp inputs and gain-stage load
 
-* supply, vr_ota and vr_gain draw through vsense
+* supply, vr_mux, vr_ota and vr_gain draw through vsense
 vdd vdd 0 {vdd}
 vsense vdd vdd_blocks 0
 
 * bias as in the sensor, outside vsense
 xbias vdd 0 0 vbp vbn vr_bias
 
-* sensing pair, bases on their own quiet lines, hot emitter current through vemit
+* sensing pairs, bases on their own quiet lines, hot emitter current through vemit
 xq_hot eh_pnp bh 0 vr_pnp
-vemit eh eh_pnp 0
+vemit eh1 eh_pnp 0
 xq_ref er_pnp br 0 vr_pnp
 vbh bh 0 0
 vbr br 0 0
+xq_hot2 eh2 bh2 0 vr_pnp
+xq_ref2 er2 br2 0 vr_pnp
+vbh2 bh2 0 0
+vbr2 br2 0 0
 
-* input offset source in series with ER
-vos er_pnp er dc 0 pulse(0 0 10u 1n 1n 1 2)
+* input offset source in series with ER1
+vos er_pnp er1 dc 0 pulse(0 0 10u 1n 1n 1 2)
 
-xota vdd_blocks 0 vbp vbn eh er dh out vr_ota
+* first pair selected
+xmux vdd_blocks 0 vbp 0 eh1 er1 eh2 er2 eh er vr_mux
+xota vdd_blocks 0 vbn eh er dh out vr_ota
 
 * balanced DAC stand-in, half of 255 units of 8.7 nA each side
 ia vdd out 1.1u

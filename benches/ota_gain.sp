@@ -1,11 +1,9 @@
 Varith OTA differential gain at the balance
 
-* supply and bias stand-ins, one reference device fed 1 uA each
+* supply and tail bias stand-in, one reference device fed 1 uA
 vdd vdd 0 {vdd}
 xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 ibn vdd vbn 1u
-xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-ibp vbp 0 1u
 
 * emitters at a 0.7 V common mode through 1 kOhm, the offset trimmed on ER
 veh eh_drive 0 0.7
@@ -13,7 +11,7 @@ reh eh_drive eh 1k
 ver er_drive 0 0.7
 rer er_drive er 1k
 
-xdut vdd 0 vbp vbn eh er dh out vr_ota
+xdut vdd 0 vbn eh er dh out vr_ota
 
 * balanced DAC stand-in and the gain stage's gate
 ia vdd out 1.5u

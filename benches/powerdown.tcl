@@ -18,10 +18,11 @@ if {[file mtime $logic] < [file mtime [file join $root rtl vr_cal.sv]]} {
 }
 
 # Connect the logic by port name: the sensor's supply through a zero source
-# that reads its share, the sensor's LCLK and PD, its trim and done into D7..D0
-# and DONE, and its other inputs at fixed levels (window -100 to +100, code 0)
-set map [dict create VDD vdd_logic VSS 0 clk lclk pd pd rst_n vdd start 0 load 0 cmp 0 \
-    done done in_window in_window]
+# that reads its share, the sensor's LCLK and PD, its trim, done and pair select
+# into D7..D0, DONE and MSEL, and its other inputs at fixed levels (window -100
+# to +100, code 0, SEL low)
+set map [dict create VDD vdd_logic VSS 0 clk lclk pd pd rst_n vdd start 0 load 0 cmp 0 sel 0 \
+    done done in_window in_window msel msel]
 set levels [sensorbench::levels -100 100 0]
 foreach bus {win_hi win_lo code_in} {
     for {set bit 7} {$bit >= 0} {incr bit -1} {
@@ -50,7 +51,7 @@ set control [list ".control" "set num_threads=1" "tran 0.1u 40u 0 0.5u" \
     "meas tran vbp find v(xsensor.vbp) at=40u" "meas tran vbn find v(xsensor.vbn) at=40u" \
     "meas tran unit_gate find v(xsensor.xdac.unit_gate) at=40u"]
 set results {supply_a logic_a vbp vbn unit_gate}
-foreach net {d7 d6 d5 d4 d3 d2 d1 d0 done} {
+foreach net {d7 d6 d5 d4 d3 d2 d1 d0 done msel} {
     lappend control "meas tran ${net}_min min v($net) from=20u to=40u" \
         "meas tran ${net}_max max v($net) from=20u to=40u"
     lappend results ${net}_min ${net}_max
@@ -66,19 +67,22 @@ if {[dict get $found vbp] < $vdd - 0.05 || [dict get $found vbn] > 0.05 || [dict
         [dict get $found vbp] [dict get $found vbn] [dict get $found unit_gate]]
 }
 
-# Read the logic's outputs, which PD must hold at trim 128 and done low
+# Read the logic's outputs, which PD must hold at trim 128 with done and msel low
 set bits {d7 d6 d5 d4 d3 d2 d1 d0}
 set trim [logicbench::held_value [lmap bit $bits {dict get $found ${bit}_min}] \
     [lmap bit $bits {dict get $found ${bit}_max}] $vdd]
 set done_high [dict get $found done_max]
-puts [format "powerdown: logic outputs trim %d, done %.3f V at most" $trim $done_high]
-if {$trim != 128 || [logicbench::level $done_high $vdd] ne "0"} {
-    error "powerdown: PD left the logic at trim $trim with done up to [format %.3f $done_high] V, not trim 128 and done low"
+set msel_high [dict get $found msel_max]
+puts [format "powerdown: logic outputs trim %d, done %.3f V and msel %.3f V at most" $trim $done_high $msel_high]
+if {$trim != 128 || [logicbench::level $done_high $vdd] ne "0" || [logicbench::level $msel_high $vdd] ne "0"} {
+    error [format "powerdown: PD left the logic at trim %d with done up to %.3f V and msel up to %.3f V,\
+        not trim 128 with done and msel low" $trim $done_high $msel_high]
 }
 
 puts [format "vbp_v = %.4f" [dict get $found vbp]]
 puts [format "vbn_v = %.4f" [dict get $found vbn]]
 puts "logic_trim = $trim"
 puts [format "logic_done_v = %.4f" $done_high]
+puts [format "logic_msel_v = %.4f" $msel_high]
 puts [format "pd_logic_ua = %.5f" [expr {1e6 * [dict get $found logic_a]}]]
 puts [format "pd_current_ua = %.5f" [expr {-1e6 * [dict get $found supply_a]}]]

@@ -4,10 +4,15 @@ Varith DAC recovery after a trial that saturates VO
 vdd vdd 0 {vdd}
 xbias vdd 0 0 vbp vbn vr_bias
 
-* Sensing pair, OTA, gain stage with the switch open
-xq_hot eh 0 0 vr_pnp
-xq_ref er 0 0 vr_pnp
-xota vdd 0 vbp vbn eh er dh out vr_ota
+* Sensing pairs, their emitter sources and the first pair's switches, and the OTA
+xq_hot eh1 0 0 vr_pnp
+xq_ref er1 0 0 vr_pnp
+xq_hot2 eh2 0 0 vr_pnp
+xq_ref2 er2 0 0 vr_pnp
+xmux vdd 0 vbp 0 eh1 er1 eh2 er2 eh er vr_mux
+xota vdd 0 vbn eh er dh out vr_ota
+
+* Gain stage with the switch open
 xgain vdd 0 vbn 0 out vo pin vr_gain
 cpin pin 0 50p
 rpin pin 0 10meg

@@ -3,8 +3,8 @@
 
 // One input and one output vector, because d_cosim maps ports by position.
 module vr_cal_cosim (
-    input  logic [29:0] inputs,
-    output logic [17:0] outputs
+    input  logic [30:0] inputs,
+    output logic [18:0] outputs
 );
 
     vr_cal search (
@@ -14,13 +14,15 @@ module vr_cal_cosim (
         .start     (inputs[2]),
         .cmp       (inputs[3]),
         .load      (inputs[4]),
+        .sel       (inputs[30]),
         .code_in   (inputs[12:5]),
         .win_lo    (inputs[20:13]),
         .win_hi    (inputs[28:21]),
         .trim      (outputs[7:0]),
         .code      (outputs[15:8]),
         .done      (outputs[16]),
-        .in_window (outputs[17])
+        .in_window (outputs[17]),
+        .msel      (outputs[18])
     );
 
 endmodule

@@ -11,10 +11,13 @@ rpd pd_source pd 1k
 * Bias under test
 xbias bias_vdd 0 pd vbp vbn vr_bias
 
-* Sensing pair and OTA
-xq_hot eh 0 0 vr_pnp
-xq_ref er 0 0 vr_pnp
-xota vdd 0 vbp vbn eh er dh out vr_ota
+* Sensing pairs, their emitter sources and the first pair's switches, and the OTA
+xq_hot eh1 0 0 vr_pnp
+xq_ref er1 0 0 vr_pnp
+xq_hot2 eh2 0 0 vr_pnp
+xq_ref2 er2 0 0 vr_pnp
+xmux vdd 0 vbp 0 eh1 er1 eh2 er2 eh er vr_mux
+xota vdd 0 vbn eh er dh out vr_ota
 
 * DAC at mid code, as after reset, its output currents read by 0 V sources
 xdac vdd 0 vbp pd 0 0 0 0 0 0 0 vdd 0 ia ib vr_dac

@@ -7,172 +7,11 @@ E {}
 T {vr_ota} -40 -200 0 0 0.5 0.5 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
-C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=VBP}
 C {devices/iopin.sym} -300 120 0 0 {name=p4 lab=VBN}
 C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=EH}
 C {devices/iopin.sym} -300 200 0 0 {name=p6 lab=ER}
 C {devices/iopin.sym} -300 240 0 0 {name=p7 lab=DH}
 C {devices/iopin.sym} -300 280 0 0 {name=p8 lab=OUT}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MEH0
-L=4
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=EH}
-C {devices/lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {MEH0 W=4 L=4 nf=1} 40 -20 0 0 0.2 0.2 {}
-T {EH source, 4 copies of the VBP reference, 64 um2} 40 5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 120 0 0 {name=MEH1
-L=4
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 150 0 0 {name=l5 sig_type=std_logic lab=EH}
-C {devices/lab_pin.sym} -20 120 0 1 {name=l6 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 20 90 0 0 {name=l7 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 120 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {MEH1 W=4 L=4 nf=1} 40 100 0 0 0.2 0.2 {}
-T {VBP reference copy} 40 125 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 240 0 0 {name=MEH2
-L=4
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 270 0 0 {name=l9 sig_type=std_logic lab=EH}
-C {devices/lab_pin.sym} -20 240 0 1 {name=l10 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 20 210 0 0 {name=l11 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 240 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {MEH2 W=4 L=4 nf=1} 40 220 0 0 0.2 0.2 {}
-T {VBP reference copy} 40 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 360 0 0 {name=MEH3
-L=4
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 390 0 0 {name=l13 sig_type=std_logic lab=EH}
-C {devices/lab_pin.sym} -20 360 0 1 {name=l14 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 20 330 0 0 {name=l15 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 360 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {MEH3 W=4 L=4 nf=1} 40 340 0 0 0.2 0.2 {}
-T {VBP reference copy} 40 365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=MER0
-L=4
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 510 0 0 {name=l17 sig_type=std_logic lab=ER}
-C {devices/lab_pin.sym} -20 480 0 1 {name=l18 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 20 450 0 0 {name=l19 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 480 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {MER0 W=4 L=4 nf=1} 40 460 0 0 0.2 0.2 {}
-T {ER source, interleave with MEH} 40 485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MER1
-L=4
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l21 sig_type=std_logic lab=ER}
-C {devices/lab_pin.sym} -20 600 0 1 {name=l22 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 20 570 0 0 {name=l23 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 600 0 0 {name=l24 sig_type=std_logic lab=VDD}
-T {MER1 W=4 L=4 nf=1} 40 580 0 0 0.2 0.2 {}
-T {VBP reference copy} 40 605 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=MER2
-L=4
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 750 0 0 {name=l25 sig_type=std_logic lab=ER}
-C {devices/lab_pin.sym} -20 720 0 1 {name=l26 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 20 690 0 0 {name=l27 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 720 0 0 {name=l28 sig_type=std_logic lab=VDD}
-T {MER2 W=4 L=4 nf=1} 40 700 0 0 0.2 0.2 {}
-T {VBP reference copy} 40 725 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 840 0 0 {name=MER3
-L=4
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 870 0 0 {name=l29 sig_type=std_logic lab=ER}
-C {devices/lab_pin.sym} -20 840 0 1 {name=l30 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 20 810 0 0 {name=l31 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 840 0 0 {name=l32 sig_type=std_logic lab=VDD}
-T {MER3 W=4 L=4 nf=1} 40 820 0 0 0.2 0.2 {}
-T {VBP reference copy} 40 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=M3
 L=2.5
 W=80

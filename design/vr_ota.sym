@@ -12,7 +12,6 @@ L 4 -60 70 60 70 {}
 L 4 60 70 60 -70 {}
 L 4 60 -70 -60 -70 {}
 L 7 -60 -50 -80 -50 {}
-L 7 -60 -30 -80 -30 {}
 L 7 -60 -10 -80 -10 {}
 L 7 -60 10 -80 10 {}
 L 7 -60 30 -80 30 {}
@@ -21,14 +20,12 @@ L 7 60 -50 80 -50 {}
 L 7 60 -30 80 -30 {}
 B 5 -82.5 -52.5 -77.5 -47.5 {name=VDD dir=inout}
 B 5 -82.5 47.5 -77.5 52.5 {name=VSS dir=inout}
-B 5 -82.5 -32.5 -77.5 -27.5 {name=VBP dir=inout}
 B 5 -82.5 -12.5 -77.5 -7.5 {name=VBN dir=inout}
 B 5 -82.5 7.5 -77.5 12.5 {name=EH dir=inout}
 B 5 -82.5 27.5 -77.5 32.5 {name=ER dir=inout}
 B 5 77.5 -52.5 82.5 -47.5 {name=DH dir=inout}
 B 5 77.5 -32.5 82.5 -27.5 {name=OUT dir=inout}
 T {VDD} -55 -54 0 0 0.2 0.2 {}
-T {VBP} -55 -34 0 0 0.2 0.2 {}
 T {VBN} -55 -14 0 0 0.2 0.2 {}
 T {EH} -55 6 0 0 0.2 0.2 {}
 T {ER} -55 26 0 0 0.2 0.2 {}

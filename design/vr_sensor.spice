@@ -1,28 +1,52 @@
 * Varith sensor core
 
 * Pin order: supplies, hot ground, reference, clock, trim bits and done from the logic,
-* comparator to the logic, output, power-down, the logic's clock
-.subckt vr_sensor VDD VSS VSS_HOT VREF CLK D7 D6 D5 D4 D3 D2 D1 D0 DONE CMP VOUT PD LCLK
+* comparator to the logic, output, power-down, the logic's clock, the second hot
+* ground and the logic's registered select
+.subckt vr_sensor VDD VSS VSS_HOT VREF CLK D7 D6 D5 D4 D3 D2 D1 D0 DONE CMP VOUT PD LCLK VSS_HOT2 MSEL
 
-* Sensing pair
-* The hot pnp's collector is the substrate under the hot block (VSS_HOT), but its
-* base returns on its own line to the OTA's ground point, so the hot block's
-* ground current never flows in it.
-xq_hot EH BH VSS_HOT vr_pnp
-xq_ref ER BR VSS vr_pnp
+* Sensing pairs
+* Each hot pnp's collector is the substrate under its hot block (VSS_HOT,
+* VSS_HOT2), but its base returns on its own line to the OTA's ground point, so
+* the hot block's ground current never flows in it.
+xq_hot EH1 BH VSS_HOT vr_pnp
+xq_ref ER1 BR VSS vr_pnp
+xq_hot2 EH2 BH2 VSS_HOT2 vr_pnp
+xq_ref2 ER2 BR2 VSS vr_pnp
 
 * Quiet base lines, from the floorplan: 0.31 um metal1 out of the pnp's
-* collector ring, then 1 um metal1 to the OTA's side
+* collector ring, then 1 um metal1 to the mux's side beside the OTA
 rneck_hot BH BH_LINE sky130_fd_pr__res_generic_m1 w=0.31 l=1.74
 rneck_ref BR BR_LINE sky130_fd_pr__res_generic_m1 w=0.31 l=1.74
-rbase_hot BH_LINE VSS sky130_fd_pr__res_generic_m1 w=1 l=169.5
-rbase_ref BR_LINE VSS sky130_fd_pr__res_generic_m1 w=1 l=169.5
+rbase_hot BH_LINE VSS sky130_fd_pr__res_generic_m1 w=1 l=186.6
+rbase_ref BR_LINE VSS sky130_fd_pr__res_generic_m1 w=1 l=186.6
 
-* Emitter lines to the OTA, 1 um metal1
-remit_hot EH EH_OTA sky130_fd_pr__res_generic_m1 w=1 l=171.5
-remit_ref ER ER_OTA sky130_fd_pr__res_generic_m1 w=1 l=171.5
-cwire_eh EH VSS 40f
-cwire_er ER VSS 40f
+* Quiet base lines of pair 2, which sits above and below the core: 0.31 um
+* metal1 out of the collector ring, then 1.6 um metal5 over the blocks to the
+* mux's top and bottom
+rneck_hot2 BH2 BH2_LINE sky130_fd_pr__res_generic_m1 w=0.31 l=3.74
+rneck_ref2 BR2 BR2_LINE sky130_fd_pr__res_generic_m1 w=0.31 l=3.74
+rbase_hot2 BH2_LINE VSS sky130_fd_pr__res_generic_m5 w=1.6 l=209.5
+rbase_ref2 BR2_LINE VSS sky130_fd_pr__res_generic_m5 w=1.6 l=196.2
+
+* Emitter lines to the mux, 1 um metal1 for pair 1 and 1.6 um metal5 for pair 2
+remit_hot EH1 EH1_MUX sky130_fd_pr__res_generic_m1 w=1 l=188.5
+remit_ref ER1 ER1_MUX sky130_fd_pr__res_generic_m1 w=1 l=188.5
+remit_hot2 EH2 EH2_MUX sky130_fd_pr__res_generic_m5 w=1.6 l=205.7
+remit_ref2 ER2 ER2_MUX sky130_fd_pr__res_generic_m5 w=1.6 l=196.9
+cwire_eh1 EH1 VSS 40f
+cwire_er1 ER1 VSS 40f
+cwire_eh2 EH2 VSS 30f
+cwire_er2 ER2 VSS 30f
+
+* Emitter sources and the pair select
+* MSEL comes from the logic's register and changes only on the clock edge that
+* takes start or load.
+xbufsel MSEL VSS VSS VDD VDD SELECT sky130_fd_sc_hd__buf_1
+cwire_select SELECT VSS 20f
+xmux VDD VSS VBP SELECT EH1_MUX ER1_MUX EH2_MUX ER2_MUX EH ER vr_mux
+cwire_eh EH VSS 10f
+cwire_er ER VSS 10f
 
 * Bias
 xbias VDD VSS PD VBP VBN vr_bias
@@ -30,7 +54,7 @@ cwire_vbp VBP VSS 60f
 cwire_vbn VBN VSS 60f
 
 * Amplifier chain
-xota VDD VSS VBP VBN EH_OTA ER_OTA DH OUT vr_ota
+xota VDD VSS VBN EH ER DH OUT vr_ota
 xgain VDD VSS VBN HOLD OUT VO VOUT vr_gain
 cwire_dh DH VSS 30f
 cwire_out OUT VSS 30f

@@ -78,6 +78,47 @@ proc ports {nets} {
     }
 }
 
+# Place a row of units and strap its end dummies to the ring with metal1,
+# from the left ring edge at ringleft
+proc row {cells x0 pitch yc w top span} {
+    global ringleft
+    set i 0
+    foreach {cell dy} $cells {
+        place $cell [expr {$x0 + $i*$pitch}] [expr {$yc - $dy}]
+        incr i
+    }
+    set xlast [expr {$x0 + ($i - 1)*$pitch}]
+    set ringright [expr {$xlast + $span + 1.6}]
+    set y1 [expr {$yc - $w/2.0}]
+    set y2 [expr {$yc + $w/2.0 + $top}]
+    rect metal1 $ringleft $y1 [expr {$x0 + $span}] $y2
+    rect metal1 [expr {$xlast - $span}] $y1 $ringright $y2
+    return $ringright
+}
+
+# Join stripes of some units with a metal2 bus, and return its right end
+proc bus {x0 pitch units offsets y} {
+    set xs {}
+    foreach i $units {
+        foreach dx $offsets {
+            set x [expr {$x0 + $i*$pitch + $dx}]
+            via1 $x $y square
+            lappend xs $x
+        }
+    }
+    set xs [lsort -real $xs]
+    rect metal2 [lindex $xs 0] [expr {$y - 0.15}] [lindex $xs end] [expr {$y + 0.15}]
+    return [lindex $xs end]
+}
+
+# Join gate contacts of units first to last, with a via on the first
+proc gates {x0 pitch first last half y1 y2} {
+    rect metal1 [expr {$x0 + $first*$pitch - $half}] $y1 [expr {$x0 + $last*$pitch + $half}] $y2
+    set y [expr {($y1 + $y2)/2.0}]
+    via1 [expr {$x0 + $first*$pitch}] $y square
+    return $y
+}
+
 # Check the whole cell against Magic's rules, write its GDS and leave
 proc finish {cell} {
     select top cell

@@ -10,46 +10,6 @@ array set trunk {VSS 1.0 VDD 2.2 TAIL 3.4 SH 4.6 SO 5.8 EH 7.0 ER 8.2 DH 9.4 OUT
 array set reach {}
 set ringleft 14.0
 
-# Place a row of units and strap its end dummies to the ring with metal1
-proc row {cells x0 pitch yc w top span} {
-    global ringleft
-    set i 0
-    foreach {cell dy} $cells {
-        place $cell [expr {$x0 + $i*$pitch}] [expr {$yc - $dy}]
-        incr i
-    }
-    set xlast [expr {$x0 + ($i - 1)*$pitch}]
-    set ringright [expr {$xlast + $span + 1.6}]
-    set y1 [expr {$yc - $w/2.0}]
-    set y2 [expr {$yc + $w/2.0 + $top}]
-    rect metal1 $ringleft $y1 [expr {$x0 + $span}] $y2
-    rect metal1 [expr {$xlast - $span}] $y1 $ringright $y2
-    return $ringright
-}
-
-# Join stripes of some units with a metal2 bus, and return its right end
-proc bus {x0 pitch units offsets y} {
-    set xs {}
-    foreach i $units {
-        foreach dx $offsets {
-            set x [expr {$x0 + $i*$pitch + $dx}]
-            via1 $x $y square
-            lappend xs $x
-        }
-    }
-    set xs [lsort -real $xs]
-    rect metal2 [lindex $xs 0] [expr {$y - 0.15}] [lindex $xs end] [expr {$y + 0.15}]
-    return [lindex $xs end]
-}
-
-# Join gate contacts of units first to last, with a via on the first
-proc gates {x0 pitch first last half y1 y2} {
-    rect metal1 [expr {$x0 + $first*$pitch - $half}] $y1 [expr {$x0 + $last*$pitch + $half}] $y2
-    set y [expr {($y1 + $y2)/2.0}]
-    via1 [expr {$x0 + $first*$pitch}] $y square
-    return $y
-}
-
 # Find a resistor bar's centre
 proc bar {i} {
     global x0 pitch
@@ -57,8 +17,6 @@ proc bar {i} {
 }
 
 # Generate the device cells
-set emitter [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
-    w 4 l 4 nf 1 guard 0 topc 1 botc 0]
 set load [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt \
     w 10 l 2.5 nf 2 guard 0 topc 1 botc 0]
 set pairtop [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
@@ -177,22 +135,6 @@ tie OUT [expr {$yc + 1.8}] [bus $x0 $pitch {2 3 6 7} 0 [expr {$yc + 1.8}]]
 set y [gates $x0 $pitch 1 8 2.625 [expr {$yc + 5.21}] [expr {$yc + 5.39}]]
 tie DH $y [expr {$x0 + $pitch}]
 
-# Emitter source row: dummy, MEH, MER, MER, MEH, MEH, MER, MER, MEH, dummy
-set yc 66.2
-set pitch 5.3
-set x0 [expr {$ringleft + 1.6 + 2.26}]
-set cells {}
-for {set i 0} {$i < 10} {incr i} {lappend cells $emitter -0.18}
-set right [row $cells $x0 $pitch $yc 4 0.435 2.26]
-ring $ringleft 62.6 $right 70.1 nwell
-via1 $ringleft [expr {$yc - 1.3}] square
-tie VDD [expr {$yc - 1.3}] [bus $x0 $pitch {1 2 3 4 5 6 7 8} -2.145 [expr {$yc - 1.3}]]
-tie EH $yc [bus $x0 $pitch {1 4 5 8} 2.145 $yc]
-tie ER [expr {$yc + 1.3}] [bus $x0 $pitch {2 3 6 7} 2.145 [expr {$yc + 1.3}]]
-set y [gates $x0 $pitch 1 8 1.98 [expr {$yc + 2.21}] [expr {$yc + 2.39}]]
-rect metal2 0 [expr {$y - 0.15}] [expr {$x0 + $pitch}] [expr {$y + 0.15}]
-set spot(VBP) [list 0 [expr {$y - 0.15}] 0.5 [expr {$y + 0.15}]]
-
 # Gain resistor: dummy, RG0..RG17, dummy, both ends of the string at the bottom
 set yc 57.0
 set pitch 0.83
@@ -225,10 +167,10 @@ foreach {i net y} {1 DH 2.0  18 OUT 1.0} {
 }
 
 # Draw the trunks
-trunks 0.2
+trunks 0.6
 
 # Label the ports in the schematic's order
-ports {VDD VSS {VBP metal2} {VBN metal2} EH ER DH OUT}
+ports {VDD VSS {VBN metal2} EH ER DH OUT}
 
 # Check and write the layout
 finish vr_ota

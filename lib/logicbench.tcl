@@ -79,11 +79,12 @@ proc logicbench::compare {read expected {mask 11111111}} {
     return ""
 }
 
-# Counts that the reset test prints: unknown output bits and failed wake-up
-# checks. A count that is missing, garbled or printed twice raises an error.
+# Counts that the reset test prints: unknown output bits, failed wake-up checks
+# and failed checks of the pair select. A count that is missing, garbled or
+# printed twice raises an error.
 proc logicbench::reset_counts {output} {
     set counts [dict create]
-    foreach name {reset_unknowns wake_failures} {
+    foreach name {reset_unknowns wake_failures select_failures} {
         set lines [regexp -all -inline -line "^$name = .*\$" $output]
         if {[llength $lines] != 1} {
             error "logicbench: the reset test printed [llength $lines] lines of $name"

@@ -1,6 +1,7 @@
 # Model parameters from block figures
 
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
 namespace eval modelparams {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     # Figures that each block deck must print
@@ -59,7 +60,9 @@ proc modelparams::block_deck {bench header netlist} {
 # time gives the pole, and the DAC's mean step in current, referred to the
 # input through the OTA, gives the LSB. The pnp's slope is moved from the pnp
 # bench's current to the emitter current that the OTA gives it, since VBE gains
-# VT ln(I / I0) and its slope k/q ln(I / I0).
+# VT ln(I / I0) and its slope k/q ln(I / I0). The second pair takes the first
+# pair's slope and offset, because its emitter sources match the first pair's
+# and its switches carry no DC current into the shared OTA.
 proc modelparams::derive {figures} {
     variable needed
     variable pnp_bench_ua
@@ -94,11 +97,15 @@ proc modelparams::derive {figures} {
     set step_na [expr {[dict get $figures span_ua] * 1e3 / 255.0}]
     set lsb [expr {$step_na * [dict get $figures input_uv_per_na] * 1e-6}]
     set tau [expr {[dict get $figures settle_us] * 1e-6 / log(100.0)}]
+    set offset [expr {-[dict get $figures offset_mv] * 1e-3}]
     return [dict create \
         slope_hot $slope \
         slope_ref $slope \
+        offset $offset \
+        slope_hot2 $slope \
+        slope_ref2 $slope \
+        offset2 $offset \
         gain [dict get $figures chain_gain] \
-        offset [expr {-[dict get $figures offset_mv] * 1e-3}] \
         tau $tau \
         r_out [expr {[dict get $figures rout_kohm] * 1e3}] \
         lsb $lsb \
@@ -116,6 +123,20 @@ proc modelparams::instance {parameters} {
     return [join $words " "]
 }
 
+# Model's error against the transistors in percent of the transistors' figure.
+proc modelparams::error_pct {model transistors} {
+    foreach value [list $model $transistors] {
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                || [string match -nocase *inf* $value]} {
+            error "modelparams: cannot compare '$model' with '$transistors'"
+        }
+    }
+    if {$transistors <= 0} {
+        error "modelparams: the transistors' figure $transistors must be positive"
+    }
+    return [expr {100.0 * abs($model - $transistors) / $transistors}]
+}
+
 # Trim value that the search reaches for a given input-referred difference x
 # (slope times the temperature difference, less the offset): the largest u with
 # VO above VREF, which is u < 127.5 + x / lsb, held within 0 to 255.
@@ -129,19 +150,21 @@ proc modelparams::predict_trim {x lsb} {
 }
 
 # Opening lines of a deck around the model: the OSDI library, the model's
-# subcircuit, supply, reference, power, done and trim sources, the tester's load,
-# and the start of the control block
+# subcircuit, supply, reference, both hot blocks' power, pair select (vmsel,
+# first pair), done and trim sources, the tester's load, and the start of the
+# control block
 proc modelparams::deck_head {title osdi vdd vref rth parameters} {
     variable root
     set lines [list $title ".control" "pre_osdi $osdi" ".endc" \
         ".include [file join $root model vr_sensor_model.spice]" \
-        "vdd vdd 0 $vdd" "vref vref 0 $vref" "vp p 0 dc 0 pwl(0 0 1u 0)" "vdone done 0 dc 0"]
+        "vdd vdd 0 $vdd" "vref vref 0 $vref" "vp p 0 dc 0 pwl(0 0 1u 0)" "vp2 p2 0 dc 0 pwl(0 0 1u 0)" \
+        "vmsel msel 0 dc 0" "vdone done 0 dc 0"]
     foreach bit {7 6 5 4 3 2 1 0} {
         lappend lines "vd$bit d$bit 0 dc 0"
     }
     lappend lines "cload vout 0 50p" "rload vout 0 10meg" \
-        "xsensor vdd 0 vref d7 d6 d5 d4 d3 d2 d1 d0 done cmp vout p th vr_sensor_model\
-            rth=$rth [modelparams::instance $parameters]" \
+        "xsensor vdd 0 vref d7 d6 d5 d4 d3 d2 d1 d0 done cmp vout p th msel p2 th2\
+            vr_sensor_model_pairs rth=$rth rth2=$rth [modelparams::instance $parameters]" \
         ".control" "set num_threads=1"
     return $lines
 }

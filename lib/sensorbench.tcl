@@ -7,11 +7,12 @@ foreach library {wrdata measure spicerun} {
 namespace eval sensorbench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable vref 0.9
-    # Done rises at the ninth falling clock edge, 85.5 us. The search takes steps of
-    # 0.5 us at most between the clock's breakpoints, which leaves every decision
-    # near VREF as it is at 0.1 us and saves about a sixth of the CPU time.
-    variable search_end 88u
-    # Hot block: 4.47 mA through a shared 0.4 Ohm ground at xq_hot
+    # Pair 1's done rises at the ninth falling clock edge, 85.5 us, and pair 2's,
+    # after a second start, at 175.5 us. The search takes steps of 0.5 us at most
+    # between the clock's breakpoints, which leaves every decision near VREF as it
+    # is at 0.1 us and saves about a sixth of the CPU time.
+    variable search_end 178u
+    # Hot blocks: 4.47 mA each through a shared 0.4 Ohm ground at xq_hot and at xq_hot2
     variable hot_current 4.47e-3
     variable hot_ground_ohm 0.4
 }
@@ -54,8 +55,11 @@ proc sensorbench::begin {bench} {
         folder [dict get $settings folder]"
 }
 
-# Find the dtemp parameter of the hot pnp inside the vr_pnp cell of a netlist.
-proc sensorbench::dtemp_path {netlist} {
+# Find the dtemp parameter of a hot pnp (xq_hot or xq_hot2) inside the vr_pnp cell of a netlist.
+proc sensorbench::dtemp_path {netlist {instance xq_hot}} {
+    if {$instance ni {xq_hot xq_hot2}} {
+        error "sensorbench: no hot pnp called '$instance'"
+    }
     set channel [open $netlist r]
     set text [read $channel]
     close $channel
@@ -69,10 +73,10 @@ proc sensorbench::dtemp_path {netlist} {
         if {$inside && [regexp -nocase {^\*{0,2}\.ends} $line]} {
             break
         }
-        if {$inside && [regexp -nocase {^(x\S+)\s.*\s(sky130_fd_pr__pnp_05v5_\S+)} $line -> instance model]} {
-            set instance [string tolower $instance]
+        if {$inside && [regexp -nocase {^(x\S+)\s.*\s(sky130_fd_pr__pnp_05v5_\S+)} $line -> device model]} {
+            set device [string tolower $device]
             set model [string tolower $model]
-            return "@q.xsensor.xq_hot.$instance.q$model\[dtemp\]"
+            return "@q.xsensor.$instance.$device.q$model\[dtemp\]"
         }
     }
     error "sensorbench: no kit pnp inside vr_pnp in $netlist"
@@ -105,13 +109,49 @@ proc sensorbench::common {settings {solver klu}} {
         "rref vref_source vref 1k" \
         "rhot vss_hot 0 $hot_ground_ohm" \
         "ihot 0 vss_hot dc $hot_current" \
+        "rhot2 vss_hot2 0 $hot_ground_ohm" \
+        "ihot2 0 vss_hot2 dc $hot_current" \
         "vpd pd 0 dc 0" \
         "" \
         "* Production tester on the pin" \
         "cload vout 0 50p" \
         "rload vout 0 10meg" \
         "" \
-        "xsensor vdd 0 vss_hot vref clk d7 d6 d5 d4 d3 d2 d1 d0 done cmp vout pd lclk vr_sensor"] "\n"]
+        "xsensor vdd 0 vss_hot vref clk d7 d6 d5 d4 d3 d2 d1 d0 done cmp vout pd lclk vss_hot2 msel vr_sensor"] "\n"]
+}
+
+# Points of a clock with 1 ns edges, high for a time from the first rise, as
+# pulse() gives it. Each rising edge is drawn in ten pieces, because a breakpoint
+# at each piece keeps ngspice's steps at 0.1 ns while the comparator regenerates.
+# Without them it once took one 0.9 ns step across the edge and the latch settled
+# the wrong way with VO 0.67 V above VREF.
+proc sensorbench::clock_points {vdd first period high stop} {
+    foreach value [list $vdd $first $period $high] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "sensorbench: clock setting '$value' is not a positive number"
+        }
+    }
+    set stop [sensorbench::seconds $stop]
+    if {$high + 2e-9 >= $period} {
+        error "sensorbench: a clock high for $high s does not fit a period of $period s"
+    }
+    set points [list 0 0]
+    for {set rise $first} {$rise < $stop} {set rise [expr {$rise + $period}]} {
+        for {set piece 0} {$piece <= 10} {incr piece} {
+            lappend points [format %.12g [expr {$rise + $piece * 1e-10}]] [format %.6g [expr {$vdd * $piece / 10.0}]]
+        }
+        set fall [expr {$rise + 1e-9 + $high}]
+        lappend points [format %.12g $fall] [format %.6g $vdd] [format %.12g [expr {$fall + 1e-9}]] 0
+    }
+    return [join $points " "]
+}
+
+# Seconds from a number with an optional SPICE scale suffix (u or n)
+proc sensorbench::seconds {value} {
+    if {[regexp {^([0-9.eE+-]+)([un]?)$} $value -> number scale] && [string is double -strict $number]} {
+        return [expr {$number * [dict get {"" 1 u 1e-6 n 1e-9} $scale]}]
+    }
+    error "sensorbench: '$value' is not a time"
 }
 
 # Constant levels of win_hi, win_lo and code_in, most significant bit first.
@@ -125,42 +165,51 @@ proc sensorbench::levels {win_lo win_hi code_in} {
     return [join $names " "]
 }
 
-# Deck of the search: the logic in Icarus through d_cosim, 100 kHz clock.
+# Deck of the search: the logic in Icarus through d_cosim, 100 kHz clock, pair 1
+# searched from the first start and pair 2 from a second. Both hot pnps sit at delta_t.
 proc sensorbench::search_deck {settings image} {
     variable search_end
     set vdd [dict get $settings vdd]
     set half [expr {$vdd / 2.0}]
-    set path [sensorbench::dtemp_path [dict get $settings netlist]]
+    set delta_t [dict get $settings delta_t]
+    set netlist [dict get $settings netlist]
     set lines [list "Varith calibration search" [sensorbench::common $settings] ""]
-    set inputs {dpd dwh7 dwh6 dwh5 dwh4 dwh3 dwh2 dwh1 dwh0 dwl7 dwl6 dwl5 dwl4 dwl3 dwl2 dwl1 dwl0}
+    set inputs {dsel dpd dwh7 dwh6 dwh5 dwh4 dwh3 dwh2 dwh1 dwh0 dwl7 dwl6 dwl5 dwl4 dwl3 dwl2 dwl1 dwl0}
     lappend inputs dci7 dci6 dci5 dci4 dci3 dci2 dci1 dci0 dload dcmp dstart drst dclk
+    set outputs {dmsel dwin ddone dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0}
+    set probes "v(xsensor.vo) v(vref) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(done) v(msel)"
+    append probes " i(vdd) v(xsensor.er1) v(xsensor.er2) v(xsensor.vbn)"
     lappend lines \
         "* Clock through 1 kOhm, high for 0.5 us from 5 us on every 10 us" \
-        "vclk clk_source 0 pulse(0 $vdd 5u 1n 1n 0.5u 10u)" \
+        "vclk clk_source 0 pwl([sensorbench::clock_points $vdd 5e-6 10e-6 0.5e-6 $search_end])" \
         "rclk clk_source clk 1k" \
         "" \
         "* Reset until 1 us, start across the first falling edge" \
         "vrst rst_n 0 pwl(0 0 1u 0 1.001u $vdd)" \
-        "vstart start 0 pwl(0 0 2u 0 2.001u $vdd 8u $vdd 8.001u 0)" \
+        "" \
+        "* SEL rises while pair 1's code is held, then start again at 95.5 us" \
+        "vstart start 0 pwl(0 0 2u 0 2.001u $vdd 8u $vdd 8.001u 0 92u 0 92.001u $vdd 98u $vdd 98.001u 0)" \
+        "vsel sel 0 pwl(0 0 87u 0 87.001u $vdd)" \
         "vlow low 0 0" \
         "vhigh high 0 $vdd" \
         "" \
         "* Logic on the sensor's clock LCLK, CLK inverted: window -100 to +100, no load" \
-        "aadc \[low [sensorbench::levels -100 100 0] low cmp start rst_n lclk\] \[$inputs\] to_logic" \
+        "aadc \[sel low [sensorbench::levels -100 100 0] low cmp start rst_n lclk\] \[$inputs\] to_logic" \
         ".model to_logic adc_bridge(in_low=$half in_high=$half)" \
-        "alogic \[$inputs\] \[dwin ddone dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0\] search" \
+        "alogic \[$inputs\] \[$outputs\] search" \
         ".model search d_cosim simulation=\"ivlng\" sim_args=\[\"./$image\"\]" \
-        "adac \[dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0 ddone\] \[d7 d6 d5 d4 d3 d2 d1 d0 done\] from_logic" \
+        "adac \[dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0 ddone dmsel\] \[d7 d6 d5 d4 d3 d2 d1 d0 done msel\] from_logic" \
         ".model from_logic dac_bridge(out_low=0 out_high=$vdd)" \
         "" \
         ".control" \
         "set num_threads=1" \
-        "save v(xsensor.vo) v(vref) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(done) i(vdd) v(xsensor.er) v(xsensor.vbn)" \
-        "alter $path = [dict get $settings delta_t]" \
+        "save $probes" \
+        "alter [sensorbench::dtemp_path $netlist xq_hot] = $delta_t" \
+        "alter [sensorbench::dtemp_path $netlist xq_hot2] = $delta_t" \
         "tran 0.1u $search_end 0 0.5u" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "wrdata search.txt v(xsensor.vo) v(vref) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(done) i(vdd) v(xsensor.er) v(xsensor.vbn)" \
+        "wrdata search.txt $probes" \
         ".endc" \
         ".end"
     return [join $lines "\n"]
@@ -170,7 +219,7 @@ proc sensorbench::search_deck {settings image} {
 # (comparator in reset), operating points at each listed temperature difference.
 # Done is high unless told otherwise, so the rounding unit is on and the switch
 # joins VO to the pin.
-proc sensorbench::hold_deck {settings trim delta_ts {extra {}} {done 1} {solver klu}} {
+proc sensorbench::hold_deck {settings trim delta_ts {extra {}} {done 1} {sel 0} {solver klu}} {
     set vdd [dict get $settings vdd]
     set path [sensorbench::dtemp_path [dict get $settings netlist]]
     set lines [list "Varith held trim code" [sensorbench::common $settings $solver] ""]
@@ -180,21 +229,30 @@ proc sensorbench::hold_deck {settings trim delta_ts {extra {}} {done 1} {solver 
         set level [expr {(($trim >> $bit) & 1) ? $vdd : 0}]
         lappend lines "vd$bit d$bit 0 $level"
     }
-    # Give done a waveform too, so that a transient can raise it with alter
+
+    # Give done and MSEL waveforms too, so that a transient can move them with alter
     set level [expr {$done ? $vdd : 0}]
     lappend lines "vdone done 0 dc $level pwl(0 $level 1u $level)"
-    lappend lines "" ".control" "set num_threads=1"
-    set index 0
-    foreach delta_t $delta_ts {
-        lappend lines "alter $path = $delta_t" "op" \
-            "let result = v(vout)" "echo RESULT vout_$index \$&result" \
-            "let result = v(vref)" "echo RESULT vref_$index \$&result" \
-            "let result = v(xsensor.er)" "echo RESULT er_$index \$&result" \
-            "let result = v(xsensor.vbn)" "echo RESULT vbn_$index \$&result"
-        incr index
-    }
+    set level [expr {$sel ? $vdd : 0}]
+    lappend lines "" "* Pair [expr {$sel ? 2 : 1}] selected" "vmsel msel 0 dc $level pwl(0 $level 1u $level)"
+    lappend lines "" ".control" "set num_threads=1" {*}[sensorbench::held_points $path $delta_ts]
     lappend lines {*}$extra ".endc" ".end"
     return [join $lines "\n"]
+}
+
+# Control lines that take an operating point at each temperature difference and
+# report VOUT, VREF, both reference emitters and VBN under a suffix and a number from 0
+proc sensorbench::held_points {path delta_ts {suffix ""}} {
+    set lines {}
+    set index 0
+    foreach delta_t $delta_ts {
+        lappend lines "alter $path = $delta_t" "op"
+        foreach {name node} {vout v(vout) vref v(vref) er1 v(xsensor.er1) er2 v(xsensor.er2) vbn v(xsensor.vbn)} {
+            lappend lines "let result = $node" "echo RESULT $name${suffix}_$index \$&result"
+        }
+        incr index
+    }
+    return $lines
 }
 
 # Write a deck into a folder and return its path.

@@ -2,20 +2,27 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module vr_sensor(VDD, P, TH, VREF, T7, T6, T5, T4, T3, T2, T1, T0, R, VO, VOUT, CMP);
-    inout VDD, P, TH, VREF, T7, T6, T5, T4, T3, T2, T1, T0, R, VO, VOUT, CMP;
-    electrical VDD, P, TH, VREF, T7, T6, T5, T4, T3, T2, T1, T0, R, VO, VOUT, CMP;
+module vr_sensor(VDD, P, TH, P2, TH2, VREF, T7, T6, T5, T4, T3, T2, T1, T0, R, SEL, VO, VOUT, CMP);
+    inout VDD, P, TH, P2, TH2, VREF, T7, T6, T5, T4, T3, T2, T1, T0, R, SEL, VO, VOUT, CMP;
+    electrical VDD, P, TH, P2, TH2, VREF, T7, T6, T5, T4, T3, T2, T1, T0, R, SEL, VO, VOUT, CMP;
 
-    // Thermal coupling to the hot block (P in mW as volts, TH in C as volts)
+    // Thermal coupling to each hot block (P, P2 in mW as volts, TH, TH2 in C as volts)
     (*type="instance"*) parameter real rth = 0.12 from (0:inf);
     (*type="instance"*) parameter real tau_th = 15e-6 from (0:inf);
+    (*type="instance"*) parameter real rth2 = 0.12 from (0:inf);
+    (*type="instance"*) parameter real tau_th2 = 15e-6 from (0:inf);
 
-    // Sensing pair and chain
+    // Sensing pairs
     (*type="instance"*) parameter real slope_hot = 1.7965e-3 from (0:inf);
     (*type="instance"*) parameter real slope_ref = 1.7965e-3 from (0:inf);
-    (*type="instance"*) parameter real dt_amb = 0;
-    (*type="instance"*) parameter real gain = 708.7 from (0:inf);
     (*type="instance"*) parameter real offset = 0;
+    (*type="instance"*) parameter real slope_hot2 = 1.7965e-3 from (0:inf);
+    (*type="instance"*) parameter real slope_ref2 = 1.7965e-3 from (0:inf);
+    (*type="instance"*) parameter real offset2 = 0;
+    (*type="instance"*) parameter real dt_amb = 0;
+
+    // Shared chain
+    (*type="instance"*) parameter real gain = 708.7 from (0:inf);
     (*type="instance"*) parameter real tau = 1.142e-6 from (0:inf);
     (*type="instance"*) parameter real r_out = 144.3e3 from (0:inf);
 
@@ -33,7 +40,7 @@ module vr_sensor(VDD, P, TH, VREF, T7, T6, T5, T4, T3, T2, T1, T0, R, VO, VOUT, 
     (*type="instance"*) parameter real cmp_width = 1e-3 from (0:inf);
     (*type="instance"*) parameter real bit_width = 0.05 from (0:inf);
 
-    real cth, half, u, r, x, v_lin, v_hi, v_lo, z_hi, z_lo, v_clip;
+    real cth, cth2, half, u, r, select, x, x_pair, x_pair2, v_lin, v_hi, v_lo, z_hi, z_lo, v_clip;
 
     // Logic level of a digital input, 0 to 1
     analog function real level;
@@ -50,9 +57,11 @@ module vr_sensor(VDD, P, TH, VREF, T7, T6, T5, T4, T3, T2, T1, T0, R, VO, VOUT, 
     endfunction
 
     analog begin
-        // Thermal node: Cth dTH/dt = P - TH/Rth
+        // Thermal nodes: Cth dTH/dt = P - TH/Rth
         cth = tau_th / rth;
         I(TH) <+ V(TH) / rth + cth * ddt(V(TH)) - V(P);
+        cth2 = tau_th2 / rth2;
+        I(TH2) <+ V(TH2) / rth2 + cth2 * ddt(V(TH2)) - V(P2);
 
         // Trim value u and the rounding unit
         half = V(VDD) / 2;
@@ -62,9 +71,11 @@ module vr_sensor(VDD, P, TH, VREF, T7, T6, T5, T4, T3, T2, T1, T0, R, VO, VOUT, 
           + 2 * level(V(T1), half, bit_width) + level(V(T0), half, bit_width);
         r = level(V(R), half, bit_width);
 
-        // Input-referred difference of the chain
-        x = slope_hot * V(TH) + (slope_hot - slope_ref) * dt_amb
-          - lsb * (u + r / 2 - 127.5) - offset;
+        // Input-referred difference of the selected pair, less the shared DAC's
+        x_pair = slope_hot * V(TH) + (slope_hot - slope_ref) * dt_amb - offset;
+        x_pair2 = slope_hot2 * V(TH2) + (slope_hot2 - slope_ref2) * dt_amb - offset2;
+        select = level(V(SEL), half, bit_width);
+        x = (1 - select) * x_pair + select * x_pair2 - lsb * (u + r / 2 - 127.5);
         v_lin = V(VREF) + gain * x;
 
         // Clip with the knees placed so the slope is 0.9 of the gain at vlin_lo and vlin_hi

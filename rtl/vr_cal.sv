@@ -8,13 +8,15 @@ module vr_cal (
     input  logic       start,
     input  logic       cmp,
     input  logic       load,
+    input  logic       sel,
     input  logic [7:0] code_in,
     input  logic [7:0] win_lo,
     input  logic [7:0] win_hi,
     output logic [7:0] trim,
     output logic [7:0] code,
     output logic       done,
-    output logic       in_window
+    output logic       in_window,
+    output logic       msel
 );
 
     localparam logic [7:0] MIDSCALE = 8'h80;
@@ -78,6 +80,16 @@ module vr_cal (
                 busy <= 1'b0;
                 done <= 1'b1;
             end
+        end
+    end
+
+    // Take the pair select with an accepted start or load. A search then runs
+    // on one pair, and the pair on the pin is the one under the held code.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            msel <= 1'b0;
+        end else if ((start || load) && awake) begin
+            msel <= sel;
         end
     end
 

@@ -2,7 +2,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 
-configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 -verbose e
+configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 -verbose e {*}$argv
 
 # Keep the running totals, which singleproc mode accumulates, for one closing line.
 proc ::tcltest::cleanupTestsHook {} {

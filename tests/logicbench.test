@@ -50,22 +50,22 @@ test logicbench-11 {a garbled word fails} -body {
 } -returnCodes error -result {logicbench: '1010110' is not a word of 8 bits}
 
 # Counts of the reset test
-set reset_output "reset, inputs unknown: in_window 0 done 0\nwake_failures = 3\nreset_unknowns = 12\n"
+set reset_output "reset, inputs unknown: msel 0 in_window 0 done 0\nselect_failures = 2\nwake_failures = 3\nreset_unknowns = 12\n"
 
 test logicbench-12 {the reset test's counts are read by name, in any order} -body {
     logicbench::reset_counts $reset_output
-} -result {reset_unknowns 12 wake_failures 3}
+} -result {reset_unknowns 12 wake_failures 3 select_failures 2}
 
 test logicbench-13 {a missing count of failed wake-up checks fails} -body {
-    logicbench::reset_counts "reset_unknowns = 0\n"
+    logicbench::reset_counts "reset_unknowns = 0\nselect_failures = 0\n"
 } -returnCodes error -result {logicbench: the reset test printed 0 lines of wake_failures}
 
 test logicbench-14 {a garbled count fails} -body {
-    logicbench::reset_counts "reset_unknowns = 0\nwake_failures = x\n"
+    logicbench::reset_counts "reset_unknowns = 0\nwake_failures = x\nselect_failures = 0\n"
 } -returnCodes error -result {logicbench: garbled count 'wake_failures = x'}
 
 test logicbench-15 {a count printed twice fails} -body {
-    logicbench::reset_counts "reset_unknowns = 0\nwake_failures = 0\nreset_unknowns = 0\n"
+    logicbench::reset_counts "reset_unknowns = 0\nwake_failures = 0\nselect_failures = 0\nreset_unknowns = 0\n"
 } -returnCodes error -result {logicbench: the reset test printed 2 lines of reset_unknowns}
 
 # Held words
@@ -87,5 +87,9 @@ test logicbench-19 {a garbled voltage or a short word fails} -body {
     list [catch {logicbench::held_value {1.8 0 0 0 0 0 0 0} {1.8 0 0 0 nan 0 0 0} 1.8} message] $message \
         [catch {logicbench::held_value {1.8 0 0 0 0 0 0} {1.8 0 0 0 0 0 0} 1.8} message] $message
 } -result {1 {logicbench: 'nan' is not a number} 1 {logicbench: need 8 bits, got 7 and 7}}
+
+test logicbench-20 {a missing count of failed select checks fails} -body {
+    logicbench::reset_counts "reset_unknowns = 0\nwake_failures = 0\n"
+} -returnCodes error -result {logicbench: the reset test printed 0 lines of select_failures}
 
 cleanupTests

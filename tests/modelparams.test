@@ -46,13 +46,23 @@ test modelparams-4 {a figure printed twice with two values fails} -body {
 
 test modelparams-5 {round figures give the known parameters} -body {
     rounded [modelparams::derive [round_figures]]
-} -result {slope_hot 0.0018 slope_ref 0.0018 gain 700 offset -0.0005 tau 1e-06 r_out 200000 lsb 0.0002 vlin_lo 0.35 vlin_hi 1.45 r_on 1500}
+} -result {slope_hot 0.0018 slope_ref 0.0018 offset -0.0005 slope_hot2 0.0018 slope_ref2 0.0018 offset2 -0.0005 gain 700 tau 1e-06 r_out 200000 lsb 0.0002 vlin_lo 0.35 vlin_hi 1.45 r_on 1500}
+
+test modelparams-5a {a negative OTA offset gives both pairs a positive model offset} -body {
+    set figures [round_figures]
+    dict set figures offset_mv -0.75
+    set parameters [modelparams::derive $figures]
+    format "%.6g %.6g" [dict get $parameters offset] [dict get $parameters offset2]
+} -result {0.00075 0.00075}
 
 test modelparams-5b {an emitter current e times the bench's lowers the slope by k/q} -body {
     set figures [round_figures]
     dict set figures emitter_ua [expr {4.0 * exp(1)}]
-    format %.6g [expr {1e6 * (0.0018 - [dict get [modelparams::derive $figures] slope_hot])}]
-} -result 86.1733
+    set parameters [modelparams::derive $figures]
+    lmap name {slope_hot slope_ref slope_hot2 slope_ref2} {
+        format %.6g [expr {1e6 * (0.0018 - [dict get $parameters $name])}]
+    }
+} -result {86.1733 86.1733 86.1733 86.1733}
 
 test modelparams-6 {twice the DAC span gives twice the LSB} -body {
     set figures [round_figures]
@@ -117,7 +127,29 @@ test modelparams-16 {instance parameters are written as name=value} -body {
 test modelparams-17 {a model deck loads the OSDI library ahead of its netlist and passes the parameters} -body {
     set lines [modelparams::deck_head "Model title" /run/model.osdi 1.62 0.9 0.12 {gain 700 lsb 0.0002}]
     list [lindex $lines 0] [lindex $lines 2] [lindex $lines 5] \
-        [string match "*rth=0.12 gain=700 lsb=0.0002" [lsearch -inline $lines xsensor*]] [lindex $lines end]
+        [string match "*rth=0.12 rth2=0.12 gain=700 lsb=0.0002" [lsearch -inline $lines xsensor*]] [lindex $lines end]
 } -result {{Model title} {pre_osdi /run/model.osdi} {vdd vdd 0 1.62} 1 {set num_threads=1}}
+
+test modelparams-18 {a model deck starts on the first pair with no power on either hot block} -body {
+    set lines [modelparams::deck_head "Model title" /run/model.osdi 1.8 0.9 0.12 {gain 700}]
+    list [lsearch -inline $lines {vp *}] [lsearch -inline $lines {vp2 *}] [lsearch -inline $lines {vmsel *}] \
+        [lrange [regexp -inline -all {\S+} [lsearch -inline $lines xsensor*]] 14 19]
+} -result {{vp p 0 dc 0 pwl(0 0 1u 0)} {vp2 p2 0 dc 0 pwl(0 0 1u 0)} {vmsel msel 0 dc 0} {vout p th msel p2 th2}}
+
+test modelparams-19 {the model's error is taken against the transistors' figure, in both orders} -body {
+    lmap pair {{1.1 1.0} {0.9 1.0} {1.0 0.9} {1.25 1.25}} {
+        format %.4f [modelparams::error_pct {*}$pair]
+    }
+} -result {10.0000 10.0000 11.1111 0.0000}
+
+test modelparams-20 {a garbled or missing figure fails the error} -body {
+    lmap pair {{abc 1.0} {1.0 nan} {1.0 {}} {1.0 inf}} {
+        catch {modelparams::error_pct {*}$pair}
+    }
+} -result {1 1 1 1}
+
+test modelparams-21 {a zero or negative transistors' figure fails the error} -body {
+    list [catch {modelparams::error_pct 1.0 0} message] $message [catch {modelparams::error_pct -1.2 -1.2}]
+} -result {1 {modelparams: the transistors' figure 0 must be positive} 1}
 
 cleanupTests

@@ -7,7 +7,7 @@ set cases [file join $root tests cases]
 
 # Map of the logic's ports in the RTL's order, a distinct net on each
 proc logic_map {} {
-    set map [dict create VDD vdd VSS 0 clk lclk rst_n n_rst pd pd start n_start cmp cmp load n_load]
+    set map [dict create VDD vdd VSS 0 clk lclk rst_n n_rst pd pd start n_start cmp cmp load n_load sel n_sel]
     foreach {bus net} {code_in ci win_lo wl win_hi wh trim d code c} {
         for {set bit 7} {$bit >= 0} {incr bit -1} {
             dict set map "$bus\[$bit\]" $net$bit
@@ -15,6 +15,7 @@ proc logic_map {} {
     }
     dict set map done done
     dict set map in_window win
+    dict set map msel msel
     return $map
 }
 
@@ -32,7 +33,7 @@ proc logic_line {name {map {}}} {
 # Port order
 test portmap-1 {ports in the extracted order, supplies first and buses ascending, each get their own net} -body {
     logic_line portmap_reordered.spice
-} -result [join {xlogic vdd 0 lclk c4 c6 c7 ci6 done win d2 d3 d4 d6 d7 wh2 wh3 wh4 wh5 wh6 wh7
+} -result [join {xlogic vdd 0 lclk c4 c6 c7 ci6 done win msel n_sel d2 d3 d4 d6 d7 wh2 wh3 wh4 wh5 wh6 wh7
     wl3 wl4 wl5 wl6 wl7 cmp c0 c1 c2 c3 c5 ci0 ci1 ci2 ci3 ci4 ci5 ci7 n_load pd n_rst n_start
     d0 d1 d5 wh0 wh1 wl0 wl1 wl2 vr_cal} " "]
 
@@ -50,7 +51,7 @@ test portmap-3 {the ports are read across continuation lines} -body {
     set ports [portmap::ports [read $channel] vr_cal]
     close $channel
     list [llength $ports] [lrange $ports 0 2] [lindex $ports end]
-} -result {50 {VDD VSS clk} {win_lo[2]}}
+} -result {52 {VDD VSS clk} {win_lo[2]}}
 
 # Refused netlists
 test portmap-4 {a netlist missing a port fails} -body {
@@ -83,8 +84,8 @@ test portmap-10 {a missing netlist file fails} -body {
 
 # Refused maps
 test portmap-11 {a map naming a port that the subcircuit lacks fails} -body {
-    logic_line portmap_reordered.spice [dict merge [logic_map] {sel n_sel}]
-} -returnCodes error -result "portmap: vr_cal has no port sel in [file join $cases portmap_reordered.spice]"
+    logic_line portmap_reordered.spice [dict merge [logic_map] {sel2 n_sel2}]
+} -returnCodes error -result "portmap: vr_cal has no port sel2 in [file join $cases portmap_reordered.spice]"
 
 test portmap-12 {a port left out of the map fails} -body {
     logic_line portmap_reordered.spice [dict remove [logic_map] cmp]

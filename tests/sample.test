@@ -21,7 +21,7 @@ proc cal_at_seed {seed} {
     # Restore the .subckt lines that xschem comments out in its top cell
     set netlist [file join $folder cells.spice]
     set channel [open $netlist w]
-    foreach cell {vr_pnp vr_ota vr_dac vr_gain vr_comp vr_bias} {
+    foreach cell {vr_pnp vr_mux vr_ota vr_dac vr_gain vr_comp vr_bias} {
         set source [open [file join $root build $cell.spice] r]
         set text [read $source]
         close $source

@@ -33,6 +33,30 @@ test dtemp-3 {a netlist without vr_pnp fails} -body {
     sensorbench::dtemp_path [file join $cases netlist_nopnp.spice]
 } -returnCodes error -match glob -result {*no kit pnp*}
 
+test dtemp-4 {finds pair 2's hot pnp, and refuses a pnp that is not hot} -body {
+    list [sensorbench::dtemp_path [file join $cases netlist_schematic.spice] xq_hot2] \
+        [catch {sensorbench::dtemp_path [file join $cases netlist_schematic.spice] xq_ref}]
+} -result {{@q.xsensor.xq_hot2.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[dtemp]} 1}
+
+test clock-1 {a clock rises in ten 0.1 ns pieces and falls 1 ns after its high time} -body {
+    set points [sensorbench::clock_points 1.8 5e-6 10e-6 0.5e-6 20u]
+    list [llength $points] [lrange $points 2 5] [lrange $points 20 21] [lrange $points 22 25] [lrange $points 26 27]
+} -result {54 {5e-06 0 5.0001e-06 0.18} {5.0009e-06 1.62} {5.001e-06 1.8 5.501e-06 1.8} {5.502e-06 0}}
+
+test clock-2 {one rise for each period before the end, the next at one period} -body {
+    set points [sensorbench::clock_points 1.8 5e-6 10e-6 0.5e-6 178u]
+    set rises [lmap {time level} $points {if {$level == 0.18} {set time} else continue}]
+    list [llength $rises] [lindex $rises 1] [lindex $rises end]
+} -result {18 1.50001e-05 0.0001750001}
+
+test clock-3 {a high time that fills the period fails} -body {
+    sensorbench::clock_points 1.8 5e-6 10e-6 10e-6 178u
+} -returnCodes error -match glob -result {*does not fit*}
+
+test clock-4 {a garbled end time fails} -body {
+    sensorbench::clock_points 1.8 5e-6 10e-6 0.5e-6 178x
+} -returnCodes error -match glob -result {*not a time}
+
 test levels-1 {window and code levels, most significant bit first} -body {
     sensorbench::levels -100 100 1
 } -result {low high high low low high low low high low low high high high low low low low low low low low low high}

@@ -1,6 +1,6 @@
 * routed vr_cal without VSS
 
-.subckt vr_cal VDD clk code[4] code[6] code[7] code_in[6] done in_window trim[2]
+.subckt vr_cal VDD clk code[4] code[6] code[7] code_in[6] done in_window msel sel trim[2]
 + trim[3] trim[4] trim[6] trim[7] win_hi[2] win_hi[3] win_hi[4] win_hi[5] win_hi[6]
 + win_hi[7] win_lo[3] win_lo[4] win_lo[5] win_lo[6] win_lo[7] cmp code[0] code[1]
 + code[2] code[3] code[5] code_in[0] code_in[1] code_in[2] code_in[3] code_in[4] code_in[5]

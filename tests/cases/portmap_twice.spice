@@ -1,6 +1,6 @@
 * routed vr_cal twice
 
-.subckt vr_cal VDD VSS clk code[4] code[6] code[7] code_in[6] done in_window trim[2]
+.subckt vr_cal VDD VSS clk code[4] code[6] code[7] code_in[6] done in_window msel sel trim[2]
 + trim[3] trim[4] trim[6] trim[7] win_hi[2] win_hi[3] win_hi[4] win_hi[5] win_hi[6]
 + win_hi[7] win_lo[3] win_lo[4] win_lo[5] win_lo[6] win_lo[7] cmp code[0] code[1]
 + code[2] code[3] code[5] code_in[0] code_in[1] code_in[2] code_in[3] code_in[4] code_in[5]
@@ -10,7 +10,7 @@ X0 VDD clk a_27_47# VDD sky130_fd_pr__pfet_01v8_hvt ad=0.0864 pd=0.91 as=0.1664 
 X1 a_27_47# clk VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1092 pd=1.36 as=0.0588 ps=0.7 w=0.42 l=0.15
 C0 clk VSS 0.21f
 .ends
-.subckt vr_cal VDD VSS clk code[4] code[6] code[7] code_in[6] done in_window trim[2]
+.subckt vr_cal VDD VSS clk code[4] code[6] code[7] code_in[6] done in_window msel sel trim[2]
 + trim[3] trim[4] trim[6] trim[7] win_hi[2] win_hi[3] win_hi[4] win_hi[5] win_hi[6]
 + win_hi[7] win_lo[3] win_lo[4] win_lo[5] win_lo[6] win_lo[7] cmp code[0] code[1]
 + code[2] code[3] code[5] code_in[0] code_in[1] code_in[2] code_in[3] code_in[4] code_in[5]

@@ -9,6 +9,7 @@ module vr_cal_tb;
     logic       start = 1'b0;
     logic       cmp = 1'b0;
     logic       load = 1'b0;
+    logic       sel = 1'b0;
     logic [7:0] code_in = 8'h00;
     logic [7:0] win_lo = 8'h80;
     logic [7:0] win_hi = 8'h7f;
@@ -16,6 +17,7 @@ module vr_cal_tb;
     logic [7:0] code;
     logic       done;
     logic       in_window;
+    logic       msel;
     integer     failures = 0;
     real        balance = 0.0;
 
@@ -98,6 +100,44 @@ module vr_cal_tb;
         load_code(8'hf5);
         check("outside below the window", {7'd0, in_window}, 8'd0);
 
+        // Pair select taken with start, held through the search and while done is high
+        balance = 200.3;
+        @(negedge clk) begin start = 1'b1; sel = 1'b1; end
+        @(negedge clk) start = 1'b0;
+        check("msel after start with SEL high", {7'd0, msel}, 8'd1);
+        repeat (3) @(negedge clk);
+        sel = 1'b0;
+        wait (done === 1'b1);
+        @(negedge clk);
+        check("msel after SEL fell mid-search", {7'd0, msel}, 8'd1);
+        check("search with SEL changed mid-search", trim, 8'd200);
+        sel = 1'b1;
+        repeat (2) @(negedge clk);
+        sel = 1'b0;
+        repeat (2) @(negedge clk);
+        check("msel after SEL changed while done is high", {7'd0, msel}, 8'd1);
+        check("done after SEL changed", {7'd0, done}, 8'd1);
+
+        // Pair select taken with load
+        @(negedge clk) begin load = 1'b1; code_in = 8'h11; sel = 1'b0; end
+        @(negedge clk) begin load = 1'b0; sel = 1'b1; end
+        check("msel after load with SEL low", {7'd0, msel}, 8'd0);
+        check("trim after load with SEL low", trim, 8'd145);
+        @(negedge clk) begin load = 1'b1; code_in = 8'hee; end
+        @(negedge clk) begin load = 1'b0; sel = 1'b0; end
+        check("msel after load with SEL high", {7'd0, msel}, 8'd1);
+        check("trim after load with SEL high", trim, 8'd110);
+
+        // Start and load together: start wins and takes SEL
+        balance = 60.5;
+        @(negedge clk) begin start = 1'b1; load = 1'b1; code_in = 8'h30; sel = 1'b0; end
+        @(negedge clk) begin start = 1'b0; load = 1'b0; sel = 1'b1; end
+        check("done after start and load together", {7'd0, done}, 8'd0);
+        check("msel after start and load together", {7'd0, msel}, 8'd0);
+        wait (done === 1'b1);
+        @(negedge clk);
+        check("search after start and load together", trim, 8'd60);
+
         // Asynchronous reset mid-search
         balance = 30.2;
         @(negedge clk) start = 1'b1;
@@ -105,6 +145,7 @@ module vr_cal_tb;
         repeat (3) @(negedge clk);
         #2 rst_n = 1'b0;
         #1 check("trim after reset mid-search", trim, 8'd128);
+        check("msel after reset", {7'd0, msel}, 8'd0);
         rst_n = 1'b1;
 
         if (failures == 0) $display("PASS vr_cal_tb");

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the faults that were found in the Varith plan before the circuit was designed, together with the cases of a second review of the plan. Rows 14 to 18 are the findings on the changes after the first circuit. Where the built design departs from their fixes (the DAC's follower loop in place of a larger diode bank, vr_gain's floor clamp kept as the clamp on the OTA's OUT, VO's 5 pF inside vr_comp, the output switch's sizes, the residual from an operating point and the three-part start-up figure), a reviewer with no part in the changes worked cases through them by reading and by short single simulations. It found no fatal or serious fault. It measured the follower loop's phase margin at about 60° at ss_cold and 66° at ff_hot with 70 pF on the unit gates, and VO's error 5 µs after a saturating trial at 0.3 to 10.5 mV. Its three minor findings are rows R4 to R6. It did not check the loop at tt or under mismatch, the open switch's leakage at ff_hot, or the extracted netlists. Rows M1 to M7 are the findings of a further reviewer, who had no part in it, on the plan for the model, its bench and the self-checking logic bench. It worked the plan by reading and by short single runs in a copy, and checked the predicted code against an emulation of the logic for every threshold from −10 to 275. Rows 19 to 29 are the findings of the review of the built design and of the plan's power-down, with findings 22, 23, 25 and 26 left for the second sensing pair. Where the fixes depart from the plan's (the decision taken at the end of the period on a short clock pulse, the power-down devices in vr_dac, the logic's hold-off flag), a reviewer with no part in them worked cases through them by reading, by an Icarus testbench and by single runs of the ``decision`` and ``powerdown`` benches at and beyond the corners. Its findings are rows P1 to P6, and the first fix of row 20 is among them. It did not check the layouts, mismatch samples or the ``cal`` and ``sense`` benches. Rows 30 to 40 are the findings of the review of the drawn sensor with power-down. Where a fix departs from the plan's (the ceiling clamp in vr_gain, and the DAC left as it was because the plan's longer unit device has no model), a reviewer with no part in it read the specification, the plan and the change and worked cases through it by single runs at and beyond the corners, with its own probe of the clamp's leakage and loop gain. It found no fatal or serious fault, and its two minor findings are rows Q1 and Q2. It did not check mismatch samples, the ``powerdown``, ``pin`` and ``cal`` benches with the clamp, or the corner with fast nfets and slow pfets when cold. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
+This table keeps the faults that were found in the Varith plan before the circuit was designed, together with the cases of a second review of the plan. Rows 14 to 18 are the findings on the changes after the first circuit. Where the built design departs from their fixes (the DAC's follower loop in place of a larger diode bank, vr_gain's floor clamp kept as the clamp on the OTA's OUT, VO's 5 pF inside vr_comp, the output switch's sizes, the residual from an operating point and the three-part start-up figure), a reviewer with no part in the changes worked cases through them by reading and by short single simulations. It found no fatal or serious fault. It measured the follower loop's phase margin at about 60° at ss_cold and 66° at ff_hot with 70 pF on the unit gates, and VO's error 5 µs after a saturating trial at 0.3 to 10.5 mV. Its three minor findings are rows R4 to R6. It did not check the loop at tt or under mismatch, the open switch's leakage at ff_hot, or the extracted netlists. Rows M1 to M7 are the findings of a further reviewer, who had no part in it, on the plan for the model, its bench and the self-checking logic bench. It worked the plan by reading and by short single runs in a copy, and checked the predicted code against an emulation of the logic for every threshold from −10 to 275. Rows 19 to 29 are the findings of the review of the built design and of the plan's power-down, with findings 22, 23, 25 and 26 left for the second sensing pair. Where the fixes depart from the plan's (the decision taken at the end of the period on a short clock pulse, the power-down devices in vr_dac, the logic's hold-off flag), a reviewer with no part in them worked cases through them by reading, by an Icarus testbench and by single runs of the ``decision`` and ``powerdown`` benches at and beyond the corners. Its findings are rows P1 to P6, and the first fix of row 20 is among them. It did not check the layouts, mismatch samples or the ``cal`` and ``sense`` benches. Rows 30 to 40 are the findings of the review of the drawn sensor with power-down. Where a fix departs from the plan's (the ceiling clamp in vr_gain, and the DAC left as it was because the plan's longer unit device has no model), a reviewer with no part in it read the specification, the plan and the change and worked cases through it by single runs at and beyond the corners, with its own probe of the clamp's leakage and loop gain. It found no fatal or serious fault, and its two minor findings are rows Q1 and Q2. It did not check mismatch samples, the ``powerdown``, ``pin`` and ``cal`` benches with the clamp, or the corner with fast nfets and slow pfets when cold. Rows 22, 23, 25 and 26 were left from the plan's review for the second sensing pair. Before vr_mux and the logic's select were built, a reviewer with no part in them read the specification, the plan and their design, and worked cases through it by single runs of one transmission gate, of four pnps with ideal sources, and of the select register in Icarus. Its findings are rows S1 to S5, and the switch sizes of row S3 are its own. It did not run the whole circuit with vr_mux, switch mismatch, the extracted layouts or the flow. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -182,11 +182,31 @@ This table keeps the faults that were found in the Varith plan before the circui
      - serious
      - None needed. Its loop gain, with the loop broken at the follower's gate by 1 GH and driven through 1 F in a copy of the extracted netlist, gives 63, 65 and 61° of phase margin and 15 to 16 dB of gain margin at tt, ss_cold and ff_hot, with the operating point checked against the closed loop's to within 1 mV.
      - Locked row ``stability`` (``loop`` bench, three corners). Tests of the margin measurement on one, two and three real poles and of the netlist surgery (``tests/loopgain.test``).
+   * - 22
+     - A change of SEL during a search would finish the search on the other pair. With pair 1 at u = 160 and pair 2 at u = 102, SEL flipped after bit 6 keeps u within 128 to 191, pair 2 drops every later bit, and the search ends at code 0 with ``in_window`` high for a window of −24 to +24, while pair 2's code is −26.
+     - serious
+     - vr_cal takes SEL into a register, ``msel``, on the clock edge that takes an accepted ``start`` or ``load``. Reset and PD clear it, and SEL is ignored with ``start`` during the hold-off. ``msel`` reaches vr_mux through a kit buffer (the net SELECT).
+     - ``logic`` bench cases ``select_mid_search``, ``select_while_done``, ``select_on_load``, ``select_start_and_load`` and ``select_power_down``, and 20 ``msel`` checks in the Icarus reset test. Copies of the logic with ``msel`` wired to SEL, SEL taken during the hold-off, SEL taken by ``start`` alone, and ``msel`` without reset fail 38, 10, 3 and 24 checks. Every ``cal`` run raises SEL while pair 1's code is held and refuses a run in which MSEL moved before the second ``start``.
+   * - 23
+     - A change of SEL while ``done`` is high would put the new pair's step behind the tester's 50 pF, with pair 1's code and ``in_window`` beside it.
+     - serious
+     - The registered select of row 22. On ``start`` the mux changes on the edge that opens the output switch, and on ``load`` the pin's 50 µs wait applies.
+     - Own row ``pin_swap`` (``pin`` bench at ss_cold): pair 1 held with ``done`` high, then pair 2's code and MSEL loaded together with pair 2 5 °C warmer, trim 129 to 176. The pin stays within 1.4 mV, inside 0.01 °C, so it reads 0 µs.
    * - 24
      - Holding VBN at VSS in power-down would let START rise, and XM8 would fight the VBP pull-up with 0.1 mA or more. Clamping START alone keeps the start-up branch's 0.36 µA.
      - serious
      - PD drives M5's gate, which opens the branch's supply, and M9 holds START at VSS. M10 pulls VBP to VDD and M11 pulls VBN to VSS. In vr_dac, PD takes the unit gates and IA (the OTA's OUT) to VDD and the reference node to VSS, and opens the rounding unit's switch to VSS (row P3). The comparator's clock is held low, so the latch rests in reset.
      - Own rows ``pd_current_tt`` (at most 0.1 µA) and ``pd_current_ff_hot`` (at most 2 µA) from the ``powerdown`` bench with the clock running, and ``wake`` (at most 50 µs), which shows the start-up branch firing after PD falls at every corner. The release run of 2026-12-23, every block extracted: 0.0093 µA at tt, 0.81 µA at ff_hot, and wake-up in 21.7, 23.9 and 17.7 µs at tt, ss_cold and ff_hot.
+   * - 25
+     - The second pair was checked on nominal devices only. Its own pnps, sources, switches and lines would have escaped every residual, convergence, noise and extracted sensitivity row.
+     - serious
+     - Every ``cal`` run calibrates pair 1, then pair 2 after a second ``start``, both hot pnps at the row's ΔT, and reads both held operating points. Pair 2's figures carry the suffix 2 and are judged by own rows with the first pair's limits, corners, seeds and temperature differences. ``sense`` and ``ground`` measure both pairs.
+     - Own rows ``function2_tt``, ``function2``, ``residual2``, ``residual2_stretch``, ``convergence2``, ``drop_gain2``, ``sensitivity2``, ``noise2``, ``noise2_stretch``, ``lsb_step2``, ``ground2``, ``model_agreement2`` and ``isolation``. The planted fault ``mux_pair_crossed`` (pair 2's hot switch on pair 1's emitter, in the schematic and the layout) fails ``sensitivity2``.
+   * - 26
+     - With the unselected pair biased, the supply budget of 35 µA no longer closes: 34.3 µA plus 8 µA.
+     - minor
+     - The budget is 43 µA at typical.
+     - Own row ``supply_current`` from the ``cal`` bench at tt: 42.18 µA on 2026-12-23, every block extracted.
    * - 27
      - A ``start`` at the first edge after PD falls would decide its high bits while the bias and the DAC still move.
      - minor
@@ -297,3 +317,28 @@ This table keeps the faults that were found in the Varith plan before the circui
      - minor
      - Both are written from the runs of this stage.
      - README results table, ``doc/crossings.md``.
+   * - S1
+     - The design of the second pair named no case that would catch a select wired straight to SEL, or one taken during the hold-off, since ``cal`` keeps SEL high from before its second ``start`` and the other benches set MSEL by a source.
+     - serious
+     - The ``logic`` cases and reset-test checks of row 22, and the ``pin_swap`` case of row 23.
+     - As rows 22 and 23.
+   * - S2
+     - A ``cal`` run with two searches runs 178 µs against 88 µs, which would take CI past 30 minutes.
+     - serious
+     - The whole-circuit decks and the ``startup``, ``wake`` and ``recovery`` decks are solved with KLU, which took 0.63 times the default solver's CPU on the search deck and gave VO equal to 1e-10 V. At tt the ``cal``, ``dac`` (8 seeds), ``startup``, ``wake``, ``recovery``, ``decision``, ``ground``, ``pin`` and ``powerdown`` figures were unchanged. The ``dac`` deck keeps the default solver, because KLU lost the planted DAC fault's operating point, and ``sense`` and ``loop`` keep it for ``.noise`` and ``.ac``. ``make test`` runs the tests beside the flow and the sign-off runs.
+     - The CI run's time (@CI@).
+   * - S3
+     - Switches of W=4 and W=8 at L=0.35 reached 2.30 kΩ at 0.9 V at ss, −20 °C, 1.62 V, over the 2 kΩ that the noise budget takes, and the cold emitter sits at 0.80 V.
+     - minor
+     - W=6 and W=12: 1.50 kΩ extracted at ss_cold. The off gates leak about 1 to 3 pA into the selected emitter, so L stays 0.35.
+     - Own row ``mux_ron`` in ``signoff/vr_mux.toml``: 0.532, 1.503 and 0.371 kΩ at tt, ss_cold and ff_hot, extracted. ``isolation``.
+   * - S4
+     - The design left out pair 2's hot ground current, its model agreement and the block benches that instance vr_ota with its sources.
+     - minor
+     - ``sensorbench::common`` feeds 4.47 mA through 0.4 Ω to VSS_HOT2 as to VSS_HOT. The model has a second thermal node and SEL. ``ota``, ``ota_gain``, ``recovery``, ``startup`` and ``wake`` instance vr_mux where they need the emitter sources.
+     - Own rows ``ground2`` and ``model_agreement2``. The ``ota_gain`` row of ``signoff/vr_ota.toml`` (41.6, 43.3 and 36.2 at three corners, as before the change).
+   * - S5
+     - The buffered select was to be called SELB, which reads as a complement of a non-inverting buffer's output.
+     - minor
+     - The net is SELECT.
+     - Reading ``design/vr_sensor.spice``.

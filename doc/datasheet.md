@@ -1,39 +1,42 @@
 # Varith datasheet
 
-Varith is a calibrated differential temperature sensor for SKY130 at 1.8 V. It tells a production tester, through an 8-bit trim code and a DC output, whether a hot transistor of your chip dissipates what it should, without touching that transistor's signal path. One substrate pnp sits a few microns from the hot device and an identical pnp sits about 450 µm away. An OTA and a gain stage amplify the difference of their emitter voltages, about 1.8 mV/°C each, to VOUT with a sensitivity of about 1.2 V/°C. Before each test a successive-approximation search sets a current DAC inside the OTA until the output sits at VREF. The tester reads the code and VOUT, and a code outside its window, or a VOUT that moves too little or too much when the hot block changes its power, marks a faulty block.
+Varith is a calibrated differential temperature sensor for SKY130 at 1.8 V. It tells a production tester, through an 8-bit trim code and a DC output, whether a hot transistor of your chip dissipates what it should, without touching that transistor's signal path. One substrate pnp sits a few microns from the hot device and an identical pnp sits about 450 µm away. A second pair of the same kind serves a second hot block, and the tester selects the pair with the pin SEL. An OTA and a gain stage amplify the difference of their emitter voltages, about 1.8 mV/°C each, to VOUT with a sensitivity of about 1.2 V/°C. Before each test a successive-approximation search sets a current DAC inside the OTA until the output sits at VREF. The tester reads the code and VOUT, and a code outside its window, or a VOUT that moves too little or too much when the hot block changes its power, marks a faulty block.
 
 ## Block diagram
 
 ```
-        hot block                               VDD
-            :  ~5 um                             |
-   xq_hot [vr_pnp] --EH--+            +------[vr_bias]--VBP, VBN--> every block
-       B --quiet line--+ |            |
-   xq_ref [vr_pnp] --ER--+--[vr_ota]--OUT--[vr_gain]--VO--switch--VOUT --> tester
-       B --quiet line--+     |  |              |       (EN = done)
-      (450 um away)       DH |  | OUT          +--[vr_comp]--CMP--+
-                         [vr_dac] <--trim[7:0], R = done--[vr_cal]<--+<-- CLK, rst_n, start,
-                                                              |          load, code_in, win_lo, win_hi
-                                                              +--> code[7:0], done, in_window
+        hot block 1                                    VDD
+            :  ~5 um                                    |
+   xq_hot  [vr_pnp] --EH1--+                   +---[vr_bias]--VBP, VBN--> every block
+   xq_ref  [vr_pnp] --ER1--+ (450 um away)     |
+   xq_hot2 [vr_pnp] --EH2--+--[vr_mux]--EH, ER--[vr_ota]--OUT--[vr_gain]--VO--switch--VOUT --> tester
+   xq_ref2 [vr_pnp] --ER2--+     ^ msel            |  |            |       (EN = done)
+      (at hot block 2,           |              DH |  | OUT        +--[vr_comp]--CMP--+
+       reference 450 um away)    |              [vr_dac] <--trim[7:0], R = done--[vr_cal]<--+<-- CLK, rst_n, start,
+                                 +-----------------------------------------+        load, sel, code_in,
+                                                                                    win_lo, win_hi
+                                                              code[7:0], done, in_window -->
 ```
 
 | Block | Contents |
 |---|---|
-| vr_pnp | One `pnp_05v5_W3p40L3p40`, collector on the substrate, 4 µA of emitter current from the OTA |
-| vr_ota | nfet_01v8_lvt input pair, pfet_01v8_lvt mirror load, 8 µA tail, the two emitter sources |
+| vr_pnp | One `pnp_05v5_W3p40L3p40`, collector on the substrate, 4 µA of emitter current from the mux |
+| vr_mux | The four 4 µA emitter sources and four lvt transmission gates that pass the selected pair's emitters to the OTA |
+| vr_ota | nfet_01v8_lvt input pair, pfet_01v8_lvt mirror load, 8 µA tail |
 | vr_gain | pfet_01v8_lvt common-source stage (gain about 17), floor and ceiling clamps, lvt output switch to the pin |
 | vr_dac | 255 units of about 8.7 nA in binary groups steered between the OTA's two drains, a rounding unit and power-down switches |
 | vr_comp | StrongARM latch with an SR latch, 5 pF of MIM on each input |
 | vr_bias | Beta multiplier with a `res_high_po` resistor, a start-up branch and power-down switches |
-| vr_cal | The search, the code load and the window flag, synthesised from `rtl/vr_cal.sv` |
+| vr_cal | The search, the code load, the window flag and the pair select, synthesised from `rtl/vr_cal.sv` |
 
 ## Pins
 
 | Pin | Direction | Description |
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
-| VSS | ground | The OTA's ground point. Both pnp bases return to it on their own lines. |
-| VSS_HOT | ground | The substrate under the hot block, which is the hot pnp's collector |
+| VSS | ground | The OTA's ground point. Every pnp base returns to it on its own line. |
+| VSS_HOT | ground | The substrate under hot block 1, which is the collector of pair 1's hot pnp |
+| VSS_HOT2 | ground | The substrate under hot block 2, which is the collector of pair 2's hot pnp |
 | VREF | analog input | Calibration target, 0.9 V from the tester |
 | VOUT | analog output | Joined to the internal node VO while `done` is high, high impedance otherwise |
 | CLK | digital input | Search clock, 100 kHz, high for 0.5 µs of each period. The comparator decides at each rising edge and the logic acts at each falling edge. |
@@ -41,13 +44,14 @@ Varith is a calibrated differential temperature sensor for SKY130 at 1.8 V. It t
 | rst_n | digital input | Asynchronous reset, active low. Sets u = 128 (code 0) and clears `done`. |
 | start | digital input | Starts a search at the next falling edge of CLK. Change it while CLK is low, away from the falling edge. |
 | load | digital input | Copies `code_in` to the DAC at the next falling edge of CLK and raises `done`. Change it and `code_in` while CLK is low. |
+| sel | digital input | Pair select, low for pair 1 and high for pair 2. It is taken only at the falling edge of CLK that takes `start` or `load`. Change it while CLK is low. |
 | code_in[7:0] | digital input | Stored code for `load`, two's complement |
 | win_lo[7:0], win_hi[7:0] | digital input | Window limits for `in_window`, two's complement, inclusive |
 | code[7:0] | digital output | Trim code, two's complement (u − 128) |
 | done | digital output | High once the search has ended or a code has been loaded |
 | in_window | digital output | High while `done` is high and win_lo ≤ code ≤ win_hi |
 
-Inside the IP, vr_cal drives the DAC with the offset-binary value u through kit buffers (`sky130_fd_sc_hd__buf_1`), and `done` also drives the DAC's rounding unit and the output switch. A larger u lowers VOUT. vr_cal runs on LCLK, a kit nor2 of CLK and PD, so it takes the comparator's decision and sets the next trial at CLK's falling edge, and its clock stops while PD is high.
+Inside the IP, vr_cal drives the DAC with the offset-binary value u through kit buffers (`sky130_fd_sc_hd__buf_1`), and `done` also drives the DAC's rounding unit and the output switch. A larger u lowers VOUT. The register `msel`, which holds the SEL taken with the last `start` or `load`, drives vr_mux through a kit buffer, and reset and PD clear it to pair 1. vr_cal runs on LCLK, a kit nor2 of CLK and PD, so it takes the comparator's decision and sets the next trial at CLK's falling edge, and its clock stops while PD is high.
 
 ## Operating conditions
 
@@ -58,21 +62,21 @@ Inside the IP, vr_cal drives the DAC with the offset-binary value u through kit 
 | VREF | 0.9 V, source impedance up to 1 kΩ |
 | CLK | 100 kHz, high for 0.5 µs (0.2 to 0.5 µs) of each period, edges of about 1 ns, source impedance up to 1 kΩ |
 | Load on VOUT | up to 50 pF in parallel with at least 10 MΩ (a production tester) |
-| Hot pnp | a few microns from the hot device, with its base on its own line to the OTA's ground point |
-| Reference pnp | about 450 µm from the hot pnp and away from every other heat source |
-| Hot block's ground current | through its own ground, not through the base lines (4.47 mA and its 0.71 mA change move VOUT by under 0.001 °C with a shared 0.4 Ω) |
+| Hot pnps | each a few microns from its hot device, with its base on its own line to the OTA's ground point |
+| Reference pnps | each about 450 µm from its hot pnp and away from every other heat source |
+| Hot blocks' ground currents | through their own grounds, not through the base lines (4.47 mA and its 0.71 mA change move VOUT by under 0.001 °C with a shared 0.4 Ω) |
 
 ## Calibration and test
 
 Hold `rst_n` low while the supply ramps, then release it. The bias, the DAC and the OTA settle within 21 µs of the ramp at every corner, so wait at least 50 µs before the first search.
 
-To calibrate, raise `start` across exactly one falling edge of CLK. That edge sets u = 128 and the first trial bit, and each of the next eight falling edges keeps or drops one bit, from bit 7 to bit 0. The comparator decides at the rising edge of CLK before each of them, so the chain has 9.5 µs to settle after each trial, and the decision is 0.5 µs old when the logic takes it. `done` rises at the eighth falling edge after the start edge, 80 µs later at 100 kHz. The DAC's rounding unit then moves VOUT by half a code step and the output switch joins VO to the pin. Wait a further 50 µs for the pin to settle into the tester's load before you read VOUT. `code` and `in_window` are valid as soon as `done` is high.
+To calibrate a pair, set SEL (low for pair 1, high for pair 2) and raise `start` across exactly one falling edge of CLK. That edge sets u = 128 and the first trial bit, and each of the next eight falling edges keeps or drops one bit, from bit 7 to bit 0. The comparator decides at the rising edge of CLK before each of them, so the chain has 9.5 µs to settle after each trial, and the decision is 0.5 µs old when the logic takes it. `done` rises at the eighth falling edge after the start edge, 80 µs later at 100 kHz. The DAC's rounding unit then moves VOUT by half a code step and the output switch joins VO to the pin. Wait a further 50 µs for the pin to settle into the tester's load before you read VOUT. `code` and `in_window` are valid as soon as `done` is high. Then set SEL for the other pair, start again and read it the same way. The edge that takes `start` also takes SEL and opens the output switch, so the pin never sees the mux change, and the unselected pair keeps its emitter current, so the selected pair does not need to settle.
 
-A new `start` drops `done`, which opens the switch and turns off the rounding unit for the whole search. A `start` in the middle of a search begins it again from u = 128. `load` at a falling edge sets u to `code_in` + 128 and raises `done` at once, so that you can replay a stored code. If `start` and `load` are both high at an edge, `start` wins.
+A new `start` drops `done`, which opens the switch and turns off the rounding unit for the whole search. A `start` in the middle of a search begins it again from u = 128. `load` at a falling edge sets u to `code_in` + 128, takes SEL and raises `done` at once, so that you can replay a stored code with its pair. Give each stored code the SEL of its pair, and wait the pin's 50 µs before you read VOUT. If `start` and `load` are both high at an edge, `start` wins and takes SEL. A change of SEL at any other time, during a search or while `done` is high, changes nothing.
 
 ### Power-down
 
-Raise PD to stop the sensor between tests. While PD is high the bias holds VBP at VDD and VBN at VSS, so every current source and sink stops, the DAC takes its unit gates to VDD, the comparator's clock is held low, and the logic is held in reset (`done` low, code 0, the output switch open). The logic's clock stops too, since LCLK is a nor2 of CLK and PD. The whole sensor, with the routed logic simulated from its extracted layout, then draws 0.0075 µA at tt and 0.84 µA at ff_hot with CLK running (limits 0.1 and 2 µA, the `powerdown` rows), of which the logic takes 0.0022 and 0.029 µA.
+Raise PD to stop the sensor between tests. While PD is high the bias holds VBP at VDD and VBN at VSS, so every current source and sink stops, the DAC takes its unit gates to VDD, the comparator's clock is held low, and the logic is held in reset (`done` low, code 0, pair 1 selected, the output switch open). The logic's clock stops too, since LCLK is a nor2 of CLK and PD. The whole sensor, with the routed logic simulated from its extracted layout, then draws 0.0075 µA at tt and 0.84 µA at ff_hot with CLK running (limits 0.1 and 2 µA, the `powerdown` rows), of which the logic takes 0.0022 and 0.029 µA.
 
 When PD falls, the bias starts again on its own and the chain settles within 24 µs at every corner. The logic counts six edges of its own clock before it takes `start` or `load`. If PD falls while CLK is low, LCLK rises together with the release of the reset and may count as the first of them, so the logic ignores `start` and `load` on the first five or six falling edges of CLK after PD falls (in the `logic` bench the first `start` taken is at the sixth falling edge when PD falls while CLK is low, and at the seventh when PD falls while CLK is high). Raise `start` no earlier than the seventh falling edge (60 µs at 100 kHz). A reset by `rst_n` alone gives no hold-off, and a reset that ends after PD has fallen ends the hold-off early, so after either one wait the 50 µs above before the first `start`.
 
@@ -126,12 +130,12 @@ The noise is an estimate from `.noise` at the calibrated point with the clock st
 
 ### Model
 
-`model/vr_sensor.va` is a continuous-time Verilog-A model for OpenVAF with the same pins as the IP, less the clock and the hot ground, plus the hot block's power P and the thermal node TH. Its equations are:
+`model/vr_sensor.va` is a continuous-time Verilog-A model for OpenVAF with the same pins as the IP, less the clock and the hot grounds, plus each hot block's power (P, P2) and thermal node (TH, TH2) and the select MSEL. Its equations are:
 
 | Part | Equation |
 |---|---|
-| Thermal node | Cth dTH/dt = P − TH/Rth, with Rth = 0.12 °C/mW and Rth·Cth = 15 µs |
-| Chain input | x = slope_hot·TH + (slope_hot − slope_ref)·dt_amb − LSB·(u + R/2 − 127.5) − offset |
+| Thermal nodes | Cth dTH/dt = P − TH/Rth for each hot block, with Rth = 0.12 °C/mW and Rth·Cth = 15 µs |
+| Chain input | x = slope_hot·TH + (slope_hot − slope_ref)·dt_amb − LSB·(u + R/2 − 127.5) − offset for pair 1, and the same with pair 2's TH2, slopes and offset while MSEL is high |
 | Output | VO follows VREF + A·x through one pole, clipped smoothly at the measured linear range, behind the gain stage's output resistance |
 | Pin | VOUT joins VO through the switch's resistance while `done` is high |
 | Comparator | CMP = VDD/2·(1 + tanh((VO − VREF)/1 mV)) |
@@ -167,13 +171,14 @@ The model's replay of the hot block's power steps through the thermal RC, from a
 
 ![Floorplan](layout_vr_floorplan.png)
 
-The floorplan of the core (`make pictures`): the two pnps 450 µm apart on the OTA's axis with their base and emitter lines, the OTA in the middle with the gain stage above it between the bias and the comparator, and the DAC below.
+The floorplan of the core (`make pictures`): the mux in the middle with the OTA above it, the gain stage above the OTA between the bias and the comparator, and the DAC below the mux. Pair 1's pnps sit 450 µm apart on the mux's horizontal axis with metal1 lines, and pair 2's on its vertical axis, the hot one above the core, with metal5 lines over the blocks.
 
 ## Integration
 
 | Cell | Size |
 |---|---|
 | vr_pnp | 6.7 × 6.7 µm |
+| vr_mux | 69.9 × 44.3 µm |
 | vr_ota | 103.9 × 110.0 µm |
 | vr_gain | 101.8 × 63.6 µm |
 | vr_dac | 329.1 × 174.9 µm |
@@ -182,7 +187,7 @@ The floorplan of the core (`make pictures`): the two pnps 450 µm apart on the O
 
 vr_cal is routed by the kit's stock OpenROAD flow for sky130hd (`make flow`), with CLK constrained to 10 ns and timed at the slow and fast corners with a 5 % derate. Its output cells stand for the buffers in `design/vr_sensor.spice` between the logic and the analog blocks.
 
-Place the hot pnp as close to the hot device as your rules allow, and keep the reference pnp at least 450 µm from it and from every other heat source. Draw both base lines as straight wires of equal length to the OTA's ground point, and let no other current flow in them. The line lengths in `design/vr_sensor.spice` (171.5 µm for each emitter line, 169.5 µm for each base line) follow the floorplan, so change them if your floorplan differs.
+Place each hot pnp as close to its hot device as your rules allow, and keep each reference pnp at least 450 µm from every hot device and every other heat source. Draw each pair's base lines as straight wires of equal length to the OTA's ground point, and let no other current flow in them. The line lengths in `design/vr_sensor.spice` follow the floorplan (pair 1: 188.5 µm of metal1 for each emitter line and 186.6 µm for each base line; pair 2: 205.7 and 196.9 µm of metal5 for its emitter lines and 209.5 and 196.2 µm for its base lines), so change them if your floorplan differs.
 
 ## Porting from the reference design
 
@@ -208,7 +213,7 @@ Every row of the specification is built and met in the run above, at every corne
 
 One goal of the plan is not met. A `cal` run of the sensor at tt takes 75.8 s of CPU against 84.5 s for the tree before the ceiling clamp and the gated logic clock, the means of three rounds side by side on one machine, where the plan asked for half. The plan's longer DAC unit device has no model in the kit's library (see the design review, rows 30 and 39). It is listed in `signoff/pending`, with the decision at CLK high for 1 µs at one crossing of the ranges, which is why the clock's range above ends at 0.5 µs.
 
-Four planted faults are caught by the sign-off command:
+Five planted faults are caught by the sign-off command:
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -216,5 +221,6 @@ Four planted faults are caught by the sign-off command:
 | `pnp_base_open` | the pnp's base strap drawn without its contacts | LVS of vr_pnp |
 | `dac_sink_short` | vr_dac's reference sink drawn with three nfets in series in place of six | row `dac_span` of the model |
 | `window_unsigned` | the window compared as unsigned numbers | row `logic_bench` |
+| `mux_pair_crossed` | pair 2's hot switch in vr_mux wired to pair 1's hot emitter, in the schematic and the layout | row `sensitivity2` |
 
-Not yet done: the second sensing pair that will share the OTA, and the defect coverage of the sensor's own blocks. The crossings of the ranges with the current design are in `doc/crossings.md`.
+Not yet done: the defect coverage of the sensor's own blocks. The crossings of the ranges in `doc/crossings.md` were run on the design before the second pair.

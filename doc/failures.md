@@ -91,3 +91,30 @@ The first clamp tried was a pfet_01v8_lvt diode from OUT to IN. It held IN withi
 
 ## A DAC unit of one L=60 device has no model (vr_dac)
 The first try at a cheaper DAC replaced each unit's stack of three pfet_01v8 W=0.42 L=20 with one W=0.42 L=60 device. ngspice stopped at once with "could not find a valid modelname": the kit's combined models, which the sign-off runs load, give pfet_01v8 length bins only up to 20.2 µm. One W=1.26 L=20 device of the same gate area has 1.92 times the stack's current spread over 300 samples, which the widest-step row (1.287 of 1.35 mean steps today) can't take, so the stacks stay. Runs: a single-device deck at tt, and `make unitspread`.
+
+## The second search never started (cal bench)
+The first two-pair search deck raised `start` again from 88 to 94 µs. The logic takes `start` on LCLK's rise, which comes at CLK's fall at 95.5 µs, so the pulse ended before any edge saw it and pair 2 was never searched. The pulse now spans 92 to 98 µs. Run: `cal` at tt.
+
+## The OTA's inputs drifted 0.1 mV in the search transient (cal bench)
+The sample check compared the OTA's input ER, averaged over each pair's last trial, with the held operating point. At one mismatch seed pair 2's ER differed by 81.5 µV and the run was refused. ER and EH sat 90 µV from the emitters that drive them through the switches, which carry no DC current, in both pairs and in common mode. The transient's default tolerance leaves that much on nodes that the DAC's steps disturb, and a run with reltol 1e-5 agreed to 1 µV, but took six times as long. The check now compares the two reference emitters and VBN, which stay within 1 µV of the operating point. Runs: `tests/sample.test` at seeds 11 and 12, and a copy of the search deck with every input node saved.
+
+## A DC alter did not reach a transient (pin bench)
+The first held deck gave the trim bits waveforms so that the pin bench could load pair 2's code in a transient. The pin then settled towards the deck's first trim, not the trim that the DC search had set with `alter`, because a source with a waveform takes its waveform in a transient. The pin stayed 60 µs outside 0.01 °C. Only the load case's deck now gives the bits waveforms. Run: `pin` at ss_cold.
+
+## The isolation reading lost its reference (sense bench)
+`let result = v(vout) - cool` failed because `cool`, set after one operating point, belonged to that point's plot and the next point's plot could not see it. It is now created in the constant plot before the first analysis, as the search's vectors are. Run: `sense` at tt.
+
+## vr_ota failed DRC without its source row (vr_ota layout)
+With the emitter sources gone, the EH and ER trunks shrank to 0.4 µm stubs of metal3 under its minimum area, 6 Magic errors. The trunk overhang went from 0.2 to 0.6 µm, as in vr_gain. Run: `make build/layout/vr_ota.gds`.
+
+## The first mux bench could not tell which pair conducts (mux bench)
+It measured the on-resistance with both pairs at one level, so a swapped select gave the same figure. The unselected pair now sits 0.1 V away, a switch that conducts from the wrong pair gives a negative figure, and the row has a lower bound of 0. Copies with SEL and its complement swapped on every switch, or on the ER paths only, gave −0.0040 and −0.0057 kΩ. Run: `mux` on copies of the schematic netlist.
+
+## The comparator settled the wrong way in one time step (cal bench)
+In the first sign-off run with both pairs, pair 2's residual reached 1.22 °C in 6 of 72 samples at tt and ff_hot, while pair 1 met every limit. In the worst sample the comparator decided 0 with VO 0.67 V above VREF, and the search ended 6 codes low. ngspice had taken one 0.92 ns step across CLK's 1 ns rising edge, and every node of the StrongARM latch moved from its precharge to a decided level inside that step, so the outcome was numerical. At the same trial in pair 1's search the steps were 0.1 ns. The bench's clock is now a piecewise-linear source whose rising edges are drawn in ten pieces, which puts a breakpoint every 0.1 ns across each edge, and the sample then ended at the right code. Runs: `signoff run signoff/varith.toml` on 2026-12-24, and that sample's search deck with the comparator's nodes saved, before and after.
+
+## The model bench's DAC shortcut hung under a planted fault (model bench)
+To hold the model bench's CPU with the second pair, its copy of the DAC deck was cut to the two end codes in one DC step. Under the planted fault `dac_sink_short` that step did not converge, and the run was still in it after 21 minutes. The bench runs the DAC deck's full sweep again. Run: the fault's rerun in `signoff run signoff/varith.toml` on 2026-12-24.
+
+## KLU lost the planted DAC fault's operating point (dac bench)
+With the `dac` deck solved by KLU, the planted fault `dac_sink_short`, whose DAC carries twice its current, failed gmin and source stepping at the first code and then ran for over 5 minutes in its transient operating point. The default solver had found that point in every earlier run of the fault. The `dac` deck keeps the default solver, and the other decks keep KLU. Run: the fault's rerun in `signoff run signoff/varith.toml` on 2026-12-24.

@@ -80,10 +80,6 @@ set log [spicerun::run [sensorbench::write $folder model.sp [join $lines "\n"]]]
 set model [spicerun::results $log {vout_plus vout_minus th_plus th_minus model_trim
     vout2_plus vout2_minus th2_plus th2_minus model_trim2 power_trim
     vout_start vout_step vout_drop th_drop}]
-set model_sens [expr {([dict get $model vout_plus] - [dict get $model vout_minus])
-    / ([dict get $model th_plus] - [dict get $model th_minus])}]
-set model_sens2 [expr {([dict get $model vout2_plus] - [dict get $model vout2_minus])
-    / ([dict get $model th2_plus] - [dict get $model th2_minus])}]
 
 # Calibrate the transistors on the first pair, then on the second, in one deck
 set path [sensorbench::dtemp_path $netlist xq_hot]
@@ -95,42 +91,39 @@ lappend control {*}[sensorbench::vout_at $path -0.025 vout_minus]
 # Solve the second pair's points by gmin stepping from the start. At ss_cold the
 # plain Newton iterations fail on every one of them first, and skipping them saves
 # about a third of their CPU there, though it costs more at ff_hot.
-lappend control "alter $path = 0" "alter vdone = 0" "alter vmsel = $vdd" "option noopiter" \
+lappend control "alter vdone = 0" "alter vmsel = $vdd" "option noopiter" \
     {*}[sensorbench::search_control $vdd $sensorbench::vref trim2]
 lappend control {*}[sensorbench::vout_at $path2 0.025 vout2_plus]
 lappend control {*}[sensorbench::vout_at $path2 -0.025 vout2_minus]
 set deck [sensorbench::hold_deck $settings 128 {} $control 0 0]
 set log [spicerun::run [sensorbench::write $folder transistors.sp $deck]]
 set transistors [spicerun::results $log {trim vout_plus vout_minus trim2 vout2_plus vout2_minus}]
-set sens [measure::sens_v_per_c [dict get $transistors vout_plus] [dict get $transistors vout_minus] 0.025]
-set sens2 [measure::sens_v_per_c [dict get $transistors vout2_plus] [dict get $transistors vout2_minus] 0.025]
 
-# Report the agreement and the model's own figures
+# Report each pair's agreement, pair 2 under the suffix 2
 set lsb [dict get $parameters lsb]
-puts [format "sens_v_per_c = %.4f" $sens]
-puts [format "model_sens_v_per_c = %.4f" $model_sens]
-puts [format "sens_error_pct = %.3f" [modelparams::error_pct $model_sens $sens]]
+foreach suffix {"" 2} {
+    set sens [measure::sens_v_per_c [dict get $transistors vout${suffix}_plus] [dict get $transistors vout${suffix}_minus] 0.025]
+    set model_sens [expr {([dict get $model vout${suffix}_plus] - [dict get $model vout${suffix}_minus])
+        / ([dict get $model th${suffix}_plus] - [dict get $model th${suffix}_minus])}]
+    set code [measure::code [expr {int([dict get $transistors trim$suffix])}]]
+    set model_code [measure::code [expr {int([dict get $model model_trim$suffix])}]]
+    set offset [dict get $parameters offset$suffix]
+    puts [format "sens${suffix}_v_per_c = %.4f" $sens]
+    puts [format "model_sens${suffix}_v_per_c = %.4f" $model_sens]
+    puts [format "sens${suffix}_error_pct = %.3f" [modelparams::error_pct $model_sens $sens]]
+    puts "code$suffix = $code"
+    puts "model_code$suffix = $model_code"
+    puts "code${suffix}_error_codes = [expr {abs($model_code - $code)}]"
+    puts "predicted_code$suffix = [measure::code [modelparams::predict_trim [expr {-$offset}] $lsb]]"
+}
+
+# Report the model's own figures
 puts [format "chain_gain = %.1f" [dict get $parameters gain]]
 puts [format "slope_mv_per_c = %.4f" [expr {1e3 * [dict get $parameters slope_hot]}]]
 puts [format "lsb_uv = %.2f" [expr {1e6 * $lsb}]]
 puts [format "dac_span_mv = %.2f" [expr {1e3 * 127.5 * $lsb}]]
 puts [format "tau_us = %.3f" [expr {1e6 * [dict get $parameters tau]}]]
 puts [format "rout_kohm = %.1f" [expr {1e-3 * [dict get $parameters r_out]}]]
-set code [measure::code [expr {int([dict get $transistors trim])}]]
-set model_code [measure::code [expr {int([dict get $model model_trim])}]]
-puts "code = $code"
-puts "model_code = $model_code"
-puts "code_error_codes = [expr {abs($model_code - $code)}]"
-puts "predicted_code = [measure::code [modelparams::predict_trim [expr {-[dict get $parameters offset]}] $lsb]]"
-puts [format "sens2_v_per_c = %.4f" $sens2]
-puts [format "model_sens2_v_per_c = %.4f" $model_sens2]
-puts [format "sens2_error_pct = %.3f" [modelparams::error_pct $model_sens2 $sens2]]
-set code2 [measure::code [expr {int([dict get $transistors trim2])}]]
-set model_code2 [measure::code [expr {int([dict get $model model_trim2])}]]
-puts "code2 = $code2"
-puts "model_code2 = $model_code2"
-puts "code2_error_codes = [expr {abs($model_code2 - $code2)}]"
-puts "predicted_code2 = [measure::code [modelparams::predict_trim [expr {-[dict get $parameters offset2]}] $lsb]]"
 puts [format "step_vout_v = %.4f" [expr {[dict get $model vout_step] - [dict get $model vout_start]}]]
 puts [format "drop_vout_v = %.4f" [expr {[dict get $model vout_drop] - [dict get $model vout_start]}]]
 puts [format "drop_margin_v = %.4f" [expr {[dict get $model vout_drop] - [dict get $parameters vlin_lo]}]]

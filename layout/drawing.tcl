@@ -36,6 +36,20 @@ proc tie {net y x} {
     lappend reach($net) $y
 }
 
+# Drop vias at height y on stripes at xs and tie them to the net's trunk
+proc strap {net y xs} {
+    foreach x $xs {via1 $x $y}
+    tie $net $y [lindex [lsort -real $xs] end]
+}
+
+# Run a gate contact strip left of x by length, drop a via on its end and tie it
+proc gate {net x y half length} {
+    rect metal1 [expr {$x - $half - $length}] [expr {$y - 0.115}] $x [expr {$y + 0.115}]
+    set xv [expr {$x - $half - $length + 0.3}]
+    via1 $xv $y flat
+    tie $net $y $xv
+}
+
 # Drop a metal1 to metal2 via: upright to fit on a source or drain stripe,
 # or square from the kit's generator
 proc via1 {x y {shape upright}} {

@@ -10,12 +10,6 @@ array set trunk {VSS 1.0 VDD 2.2 PD 3.4 VBP 4.6 VBN 5.8 DEGEN 7.0 START 8.2 PD_B
 array set reach {}
 set ringleft 11.8
 
-# Drop vias at height y on stripes at xs and tie them to the net's trunk
-proc strap {net y xs} {
-    foreach x $xs {via1 $x $y}
-    tie $net $y [lindex [lsort -real $xs] end]
-}
-
 # Run a stripe from y1 to y2 with metal1
 proc stub {x y1 y2} {
     rect metal1 [expr {$x - 0.115}] [expr {min($y1, $y2)}] [expr {$x + 0.115}] [expr {max($y1, $y2)}]

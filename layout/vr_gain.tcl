@@ -10,20 +10,6 @@ array set trunk {VSS 1.0 VDD 2.2 VBN 3.4 EN 4.6 IN 5.8 OUT 7.0 VOUT 8.2 SP 9.4 E
 array set reach {}
 set ringleft 13.0
 
-# Drop vias at height y on stripes at xs and tie them to the net's trunk
-proc strap {net y xs} {
-    foreach x $xs {via1 $x $y}
-    tie $net $y [lindex [lsort -real $xs] end]
-}
-
-# Lengthen a gate contact strip to the left, drop a via on it and tie it
-proc gate {net x y half length} {
-    rect metal1 [expr {$x - $half - $length}] [expr {$y - 0.115}] $x [expr {$y + 0.115}]
-    set xv [expr {$x - $half - $length + 0.3}]
-    via1 $xv $y flat
-    tie $net $y $xv
-}
-
 # Generate the device cells
 set sink [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
     w 4 l 2 nf 1 guard 0 topc 1 botc 0]

@@ -10,20 +10,6 @@ array set trunk {VSS 1.0 VDD 2.2 VBP 3.4 SEL 4.6 SEL_BAR 5.8 EH1 7.0 ER1 8.2 EH2
 array set reach {}
 set ringleft 15.0
 
-# Drop upright vias at height y on stripes at xs and tie them to the net's trunk
-proc strap {net y xs} {
-    foreach x $xs {via1 $x $y}
-    tie $net $y [lindex [lsort -real $xs] end]
-}
-
-# Run a gate contact strip left of x by length, drop a via on its end and tie it
-proc gate {net x y half length} {
-    rect metal1 [expr {$x - $half - $length}] [expr {$y - 0.115}] $x [expr {$y + 0.115}]
-    set xv [expr {$x - $half - $length + 0.3}]
-    via1 $xv $y flat
-    tie $net $y $xv
-}
-
 # Generate the device cells
 set source [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
     w 4 l 4 nf 1 guard 0 topc 1 botc 0]

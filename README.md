@@ -69,7 +69,7 @@ The comparator's offset over 8 mismatch samples, from its extracted layout with 
 
 The extracted blocks were also run at six crossings of the ranges (slow and hot at both supplies, fast and hot at 1.62 V, fast and cold at 1.98 V, passives against transistors) by `make crossings` on 2026-12-23, with the `decision`, `loop`, `wake` and `powerdown` benches, and `decision` with CLK high for 0.2 and 1 µs there and at the three corners. Every figure with a limit meets it except one: with CLK high for 1 µs at ff, 1.98 V, 85 °C with high resistors and capacitors, VO is 0.057 steps from its settled value at the decision after a ceiling trial (0.0415 with 0.5 µs). The datasheet therefore gives CLK high for 0.2 to 0.5 µs. `doc/crossings.md` keeps the figures and the commands. The model's transfer curve, a calibration sweep over offsets and temperature differences, and the replay of the hot block's power steps at each corner are in `doc/records.md` (`make records`). `doc/datasheet.md` is the user guide for integrating the sensor.
 
-Four planted faults are `[[fault]]` entries, and the sign-off command reports each caught: `startup_never_fires` (vr_bias's start-up shut-off on the wrong node, row `startup`), `dac_sink_short` (the DAC's reference sink with three of its six series devices, row `dac_span`), `window_unsigned` (the window compared unsigned, row `logic_bench`) in `signoff/varith.toml`, and `pnp_base_open` (the pnp's base strap without contacts, LVS) in `signoff/vr_pnp.toml`.
+Five planted faults are `[[fault]]` entries, and the sign-off command reports each caught: `startup_never_fires` (vr_bias's start-up shut-off on the wrong node, row `startup`), `dac_sink_short` (the DAC's reference sink with three of its six series devices, row `dac_span`), `window_unsigned` (the window compared unsigned, row `logic_bench`), `mux_pair_crossed` (pair 2's hot switch on pair 1's hot emitter, row `sensitivity2`, which gets no value because the bench refuses a VOUT that does not rise) in `signoff/varith.toml`, and `pnp_base_open` (the pnp's base strap without contacts, LVS) in `signoff/vr_pnp.toml`.
 
 ### Release
 
@@ -137,8 +137,8 @@ The schematics are in `design/*.sch` and are netlisted into `build/` by the Make
 | `powerdown` | Tcl command | `pd_current_ua`, the whole sensor's supply current with PD high and the clock running, averaged from 20 to 40 µs of a transient, and `pd_logic_ua`, the share of the routed vr_cal. The logic is its routed layout extracted by Magic, instanced by port name from its `.subckt` line (`lib/portmap.tcl`), and the bench refuses a run whose logic does not read trim 128 and `done` low. |
 | `decision` | Tcl command | A DC search of the trim just above VREF, then a transient with a trial from the floor and one from the ceiling, each followed by a trial within one step of VREF and the clocked comparator's decision on it: `decision_error_step`, VO's distance from its settled value at the decision in code steps, and `logic_margin_ns`, the time from CMP's change to the logic's clock edge. The parameter `clk_high_us` sets CLK's high time (0.5 µs when unset). |
 | `loop` | Tcl command | The DAC's reference loop broken at its follower's gate in a copy of the netlist (1 GH to the DC point, 1 F to a unit AC source), with the closed loop's operating point checked: `phase_margin_deg`, `unity_gain_hz`, `gain_margin_db`. |
-| `model` | Tcl command | Runs the `pnp`, `ota`, `gain` and `dac` decks at the corner, turns their figures into the model's parameters (`lib/modelparams.tcl`), compiles `model/vr_sensor.va` with OpenVAF and runs it through OSDI, then calibrates the transistors: `sens_error_pct`, the model's own figures (`chain_gain`, `dac_span_mv`, `code_error_codes` and more) and a replay of the paper's power steps. |
-| `logic` | Tcl command | `reset_unknowns` from the Icarus reset test, then 24 cases in ngspice with vr_cal through d_cosim and the model through OSDI (a sweep of ΔT and offsets, both ends, both window edges, a load, a start during a search and after a load, a reset mid-search, an unknown comparator input, PD in the middle of a search, a start at the first edge after PD falls, and PD falling while CLK is low and while it is high with the logic clocked through the kit nor2 as in the sensor): `failures`, each check against the code and flag that the model's parameters predict. |
+| `model` | Tcl command | Runs the `pnp`, `ota`, `gain` and `dac` decks at the corner, turns their figures into the model's parameters (`lib/modelparams.tcl`), compiles `model/vr_sensor.va` with OpenVAF and runs it through OSDI, then calibrates the transistors on each pair: `sens_error_pct` and `sens2_error_pct`, the model's own figures (`chain_gain`, `dac_span_mv`, `code_error_codes` and more) and a replay of the paper's power steps. |
+| `logic` | Tcl command | `reset_unknowns` and the select checks from the Icarus reset test, then 29 cases in ngspice with vr_cal through d_cosim and the two-pair model through OSDI (a sweep of ΔT and offsets, both ends, both window edges, a load, a start during a search and after a load, a reset mid-search, an unknown comparator input, PD in the middle of a search, a start at the first edge after PD falls, PD falling while CLK is low and while it is high with the logic clocked through the kit nor2 as in the sensor, and SEL flipped mid-search, while `done` is high, on a `load`, with `start` and `load` together and around PD): `failures`, each check against the code, flag and pair that the model's parameters predict. |
 | `flow` | Tcl command | `flow/run.tcl` through the stock ORFS flow for sky130hd, stopping before `make lvs`, then `lib/flowreport.tcl` on its reports: `violations`, `setup_slack_ns`, `hold_slack_ns`. The tools get a private temporary folder under /tmp, and each stage runs under a time-out. |
 | `bias_current`, `comp_offset`, `mux` | decks | The rows of vr_bias's, vr_comp's and vr_mux's own configurations. |
 | `pnp`, `ota`, `gain`, `comp` | decks | Block figures for design work, the crossings and the model. The `ota`, `gain` and `dac` decks take their bias from vr_bias, as in the sensor. |

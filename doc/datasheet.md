@@ -88,38 +88,50 @@ The test modes of the reference paper (Testing RF Circuits With True Non-Intrusi
 
 ## Characteristics
 
-The figures come from `signoff run signoff/varith.toml --release`, the run of 2026-12-23 on this project's 8-core machine, whose last line read SIGNOFF PASS. The whole-circuit benches simulate every analog block, the pnp, the OTA, the gain stage, the DAC, the bias and the comparator, from its extracted layout (capacitance only). Every whole-circuit bench loads VOUT with 50 pF and 10 MΩ. Corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, −20 °C) and ff_hot (1.98 V, 85 °C). Where a row has mismatch seeds, the column gives its worst of 8 seeds, at temperature differences of −5, 0 and +5 °C where the row asks for them.
+The figures come from `signoff run signoff/varith.toml --release`, the run of 2026-12-23 on this project's 8-core machine, whose last line read SIGNOFF PASS. The whole-circuit benches simulate every analog block, the pnp, the mux, the OTA, the gain stage, the DAC, the bias and the comparator, from its extracted layout (capacitance only). Every whole-circuit bench loads VOUT with 50 pF and 10 MΩ. Corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, −20 °C) and ff_hot (1.98 V, 85 °C). Where a row has mismatch seeds, the column gives its worst of 8 seeds, at temperature differences of −5, 0 and +5 °C where the row asks for them.
 
 | Figure | Bench | Source | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Sensitivity, V/°C | `sense` | extracted core | ≥ 0.5 | 1.244 | 1.035 | 1.286 |
 | Noise, 10 Hz to 100 kHz, °C rms | `sense` | extracted core | ≤ 0.02 (stretch 0.01) | 0.0064 | 0.0064 | 0.0064 |
 | Residual, nominal devices, °C | `cal` | extracted core | ≤ 0.2 | 0.024 | 0.065 | 0.025 |
-| Residual, 8 seeds at ΔT = −5, 0, +5 °C, °C | `cal` | extracted core | ≤ 0.2 (stretch 0.1) | 0.065 | 0.069 | 0.055 |
-| Code margin to the nearer end, 8 seeds at ΔT = −5, 0, +5 °C, codes | `cal` | extracted core | ≥ 1 | 75 | 73 | 79 |
-| Supply power during the search, µW | `cal` | extracted core | ≤ 350 | 61.7 | | |
+| Residual, 8 seeds at ΔT = −5, 0, +5 °C, °C | `cal` | extracted core | ≤ 0.2 (stretch 0.1) | 0.068 | 0.059 | 0.072 |
+| Code margin to the nearer end, 8 seeds at ΔT = −5, 0, +5 °C, codes | `cal` | extracted core | ≥ 1 | 72 | 70 | 76 |
+| Pair 2: sensitivity, V/°C | `sense` | extracted core | ≥ 0.5 | 1.244 | 1.035 | 1.286 |
+| Pair 2: noise, 10 Hz to 100 kHz, °C rms | `sense` | extracted core | ≤ 0.02 (stretch 0.01) | 0.0064 | 0.0064 | 0.0064 |
+| Pair 2: residual, nominal devices, °C | `cal` | extracted core | ≤ 0.2 | 0.025 | 0.065 | 0.026 |
+| Pair 2: residual, 8 seeds at ΔT = −5, 0, +5 °C, °C | `cal` | extracted core | ≤ 0.2 (stretch 0.1) | 0.057 | 0.069 | 0.070 |
+| Pair 2: code margin, 8 seeds at ΔT = −5, 0, +5 °C, codes | `cal` | extracted core | ≥ 1 | 74 | 69 | 78 |
+| Pair 2: VOUT step for one code up, V | `sense` | extracted core | −0.3 to −0.05 | −0.138 | −0.109 | −0.154 |
+| Pair 2: gain error of a −0.25 °C step, % | `cal` | extracted core | ≤ 10 | 2.02 | 1.67 | 4.02 |
+| Pair 2: hot block's ground current, °C | `ground` | extracted core | ≤ 0.015 | 0.00026 | 0.00031 | 0.00024 |
+| The other pair's hot pnp 10 °C warmer, °C, worse pair | `sense` | extracted core | ≤ 0.01 | 3.7e-9 | 2.2e-9 | 1.0e-8 |
+| Pin after a `load` of pair 2's code with SEL while pair 1's was held, µs | `pin` | extracted core | ≤ 50 | | 0 | |
+| Supply power during the search, µW | `cal` | extracted core | ≤ 350 | 75.9 | | |
+| Supply current during the search, the unselected pair biased, µA | `cal` | extracted core | ≤ 43 | 42.18 | | |
 | DAC smallest step, 8 seeds, LSB | `dac` | extracted DAC and bias | > 0 | 0.654 | 0.611 | 0.701 |
 | DAC widest step, 8 seeds, LSB | `dac` | extracted DAC and bias | ≤ 1.35 | 1.273 | 1.287 | 1.236 |
-| Start-up after the supply ramp, µs | `startup` | extracted core | ≤ 50 | 14.2 | 20.6 | 9.3 |
-| Wake-up after PD falls, µs | `wake` | extracted core | ≤ 50 | 21.7 | 23.9 | 17.7 |
+| Start-up after the supply ramp, µs | `startup` | extracted core | ≤ 50 | 14.2 | 20.5 | 9.3 |
+| Wake-up after PD falls, µs | `wake` | extracted core | ≤ 50 | 21.1 | 23.5 | 17.1 |
 | Supply current with PD high, µA | `powerdown` | extracted core and routed logic | ≤ 0.1 at tt, ≤ 2 at ff_hot | 0.0075 | | 0.84 |
 | Phase margin of the DAC's reference loop, degrees | `loop` | extracted core | ≥ 45 | 63.1 | 65.0 | 61.2 |
 | VOUT step for one code up, V | `sense` | extracted core | −0.3 to −0.05 | −0.138 | −0.109 | −0.154 |
-| Gain error of a −0.25 °C step, % | `cal` | extracted core | ≤ 10 | 2.01 | 1.67 | 4.02 |
+| Gain error of a −0.25 °C step, % | `cal` | extracted core | ≤ 10 | 2.02 | 1.67 | 4.02 |
 | Hot block's ground current, °C | `ground` | extracted core | ≤ 0.015 | 0.00026 | 0.00031 | 0.00024 |
-| DAC error after a saturating trial, code steps | `recovery` | extracted DAC and bias | ≤ 0.1 | 0.0067 | 0.0127 | 0.0017 |
-| VO error at the decision after a trial from the floor or the ceiling, code steps | `decision` | extracted core | ≤ 0.05 | 0.0035 | 0.0083 | 0.0018 |
-| The same on slow transistors at 85 °C, 1.62 and 1.98 V, code steps | `decision` | extracted core | ≤ 0.05 | | 0.0151, 0.0251 | |
+| DAC error after a saturating trial, code steps | `recovery` | extracted DAC and bias | ≤ 0.1 | 0.0072 | 0.0135 | 0.0020 |
+| VO error at the decision after a trial from the floor or the ceiling, code steps | `decision` | extracted core | ≤ 0.05 | 0.0037 | 0.0086 | 0.0018 |
+| The same on slow transistors at 85 °C, 1.62 and 1.98 V, code steps | `decision` | extracted core | ≤ 0.05 | | 0.0153, 0.0254 | |
 | Time from the comparator's decision to the logic's edge, ns | `decision` | extracted core | ≥ 100 | 500 | 499 | 500 |
 | Pin settling after `done`, from 0 V, µs | `pin` | extracted core | ≤ 50 | | 36.8 | |
 | Model sensitivity against the transistors', % | `model` | model and extracted core | ≤ 10 | 0.84 | 1.64 | 3.32 |
 | Chain gain | `model` | extracted blocks | 400 to 1050 | 708 | 619 | 720 |
 | DAC half span, input-referred, mV | `model` | extracted blocks | 20 to 30 | 25.6 | 23.4 | 29.0 |
 | Model code against the transistors', codes | `model` | model and extracted core | ≤ 3 | 0 | 2 | 1 |
+| Pair 2: model sensitivity against the transistors', % | `model` | model and extracted core | ≤ 10 | 0.85 | 1.65 | 3.34 |
 | Failed checks of the logic bench | `logic` | RTL and model | 0 | 0 | | |
 | Unknown outputs after reset | `logic` | RTL | 0 | 0 | | |
 | Routing and DRC violations | `flow` | routed logic | 0 | 0 | | |
-| Worst setup slack, slow and fast corners, ns | `flow` | routed logic | ≥ 0 | 2.754 | | |
+| Worst setup slack, slow and fast corners, ns | `flow` | routed logic | ≥ 0 | 3.132 | | |
 | Worst hold slack, slow and fast corners, ns | `flow` | routed logic | ≥ 0 | 0.109 | | |
 
 "Extracted core" means every analog block from its extracted layout, with the kit's logic cells of `design/vr_sensor.spice` and the logic in Icarus through d_cosim. The logic's rows run once. The flow's slack is the worse of its slow corner (ss, 100 °C, 1.60 V) and its fast corner (ff, −40 °C, 1.95 V), with a 5 % derate.
@@ -153,7 +165,7 @@ The `model` bench takes the slope, the chain gain A, the offset, the LSB, the po
 | Model sensitivity at the pin, V/°C | 1.255 | 1.053 | 1.341 |
 | Transistors' sensitivity at the pin, V/°C | 1.244 | 1.036 | 1.300 |
 
-The parameters are those of the `model` runs in the full run above, and `doc/records.md` keeps the model's transfer curve, calibration sweep and power-step replay at each corner (`make records`).
+The parameters are those of the `model` runs in the full run above. The bench gives pair 2 the same slope and offset as pair 1, since its sources and switches match pair 1's and the switches carry no DC current, and `doc/records.md` keeps the model's transfer curve, calibration sweep and power-step replay at each corner (`make records`).
 
 ### Curves
 

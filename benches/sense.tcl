@@ -42,7 +42,18 @@ foreach suffix {"" 2} {
         vout${suffix}_trim vout${suffix}_next vout${suffix}_moved onoise${suffix}_total \
         emitter${suffix}_cool emitter${suffix}_warm]]
     set trim [expr {int([dict get $found trim$suffix])}]
-    set sensitivity [measure::sens_v_per_c [dict get $found vout${suffix}_plus] [dict get $found vout${suffix}_minus] 0.025]
+    set sensitivity [measure::slope_v_per_c [dict get $found vout${suffix}_plus] [dict get $found vout${suffix}_minus] 0.025]
+    puts "code$suffix = [measure::code $trim]"
+    puts [format "sens${suffix}_v_per_c = %.4f" $sensitivity]
+    puts [format "lsb_step${suffix}_v = %.6f" [expr {[dict get $found vout${suffix}_next] - [dict get $found vout${suffix}_trim]}]]
+
+    # Print no input-referred figure for a pair whose VOUT does not rise, so
+    # that their rows fail for want of a value and its sensitivity by its own
+    if {$sensitivity <= 0} {
+        puts "note: VOUT does not rise with the hot pnp of pair [expr {$suffix eq "" ? 1 : 2}], so its noise and the isolation are not given"
+        lappend isolation none
+        continue
+    }
     set spectrum [wrdata::read [file join $folder noise$suffix.txt]]
     set noise [measure::noise_c_rms [wrdata::vector $spectrum frequency] \
         [wrdata::vector $spectrum onoise_spectrum] 10 100e3 $sensitivity]
@@ -58,10 +69,8 @@ foreach suffix {"" 2} {
         error [format "sense: the unselected hot emitter fell by %.1f mV for 10 C" [expr {1e3 * $fall}]]
     }
     lappend isolation [measure::shift_c 0 [dict get $found vout${suffix}_moved] $sensitivity]
-
-    puts "code$suffix = [measure::code $trim]"
-    puts [format "sens${suffix}_v_per_c = %.4f" $sensitivity]
-    puts [format "lsb_step${suffix}_v = %.6f" [expr {[dict get $found vout${suffix}_next] - [dict get $found vout${suffix}_trim]}]]
     puts [format "noise${suffix}_c_rms = %.5f" $noise]
 }
-puts [format "isolation_c = %.3g" [measure::worst $isolation]]
+if {"none" ni $isolation} {
+    puts [format "isolation_c = %.3g" [measure::worst $isolation]]
+}

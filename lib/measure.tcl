@@ -75,14 +75,20 @@ proc measure::code_margin {trim} {
     return [expr {min($trim, 255 - $trim)}]
 }
 
-# Sensitivity from two operating points at delta_t + step and delta_t - step.
-# VOUT must rise with the hot side's temperature, so a falling output is an error.
-proc measure::sens_v_per_c {vout_plus vout_minus step} {
-    measure::require_numbers sens_v_per_c $vout_plus $vout_minus $step
+# Slope of VOUT from two operating points at delta_t + step and delta_t - step,
+# with its sign
+proc measure::slope_v_per_c {vout_plus vout_minus step} {
+    measure::require_numbers slope_v_per_c $vout_plus $vout_minus $step
     if {$step <= 0} {
-        error "sens_v_per_c: step $step must be positive"
+        error "slope_v_per_c: step $step must be positive"
     }
-    set sensitivity [expr {($vout_plus - $vout_minus) / (2.0 * $step)}]
+    return [expr {($vout_plus - $vout_minus) / (2.0 * $step)}]
+}
+
+# Sensitivity from the same two points. VOUT must rise with the hot side's
+# temperature, so a falling output is an error.
+proc measure::sens_v_per_c {vout_plus vout_minus step} {
+    set sensitivity [measure::slope_v_per_c $vout_plus $vout_minus $step]
     if {$sensitivity <= 0} {
         error "sens_v_per_c: VOUT does not rise with temperature ($sensitivity V/C)"
     }

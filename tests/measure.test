@@ -73,6 +73,14 @@ test sens-3 {a missing point fails} -body {
     measure::sens_v_per_c {} 0.8675 0.025
 } -returnCodes error -match glob -result {*not a number}
 
+test slope-1 {a falling VOUT gives the same slope with its sign} -body {
+    list [near [measure::slope_v_per_c 0.9325 0.8675 0.025] 1.3] [near [measure::slope_v_per_c 0.8675 0.9325 0.025] -1.3]
+} -result {1 1}
+
+test slope-2 {a zero step or a garbled point fails} -body {
+    list [catch {measure::slope_v_per_c 0.9325 0.8675 0}] [catch {measure::slope_v_per_c 0.9x 0.8675 0.025}]
+} -result {1 1}
+
 test drop-1 {an exactly linear drop has no error} -body {
     expr {[measure::drop_error_pct 0.9 0.575 -0.25 1.3] < 1e-9}
 } -result 1

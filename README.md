@@ -69,7 +69,7 @@ The comparator's offset over 8 mismatch samples, from its extracted layout with 
 
 The extracted blocks were also run at six crossings of the ranges (slow and hot at both supplies, fast and hot at 1.62 V, fast and cold at 1.98 V, passives against transistors) by `make crossings` on 2026-12-23, with the `decision`, `loop`, `wake` and `powerdown` benches, and `decision` with CLK high for 0.2 and 1 µs there and at the three corners. Every figure with a limit meets it except one: with CLK high for 1 µs at ff, 1.98 V, 85 °C with high resistors and capacitors, VO is 0.057 steps from its settled value at the decision after a ceiling trial (0.0415 with 0.5 µs). The datasheet therefore gives CLK high for 0.2 to 0.5 µs. `doc/crossings.md` keeps the figures and the commands. The model's transfer curve, a calibration sweep over offsets and temperature differences, and the replay of the hot block's power steps at each corner are in `doc/records.md` (`make records`). `doc/datasheet.md` is the user guide for integrating the sensor.
 
-Five planted faults are `[[fault]]` entries, and the sign-off command reports each caught: `startup_never_fires` (vr_bias's start-up shut-off on the wrong node, row `startup`), `dac_sink_short` (the DAC's reference sink with three of its six series devices, row `dac_span`), `window_unsigned` (the window compared unsigned, row `logic_bench`), `mux_pair_crossed` (pair 2's hot switch on pair 1's hot emitter, row `sensitivity2`, which gets no value because the bench refuses a VOUT that does not rise) in `signoff/varith.toml`, and `pnp_base_open` (the pnp's base strap without contacts, LVS) in `signoff/vr_pnp.toml`.
+Five planted faults are `[[fault]]` entries, and the sign-off command reports each caught: `startup_never_fires` (vr_bias's start-up shut-off on the wrong node, row `startup`), `dac_sink_short` (the DAC's reference sink with three of its six series devices, row `dac_span`), `window_unsigned` (the window compared unsigned, row `logic_bench`), `mux_pair_crossed` (pair 2's hot switch on pair 1's hot emitter, row `sensitivity2`, which reads 0 V/°C at tt) in `signoff/varith.toml`, and `pnp_base_open` (the pnp's base strap without contacts, LVS) in `signoff/vr_pnp.toml`.
 
 ### Release
 

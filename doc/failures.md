@@ -118,3 +118,6 @@ To hold the model bench's CPU with the second pair, its copy of the DAC deck was
 
 ## KLU lost the planted DAC fault's operating point (dac bench)
 With the `dac` deck solved by KLU, the planted fault `dac_sink_short`, whose DAC carries twice its current, failed gmin and source stepping at the first code and then ran for over 5 minutes in its transient operating point. The default solver had found that point in every earlier run of the fault. The `dac` deck keeps the default solver, and the other decks keep KLU. Run: the fault's rerun in `signoff run signoff/varith.toml` on 2026-12-24.
+
+## The planted mux fault voided its run instead of failing it (sense bench)
+With pair 2's hot switch on pair 1's emitter, the `sense` bench stopped at pair 2's sensitivity, because the measure refuses a VOUT that does not rise. The sign-off command counts a run without a value as no change from pass to fail, so the CI run reported the fault as not caught. The bench now prints each pair's sensitivity with its sign, and leaves out only that pair's input-referred noise and the isolation when it is not positive. The fault then reads 0 V/°C on pair 2 at tt. Runs: `.ci/run` on a clean clone on 2026-12-24, and `sense` at tt in a patched copy.

@@ -326,7 +326,7 @@ This table keeps the faults that were found in the Varith plan before the circui
      - A ``cal`` run with two searches runs 178 µs against 88 µs, which would take CI past 30 minutes.
      - serious
      - The whole-circuit decks and the ``startup``, ``wake`` and ``recovery`` decks are solved with KLU, which took 0.63 times the default solver's CPU on the search deck and gave VO equal to 1e-10 V. At tt the ``cal``, ``dac`` (8 seeds), ``startup``, ``wake``, ``recovery``, ``decision``, ``ground``, ``pin`` and ``powerdown`` figures were unchanged. The ``dac`` deck keeps the default solver, because KLU lost the planted DAC fault's operating point, and ``sense`` and ``loop`` keep it for ``.noise`` and ``.ac``. ``make test`` runs the tests beside the flow and the sign-off runs.
-     - The CI run's time (@CI@).
+     - The CI run of 2026-12-24 on a clean clone, with both pairs in every ``cal`` run: 1503 s of wall time on this 8-core machine, within the 30 minutes. An earlier CI run of the same design took 1697 s while the machine also built another clone's layouts.
    * - S3
      - Switches of W=4 and W=8 at L=0.35 reached 2.30 kΩ at 0.9 V at ss, −20 °C, 1.62 V, over the 2 kΩ that the noise budget takes, and the cold emitter sits at 0.80 V.
      - minor

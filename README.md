@@ -17,7 +17,7 @@ Varith is a calibrated differential temperature sensor for SKY130 at 1.8 V (1.62
 
 ## Results
 
-The figures below were made by `signoff run signoff/varith.toml --release` on 2026-12-23, on this project's 8-core machine, and the run ended `SIGNOFF PASS`. Every analog block, the pnp, the mux, the OTA, the gain stage, the DAC, the bias and the comparator, is simulated from its extracted layout (capacitance only) in every whole-circuit row: the cells file of each run names every cell as extracted by Magic, and the run names no cell as schematic. Every bench runs at tt (1.8 V, 27 °C), ss_cold (1.62 V, −20 °C) and ff_hot (1.98 V, 85 °C), with 8 fixed mismatch seeds where a row asks for them, and every whole-circuit bench loads the pin with a tester's 50 pF and 10 MΩ. The noise figure is an estimate from `.noise` with the clock stopped, since ngspice has no periodic noise analysis.
+The figures below were made by `signoff run signoff/varith.toml --release` on 2026-12-24, on this project's 8-core machine, and the run ended `SIGNOFF PASS`. Every analog block, the pnp, the mux, the OTA, the gain stage, the DAC, the bias and the comparator, is simulated from its extracted layout (capacitance only) in every whole-circuit row: the cells file of each run names every cell as extracted by Magic, and the run names no cell as schematic. Every bench runs at tt (1.8 V, 27 °C), ss_cold (1.62 V, −20 °C) and ff_hot (1.98 V, 85 °C), with 8 fixed mismatch seeds where a row asks for them, and every whole-circuit bench loads the pin with a tester's 50 pF and 10 MΩ. The noise figure is an estimate from `.noise` with the clock stopped, since ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -67,13 +67,13 @@ Where a row has seeds, the column gives its worst sample. The residual is read a
 
 The comparator's offset over 8 mismatch samples, from its extracted layout with 5 pF on each input and 100 kΩ on INP in 0.5 mV steps (row `comp_offset` of `signoff run signoff/vr_comp.toml` in the CI run of 2026-12-23), lies from −2.25 to +2.25 mV at tt (σ = 1.93 mV), −2.75 to +1.75 mV at ss_cold (σ = 1.71 mV) and −2.25 to +2.25 mV at ff_hot (σ = 1.62 mV), against the plan's 5 mV σ budget. The same CI run of `signoff run signoff/vr_bias.toml` gave the bias's reference current, from its extracted layout, as 0.985, 0.740 and 1.327 µA at tt, ss_cold and ff_hot, within 0.70 to 1.35 µA.
 
-The extracted blocks were also run at six crossings of the ranges (slow and hot at both supplies, fast and hot at 1.62 V, fast and cold at 1.98 V, passives against transistors) by `make crossings` on 2026-12-23, with the `decision`, `loop`, `wake` and `powerdown` benches, and `decision` with CLK high for 0.2 and 1 µs there and at the three corners. Every figure with a limit meets it except one: with CLK high for 1 µs at ff, 1.98 V, 85 °C with high resistors and capacitors, VO is 0.057 steps from its settled value at the decision after a ceiling trial (0.0415 with 0.5 µs). The datasheet therefore gives CLK high for 0.2 to 0.5 µs. `doc/crossings.md` keeps the figures and the commands. The model's transfer curve, a calibration sweep over offsets and temperature differences, and the replay of the hot block's power steps at each corner are in `doc/records.md` (`make records`). `doc/datasheet.md` is the user guide for integrating the sensor.
+Before the second pair, the extracted blocks were also run at six crossings of the ranges (slow and hot at both supplies, fast and hot at 1.62 V, fast and cold at 1.98 V, passives against transistors) by `make crossings` on 2026-12-23, with the `decision`, `loop`, `wake` and `powerdown` benches, and `decision` with CLK high for 0.2 and 1 µs there and at the three corners. Every figure with a limit meets it except one: with CLK high for 1 µs at ff, 1.98 V, 85 °C with high resistors and capacitors, VO is 0.057 steps from its settled value at the decision after a ceiling trial (0.0415 with 0.5 µs). The datasheet therefore gives CLK high for 0.2 to 0.5 µs. `doc/crossings.md` keeps the figures and the commands. They were not run again with vr_mux and the second pair, and `make crossings` now also runs the `mux` bench there. The model's transfer curve, a calibration sweep over offsets and temperature differences, and the replay of the hot block's power steps at each corner are in `doc/records.md` (`make records`). `doc/datasheet.md` is the user guide for integrating the sensor.
 
 Five planted faults are `[[fault]]` entries, and the sign-off command reports each caught: `startup_never_fires` (vr_bias's start-up shut-off on the wrong node, row `startup`), `dac_sink_short` (the DAC's reference sink with three of its six series devices, row `dac_span`), `window_unsigned` (the window compared unsigned, row `logic_bench`), `mux_pair_crossed` (pair 2's hot switch on pair 1's hot emitter, row `sensitivity2`, which reads 0 V/°C at tt) in `signoff/varith.toml`, and `pnp_base_open` (the pnp's base strap without contacts, LVS) in `signoff/vr_pnp.toml`.
 
 ### Release
 
-The table above is the run with `--release` on 2026-12-23, in a clean clone of this tree, which ran alone on the machine in 1341 s of wall time and 9083 s of CPU. It refused nothing: every row of the configuration is met, its three planted faults are caught (`window_unsigned` by 22 failed checks, `dac_sink_short` by a half span of 47.5 to 53.0 mV, `startup_never_fires` by 70 µs at every corner), and no item of the configuration stands open. The two items in `signoff/pending` are a goal of the plan (the CPU time of a `cal` run) and a case at a crossing of the ranges outside the datasheet's clock range, so the sign-off command does not judge them, and they stay listed as unmet.
+The table above is the run with `--release` on 2026-12-24, in the clean clone of this tree that the CI run had just passed in, which ran alone on the machine in 1262 s of wall time and 9004 s of CPU. It refused nothing: every row of the configuration is met, its four planted faults are caught (`window_unsigned` by 33 failed checks, `dac_sink_short` by a half span of 47.5 to 53.0 mV, `startup_never_fires` by 70 µs at every corner, `mux_pair_crossed` by 0 V/°C on pair 2 at every corner), and no item of the configuration stands open. The two items in `signoff/pending` are a goal of the plan (the CPU time of a `cal` run) and a case at a crossing of the ranges outside the datasheet's clock range, so the sign-off command does not judge them, and they stay listed as unmet.
 
 ## Layout
 
@@ -149,18 +149,18 @@ Each run of `cal` is one mismatch sample. Its two ngspice runs (the search, then
 
 | Run | CPU time |
 |---|---|
-| One `cal` run at tt, the first circuit (schematic, 5 pF on VOUT) | 66.0 s (62.0 to 72.1), earlier rounds |
-| One `cal` run at tt, the tree before this stage (every analog block extracted, logic clock from an inverter, no ceiling clamp) | 84.5 s (81.1 to 87.0) |
-| One `cal` run at tt, this design | 75.8 s (74.2 to 76.9) |
-| The 75 `cal` runs inside the release run (eight sharing) | 54.8 to 92.1 s |
-| One `model` run inside the release run (eight sharing) | 70.8 s at tt, 85.8 s at ss_cold, 79.7 s at ff_hot |
-| One `flow` run inside the release run (`NUM_CORES` 2) | 110.2 s |
-| The release run, `signoff run signoff/varith.toml --release`, on 8 cores | 1341 s of wall time, 9083 s of CPU |
-| The whole CI run (`.ci/run` on a clean clone: tests, the flow and the routed logic's extraction, then `signoff run` on the seven configurations) | 1610 s of wall time on 8 cores, against 1312 s for the tree before this stage |
+| One `cal` run at tt, one pair, the tree before the ceiling clamp (commit "Give the reset testbench one task for a start pulse in place of five copies") | 65.3 s (59.6 to 71.4) |
+| One `cal` run at tt, one pair, the tree before the second pair (commit "Write the unit spread deck with sensorbench::write in place of its own copy") | 63.3 s (57.6 to 68.0) |
+| One `cal` run at tt, both pairs, this design | 78.9 s (72.8 to 82.0) |
+| The 75 `cal` runs inside the release run (eight sharing) | 62.2 to 100.1 s |
+| One `model` run inside the release run (eight sharing) | 55.5 s at tt, 79.9 s at ss_cold, 60.0 s at ff_hot |
+| One `flow` run inside the release run (`NUM_CORES` 2) | 94.9 s |
+| The release run, `signoff run signoff/varith.toml --release`, on 8 cores | 1262 s of wall time, 9004 s of CPU |
+| The whole CI run (`.ci/run` on a clean clone: tests beside the flow and the routed logic's extraction, then `signoff run` on the eight configurations) | 1503 s of wall time on 8 cores |
 
-The `cal`, `model` and `flow` times are the `cpu_s` figures that each prints, from the kernel's counters for the bench and the simulations it waited for. The second and third rows are the means of three rounds on 2026-12-23, each round running one `cal` at tt from a clone of the tree before this stage (commit "Give the reset testbench one task for a start pulse in place of five copies") and one from this tree side by side on this machine, with nothing else running; the range is over the rounds. The first row is from earlier rounds of the same kind and is not comparable with them. This design takes 0.90 times the earlier tree's CPU (the cause of the difference was not measured), and the goal of half is not met. It is listed in `signoff/pending`, with the analysis in the design review (rows 30 and 39). The kit's models that the sign-off runs load stop at L = 20.2 µm, so the DAC unit of one L=60 device in place of a stack of three L=20 can't be simulated, and one W=1.26 L=20 device of the same gate area has 1.92 times the stack's current spread (`make unitspread`, 300 samples at tt), which the widest-step row can't take. The DAC is therefore unchanged, and its smallest and widest steps over 8 seeds are those of the tree before (0.654, 0.611 and 0.701, and 1.273, 1.287 and 1.236 mean steps at tt, ss_cold and ff_hot, in both trees' runs of the `dac` bench). In copies of the extracted search deck, removing the DAC's dummies saved nothing, and joining the two inner nodes of every stack of a group left 66 to 79 % of the transient's CPU; these were not built.
+The `cal`, `model` and `flow` times are the `cpu_s` figures that each prints, from the kernel's counters for the bench and the simulations it waited for. The first three rows are the means of three rounds on 2026-12-24, each round running one `cal` at tt from each of the three trees side by side on this machine with nothing else running; the range is over the rounds. Rounds of two trees side by side on 2026-12-23 gave 84.5 s for the first tree, so only runs of one round compare. A run that calibrates both pairs takes 1.25 times the one-pair run of the tree before, 0.62 times per pair. Its search runs 178 µs against 88 µs, and KLU solves it in 0.63 times the default solver's CPU. The plan's goal of half a `cal` run is not met and stays in `signoff/pending`, with the analysis in the design review (rows 30, 39 and S2). The kit's models that the sign-off runs load stop at L = 20.2 µm, so the DAC unit of one L=60 device in place of a stack of three L=20 can't be simulated, and one W=1.26 L=20 device of the same gate area has 1.92 times the stack's current spread (`make unitspread`, 300 samples at tt), which the widest-step row can't take.
 
-The release run's CPU is the user and system time of the `signoff` process and its children. The CI run's time is from `.ci/run` on a clean clone of this tree on 2026-12-23 (before the last README and datasheet edits), at a 31-character folder path with an empty HOME, on this machine with nothing else running; it ended with all seven configurations at SIGNOFF PASS and 205 tests passed. Against the tree before, it also routes the logic and extracts it once for the `powerdown` bench (about 3 minutes) and runs two more `decision` points and four more logic cases. A machine with two cores was not tried, and it would need several times as long.
+The release run's CPU is the user and system time of the `signoff` process and its children. The CI run's time is from `.ci/run` on a clean clone of this tree on 2026-12-24 (before the last README and datasheet edits), at a 31-character folder path with an empty HOME, on this machine with nothing else running; it ended with all eight configurations at SIGNOFF PASS and 224 tests passed. `make test` runs the tests beside the flow, which saves about two minutes. A machine with two cores was not tried, and it would need several times as long.
 
 ## Documents
 

@@ -88,7 +88,7 @@ The test modes of the reference paper (Testing RF Circuits With True Non-Intrusi
 
 ## Characteristics
 
-The figures come from `signoff run signoff/varith.toml --release`, the run of 2026-12-23 on this project's 8-core machine, whose last line read SIGNOFF PASS. The whole-circuit benches simulate every analog block, the pnp, the mux, the OTA, the gain stage, the DAC, the bias and the comparator, from its extracted layout (capacitance only). Every whole-circuit bench loads VOUT with 50 pF and 10 MΩ. Corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, −20 °C) and ff_hot (1.98 V, 85 °C). Where a row has mismatch seeds, the column gives its worst of 8 seeds, at temperature differences of −5, 0 and +5 °C where the row asks for them.
+The figures come from `signoff run signoff/varith.toml --release`, the run of 2026-12-24 on this project's 8-core machine, whose last line read SIGNOFF PASS. The whole-circuit benches simulate every analog block, the pnp, the mux, the OTA, the gain stage, the DAC, the bias and the comparator, from its extracted layout (capacitance only). Every whole-circuit bench loads VOUT with 50 pF and 10 MΩ. Corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, −20 °C) and ff_hot (1.98 V, 85 °C). Where a row has mismatch seeds, the column gives its worst of 8 seeds, at temperature differences of −5, 0 and +5 °C where the row asks for them.
 
 | Figure | Bench | Source | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -136,7 +136,7 @@ The figures come from `signoff run signoff/varith.toml --release`, the run of 20
 
 "Extracted core" means every analog block from its extracted layout, with the kit's logic cells of `design/vr_sensor.spice` and the logic in Icarus through d_cosim. The logic's rows run once. The flow's slack is the worse of its slow corner (ss, 100 °C, 1.60 V) and its fast corner (ff, −40 °C, 1.95 V), with a 5 % derate.
 
-In the 8 mismatch seeds at three corners, the code at ΔT = 0 lay between −3 and +8. The plan's 3σ input offset of 4.8 mV is about 24 codes, so a mode DC-TS window of −24 to +24 is a starting point until you set one from your own population.
+In the 8 mismatch seeds at three corners, the code at ΔT = 0 lay between −7 and +9 for pair 1 and between −11 and +7 for pair 2. The plan's 3σ input offset of 4.8 mV is about 24 codes, so a mode DC-TS window of −24 to +24 is a starting point until you set one from your own population.
 
 The noise is an estimate from `.noise` at the calibrated point with the clock stopped, since ngspice has no periodic noise analysis. The comparator's offset over 8 mismatch samples, from its extracted layout with 5 pF on each input, lies within −2.75 to +2.25 mV at the three corners (σ of 1.6 to 1.9 mV; row `comp_offset` of `signoff run signoff/vr_comp.toml` in the CI run of 2026-12-23), against the plan's 5 mV σ budget, and it is included in the residual.
 
@@ -175,7 +175,7 @@ The transfer curve of the model around the calibrated point at each corner (`mak
 
 ![Residual](residual.png)
 
-The calibration residual of every mismatch seed at each corner and temperature difference, from the whole circuit with every analog block extracted (`cal` bench in the release run above). The dashed line is the limit of the specification, 0.2 °C, and the dash-dotted line the stretch goal of 0.1 °C.
+Pair 1's calibration residual for every mismatch seed at each corner and temperature difference (pair 2's lies within 0.07 °C in the same run), from the whole circuit with every analog block extracted (`cal` bench in the release run above). The dashed line is the limit of the specification, 0.2 °C, and the dash-dotted line the stretch goal of 0.1 °C.
 
 ![Power-step replay](replay.png)
 
@@ -223,7 +223,7 @@ The method and the test modes follow Testing RF Circuits With True Non-Intrusive
 
 Every row of the specification is built and met in the run above, at every corner it names, with the stretch goals for the residual (0.1 °C) and the noise (0.01 °C) met too. The own rows of the project are met as well.
 
-One goal of the plan is not met. A `cal` run of the sensor at tt takes 75.8 s of CPU against 84.5 s for the tree before the ceiling clamp and the gated logic clock, the means of three rounds side by side on one machine, where the plan asked for half. The plan's longer DAC unit device has no model in the kit's library (see the design review, rows 30 and 39). It is listed in `signoff/pending`, with the decision at CLK high for 1 µs at one crossing of the ranges, which is why the clock's range above ends at 0.5 µs.
+One goal of the plan is not met. A `cal` run that calibrates both pairs at tt takes 78.9 s of CPU against 63.3 s for one pair in the tree before the second pair, the means of three rounds side by side on one machine, where the plan asked for half a run before the second pair came. The CI run with both pairs in every `cal` run took 1503 s on 8 cores, within its 30 minutes. The goal is listed in `signoff/pending`, with the decision at CLK high for 1 µs at one crossing of the ranges, which is why the clock's range above ends at 0.5 µs.
 
 Five planted faults are caught by the sign-off command:
 

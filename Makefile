@@ -8,7 +8,7 @@ DRAWN := vr_pnp vr_mux vr_ota vr_gain vr_dac vr_bias vr_comp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all calibrate netlists layouts pictures crossings flow records plots unitspread test check signoff clean
+.PHONY: all calibrate netlists layouts pictures crossings defects flow records plots unitspread test check signoff clean
 
 all: calibrate
 
@@ -35,7 +35,7 @@ build/layout/%.gds: layout/%.tcl layout/drawing.tcl
 # Run each block's shortest bench at the crossings of the ranges, then the
 # decision with the shortest and longest clock pulses, outside CI
 CROSSINGS := ss_hot_low,ss_hot_high,ff_hot_low,ff_cold_high,ss_cold_rlow,ff_hot_rhigh
-CROSSING_BENCHES := pnp mux ota gain comp dac startup sense recovery decision loop wake powerdown
+CROSSING_BENCHES := pnp mux ota gain comp dac startup sense selftest recovery decision loop wake powerdown
 crossings: netlists layouts build/layout/vr_cal.spice
 	@mkdir -p build/crossings
 	@status=0; signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) \
@@ -45,6 +45,13 @@ crossings: netlists layouts build/layout/vr_cal.spice
 	signoff sim signoff/varith.toml decision --corner tt,ss_cold,ff_hot --samples 0 \
 	    --at clk_high_us=0.2,1 -j 4 --out build/crossings/pulse_corners > build/crossings/pulse_corners.log 2>&1 || status=1; \
 	cat build/crossings/summary.log build/crossings/pulse.log build/crossings/pulse_corners.log; exit $$status
+
+# Run one single defect at a time in the extracted cells at tt, eight at a time,
+# and write the record, outside CI
+DEFECTS := build/defects
+defects: netlists layouts
+	signoff sim signoff/varith.toml selftest --corner tt --samples 0 --out $(DEFECTS)/good
+	tclsh benches/defects.tcl $(DEFECTS)/good/spec/selftest/tt $(DEFECTS)/run doc/defects.md -j 8
 
 # Run the model over corners from the block benches' figures, outside CI
 records: netlists layouts

@@ -24,6 +24,7 @@ foreach {pair other suffix select} [list 1 2 "" 0 2 1 2 $vdd] {
     lappend control "let trial = trim + 1" {*}[sensorbench::set_bits trial] \
         "op" "let result = v(vout)" "echo RESULT vout${suffix}_next \$&result" \
         {*}[sensorbench::set_bits trim]
+    lappend control {*}[sensorbench::selftest_control $suffix]
     lappend control "alter $warm = [expr {$delta_t + 10}]" "op" \
         "let result = v(vout) - cool" "echo RESULT vout${suffix}_moved \$&result" \
         "let result = v(xsensor.eh$other)" "echo RESULT emitter${suffix}_warm \$&result" "alter $warm = $delta_t"
@@ -40,12 +41,13 @@ set isolation {}
 foreach suffix {"" 2} {
     set found [spicerun::results $log [list trim$suffix vout${suffix}_plus vout${suffix}_minus \
         vout${suffix}_trim vout${suffix}_next vout${suffix}_moved onoise${suffix}_total \
-        emitter${suffix}_cool emitter${suffix}_warm]]
+        emitter${suffix}_cool emitter${suffix}_warm vout${suffix}_above vout${suffix}_below]]
     set trim [expr {int([dict get $found trim$suffix])}]
     set sensitivity [measure::slope_v_per_c [dict get $found vout${suffix}_plus] [dict get $found vout${suffix}_minus] 0.025]
     puts "code$suffix = [measure::code $trim]"
     puts [format "sens${suffix}_v_per_c = %.4f" $sensitivity]
     puts [format "lsb_step${suffix}_v = %.6f" [expr {[dict get $found vout${suffix}_next] - [dict get $found vout${suffix}_trim]}]]
+    puts [format "selftest_step${suffix}_v = %.4f" [sensorbench::selftest_step $found $suffix $trim]]
 
     # Print no input-referred figure for a pair whose VOUT does not rise, so
     # that their rows fail for want of a value and its sensitivity by its own

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the faults that were found in the Varith plan before the circuit was designed, together with the cases of a second review of the plan. Rows 14 to 18 are the findings on the changes after the first circuit. Where the built design departs from their fixes (the DAC's follower loop in place of a larger diode bank, vr_gain's floor clamp kept as the clamp on the OTA's OUT, VO's 5 pF inside vr_comp, the output switch's sizes, the residual from an operating point and the three-part start-up figure), a reviewer with no part in the changes worked cases through them by reading and by short single simulations. It found no fatal or serious fault. It measured the follower loop's phase margin at about 60° at ss_cold and 66° at ff_hot with 70 pF on the unit gates, and VO's error 5 µs after a saturating trial at 0.3 to 10.5 mV. Its three minor findings are rows R4 to R6. It did not check the loop at tt or under mismatch, the open switch's leakage at ff_hot, or the extracted netlists. Rows M1 to M7 are the findings of a further reviewer, who had no part in it, on the plan for the model, its bench and the self-checking logic bench. It worked the plan by reading and by short single runs in a copy, and checked the predicted code against an emulation of the logic for every threshold from −10 to 275. Rows 19 to 29 are the findings of the review of the built design and of the plan's power-down, with findings 22, 23, 25 and 26 left for the second sensing pair. Where the fixes depart from the plan's (the decision taken at the end of the period on a short clock pulse, the power-down devices in vr_dac, the logic's hold-off flag), a reviewer with no part in them worked cases through them by reading, by an Icarus testbench and by single runs of the ``decision`` and ``powerdown`` benches at and beyond the corners. Its findings are rows P1 to P6, and the first fix of row 20 is among them. It did not check the layouts, mismatch samples or the ``cal`` and ``sense`` benches. Rows 30 to 40 are the findings of the review of the drawn sensor with power-down. Where a fix departs from the plan's (the ceiling clamp in vr_gain, and the DAC left as it was because the plan's longer unit device has no model), a reviewer with no part in it read the specification, the plan and the change and worked cases through it by single runs at and beyond the corners, with its own probe of the clamp's leakage and loop gain. It found no fatal or serious fault, and its two minor findings are rows Q1 and Q2. It did not check mismatch samples, the ``powerdown``, ``pin`` and ``cal`` benches with the clamp, or the corner with fast nfets and slow pfets when cold. Rows 22, 23, 25 and 26 were left from the plan's review for the second sensing pair. Before vr_mux and the logic's select were built, a reviewer with no part in them read the specification, the plan and their design, and worked cases through it by single runs of one transmission gate, of four pnps with ideal sources, and of the select register in Icarus. Its findings are rows S1 to S5, and the switch sizes of row S3 are its own. It did not run the whole circuit with vr_mux, switch mismatch, the extracted layouts or the flow. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
+This table keeps the faults that were found in the Varith plan before the circuit was designed, together with the cases of a second review of the plan. Rows 14 to 18 are the findings on the changes after the first circuit. Where the built design departs from their fixes (the DAC's follower loop in place of a larger diode bank, vr_gain's floor clamp kept as the clamp on the OTA's OUT, VO's 5 pF inside vr_comp, the output switch's sizes, the residual from an operating point and the three-part start-up figure), a reviewer with no part in the changes worked cases through them by reading and by short single simulations. It found no fatal or serious fault. It measured the follower loop's phase margin at about 60° at ss_cold and 66° at ff_hot with 70 pF on the unit gates, and VO's error 5 µs after a saturating trial at 0.3 to 10.5 mV. Its three minor findings are rows R4 to R6. It did not check the loop at tt or under mismatch, the open switch's leakage at ff_hot, or the extracted netlists. Rows M1 to M7 are the findings of a further reviewer, who had no part in it, on the plan for the model, its bench and the self-checking logic bench. It worked the plan by reading and by short single runs in a copy, and checked the predicted code against an emulation of the logic for every threshold from −10 to 275. Rows 19 to 29 are the findings of the review of the built design and of the plan's power-down, with findings 22, 23, 25 and 26 left for the second sensing pair. Where the fixes depart from the plan's (the decision taken at the end of the period on a short clock pulse, the power-down devices in vr_dac, the logic's hold-off flag), a reviewer with no part in them worked cases through them by reading, by an Icarus testbench and by single runs of the ``decision`` and ``powerdown`` benches at and beyond the corners. Its findings are rows P1 to P6, and the first fix of row 20 is among them. It did not check the layouts, mismatch samples or the ``cal`` and ``sense`` benches. Rows 30 to 40 are the findings of the review of the drawn sensor with power-down. Where a fix departs from the plan's (the ceiling clamp in vr_gain, and the DAC left as it was because the plan's longer unit device has no model), a reviewer with no part in it read the specification, the plan and the change and worked cases through it by single runs at and beyond the corners, with its own probe of the clamp's leakage and loop gain. It found no fatal or serious fault, and its two minor findings are rows Q1 and Q2. It did not check mismatch samples, the ``powerdown``, ``pin`` and ``cal`` benches with the clamp, or the corner with fast nfets and slow pfets when cold. Rows 22, 23, 25 and 26 were left from the plan's review for the second sensing pair. Before vr_mux and the logic's select were built, a reviewer with no part in them read the specification, the plan and their design, and worked cases through it by single runs of one transmission gate, of four pnps with ideal sources, and of the select register in Icarus. Its findings are rows S1 to S5, and the switch sizes of row S3 are its own. It did not run the whole circuit with vr_mux, switch mismatch, the extracted layouts or the flow. Rows 41 and 42 are faults in the plan's self-test and supply budget that runs found while the self-test was built. Before the self-test and the single-defect campaign were built, a reviewer with no part in them read the specification, the plan and their design, and worked cases through it by operating points of the extracted sensor with single defects edited in and by counts over the extracted netlist. Its findings are rows D1 to D11, and the two-sided step of row 41 answers two of them. It did not run transients, noise, mismatch seeds or the campaign. Each row gives the failing case, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -342,3 +342,67 @@ This table keeps the faults that were found in the Varith plan before the circui
      - minor
      - The net is SELECT.
      - Reading ``design/vr_sensor.spice``.
+   * - 41
+     - The plan's self-test loads the calibrated code plus 8. Eight codes of 0.11 to 0.15 V drive VOUT to 0.16 to 0.20 V at tt, ss_cold and ff_hot, below its linear range (0.35 V at the low end), where the step of −0.68 to −0.70 V hardly depends on the chain gain, so gain errors of −32 % and +100 % read alike.
+     - serious
+     - The self-test loads the code plus 2 and the code minus 2 and takes the difference of the two readings, 4·A·LSB. VOUT stays between about 0.47 and 1.27 V, and the four codes average the DAC's step errors.
+     - Operating points at the calibrated code plus −8 to +8 in a copy of the ``sense`` deck at three corners. Rows ``selftest_step``, ``selftest_step2`` and their seeded rows. The ``selftest`` bench at the six crossings (``make crossings``).
+   * - 42
+     - The plan's supply budget of 43 µA at typical holds at the nominal code only. The search's average current depends on where its trials put VO: 42.18 µA at code +2, where most trials sit at the floor, and 45.3 µA at code −6 (the planted fault ``gain_source_long`` at tt), where most sit at the ceiling and the gain stage's load takes 1.5 V. With the code held the sensor draws 44.2 µA at tt. Mismatch moves a good part's code from −11 to +9.
+     - minor
+     - Not mended. The specification's 350 µW holds with a wide margin (81 µW). The own row ``supply_current`` keeps the plan's budget at the nominal code, and the shortfall is listed in ``signoff/pending``.
+     - ``cal`` at tt, good and with the planted fault. The ``selftest`` bench's ``idd_ua`` over 8 seeds.
+     - The self-test's window can't separate a chain-gain fault from a good part at every corner. The good step spans a factor of about 1.5 over the corners and the crossings, so a gain error of −34 % is caught only at ss_cold and one of +44 % only at tt.
+     - serious
+     - The window is set from every corner, seed and crossing, and the datasheet says which gain errors it catches at each corner. It also gives the self-test's other use: mode RF's VOUT change over a quarter of the step reads the hot block's drop in codes, which does not depend on the chain gain.
+     - Rows ``selftest_step``, ``selftest_step2`` and their seeded rows. The campaign's record lists the defects that only the self-test flags.
+   * - D2
+     - With the code plus 3, VOUT reaches 0.347 V on slow transistors at 85 °C and 1.98 V, at the low end of its linear range, and at ff_hot a +44 % gain fault moves the step by only 12 %.
+     - serious
+     - The two-sided step of row 41.
+     - The ``selftest`` bench at the six crossings.
+   * - D3
+     - A 1 Ω short from VDD to VSS leaves the code, VOUT and the self-test as in the good part while the supply carries 1.8 A, and the campaign's harm rules would have called it harmless.
+     - serious
+     - A defect is harmful when the supply power exceeds the specification's 350 µW or the sensitivity leaves 0.5 to 2.0 V/°C, and the tester's supply current with the code held is a fourth test. Its window of 20 to 190 µA lies below 350 µW at 1.8 V and above every good part's reading (36 to 120 µA at the corners and crossings), which includes operating points with the comparator's latch at its metastable point.
+     - ``tests/defects.test`` (each harm and each flag on both sides of its limit). The campaign's record.
+   * - D4
+     - The campaign held the hot block's current on in both searches, where the tester calibrates with the hot block off and then on. A short from the hot pnp's base to its collector then read 9 codes for 1 °C and passed, while the tester's order gives no step at all.
+     - serious
+     - Mode DC-TS searches with the hot blocks off, and mode DC-TS-CUT with 4.47 mA and 0.97 °C on the pair's hot block. The hot block's ground error for 0.71 mA is a harm against the 0.015 °C own row.
+     - The campaign's record (the hot pnp's base-to-collector short, ``xq_hot_short001``, reads no code step and is flagged by DC-TS-CUT).
+   * - D5
+     - A DC-TS-CUT window of 6 to 12 codes is narrower than a tester can set, since the paper's hot blocks dissipate 6.05 to 11 mW, which is 5 to 13 codes.
+     - serious
+     - The campaign's window is 5 to 13 codes at 0.97 °C.
+     - ``tests/defects.test``.
+   * - D6
+     - The defect list took shorts only across device terminals, so bridges between neighbouring wires, among them the two emitters of a pair, were missing.
+     - serious
+     - Every pair of nets that extraction couples by at least 1 fF and no device terminal pair joins gets a 1 Ω bridge.
+     - ``tests/defects.test`` (a coupling above and one below 1 fF). The campaign's record.
+   * - D7
+     - vr_gain's clamps are off at both DC points, so their defects could only show in a search, which the DC mode does not run.
+     - serious
+     - Every defect of vr_comp, vr_bias and vr_gain and every open capacitor plate that the DC mode leaves unflagged is also calibrated in a transient from the supply ramp with the logic.
+     - The campaign's record.
+   * - D8
+     - The design estimated 500 to 700 defects and 30 to 45 minutes, against about 940 by count.
+     - minor
+     - The list merges duplicates (row D9) to 1015 defects, and the transient runs only where the DC mode flags nothing.
+     - ``make defects`` on 2026-12-24: 111 minutes on this 8-core machine, with a few other runs beside it for part of the time.
+   * - D9
+     - Parallel fingers are extracted with drain and source swapped, shorts between top-level nets recur in several cells, and the segments of a resistor chain would each carry the same open.
+     - minor
+     - A drain or source open is keyed by its two nets in either order, shorts are kept once for each pair of top-level nets, and the segments of a chain and the devices of a DAC stack share one open.
+     - ``tests/defects.test``.
+   * - D10
+     - The VOUT window of mode DC-TS was justified by half a code step (0.08 V), while a good part can sit 0.13 V from VREF on the widest DAC step at the slow hot crossing, and the datasheet's mode DC-TS read only the code.
+     - minor
+     - The window stays 0.15 V, with the 0.13 V bound as its reason, and the datasheet's mode DC-TS reads VOUT too.
+     - Reading the datasheet.
+   * - D11
+     - A separate self-test bench over 8 seeds would double its runs in the planted fault's rerun, and the fault would be caught at one corner only.
+     - minor
+     - ``sense`` prints the step for the nominal rows, at which the planted fault ``gain_source_long`` is aimed, and the ``selftest`` bench serves the seeded rows alone.
+     - The CI run.

@@ -15,6 +15,10 @@ namespace eval sensorbench {
     # Hot blocks: 4.47 mA each through a shared 0.4 Ohm ground at xq_hot and at xq_hot2
     variable hot_current 4.47e-3
     variable hot_ground_ohm 0.4
+    # The gain self-test loads the code this far above and below the calibrated
+    # one. A one-sided step of eight codes would drive VOUT below its linear
+    # range at every corner, where the step no longer follows the chain gain.
+    variable selftest_offset 2
 }
 
 # Read the settings that signoff gives a command bench.
@@ -85,6 +89,8 @@ proc sensorbench::dtemp_path {netlist {instance xq_hot}} {
 # Lines common to every deck: models, cells, supply, reference, ground and load.
 # KLU solves this circuit in about two thirds of the default solver's time with
 # the same answer, but it breaks .noise, so noise decks ask for the default sparse solver.
+# The settings may name another top level (sensor), further netlists (includes),
+# a supply ramp from 0 V (ramp, in seconds) and the hot blocks' current (hot_current).
 proc sensorbench::common {settings {solver klu}} {
     variable root
     variable vref
@@ -96,21 +102,40 @@ proc sensorbench::common {settings {solver klu}} {
         sparse {set option ".option sparse"}
         default {error "sensorbench: unknown solver '$solver'"}
     }
+    set sensor $root/design/vr_sensor.spice
+    if {[dict exists $settings sensor]} {
+        set sensor [dict get $settings sensor]
+    }
+    set supply [dict get $settings vdd]
+    if {[dict exists $settings ramp]} {
+        set supply "pwl(0 0 [dict get $settings ramp] [dict get $settings vdd])"
+    }
+    set current $hot_current
+    if {[dict exists $settings hot_current]} {
+        set current [dict get $settings hot_current]
+    }
+    set includes {}
+    if {[dict exists $settings includes]} {
+        foreach path [dict get $settings includes] {
+            lappend includes ".include $path"
+        }
+    }
     return [join [list \
         $option \
         ".include [dict get $settings header]" \
         ".include [dict get $settings netlist]" \
+        {*}$includes \
         ".include $cells" \
-        ".include $root/design/vr_sensor.spice" \
+        ".include $sensor" \
         "" \
         "* Supply, reference through 1 kOhm, hot block ground" \
-        "vdd vdd 0 [dict get $settings vdd]" \
+        "vdd vdd 0 $supply" \
         "vref vref_source 0 dc $vref ac 1" \
         "rref vref_source vref 1k" \
         "rhot vss_hot 0 $hot_ground_ohm" \
-        "ihot 0 vss_hot dc $hot_current" \
+        "ihot 0 vss_hot dc $current" \
         "rhot2 vss_hot2 0 $hot_ground_ohm" \
-        "ihot2 0 vss_hot2 dc $hot_current" \
+        "ihot2 0 vss_hot2 dc $current" \
         "vpd pd 0 dc 0" \
         "" \
         "* Production tester on the pin" \
@@ -170,13 +195,9 @@ proc sensorbench::levels {win_lo win_hi code_in} {
 proc sensorbench::search_deck {settings image} {
     variable search_end
     set vdd [dict get $settings vdd]
-    set half [expr {$vdd / 2.0}]
     set delta_t [dict get $settings delta_t]
     set netlist [dict get $settings netlist]
     set lines [list "Varith calibration search" [sensorbench::common $settings] ""]
-    set inputs {dsel dpd dwh7 dwh6 dwh5 dwh4 dwh3 dwh2 dwh1 dwh0 dwl7 dwl6 dwl5 dwl4 dwl3 dwl2 dwl1 dwl0}
-    lappend inputs dci7 dci6 dci5 dci4 dci3 dci2 dci1 dci0 dload dcmp dstart drst dclk
-    set outputs {dmsel dwin ddone dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0}
     set probes "v(xsensor.vo) v(vref) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(done) v(msel)"
     append probes " i(vdd) v(xsensor.er1) v(xsensor.er2) v(xsensor.vbn)"
     lappend lines \
@@ -190,16 +211,7 @@ proc sensorbench::search_deck {settings image} {
         "* SEL rises while pair 1's code is held, then start again at 95.5 us" \
         "vstart start 0 pwl(0 0 2u 0 2.001u $vdd 8u $vdd 8.001u 0 92u 0 92.001u $vdd 98u $vdd 98.001u 0)" \
         "vsel sel 0 pwl(0 0 87u 0 87.001u $vdd)" \
-        "vlow low 0 0" \
-        "vhigh high 0 $vdd" \
-        "" \
-        "* Logic on the sensor's clock LCLK, CLK inverted: window -100 to +100, no load" \
-        "aadc \[sel low [sensorbench::levels -100 100 0] low cmp start rst_n lclk\] \[$inputs\] to_logic" \
-        ".model to_logic adc_bridge(in_low=$half in_high=$half)" \
-        "alogic \[$inputs\] \[$outputs\] search" \
-        ".model search d_cosim simulation=\"ivlng\" sim_args=\[\"./$image\"\]" \
-        "adac \[dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0 ddone dmsel\] \[d7 d6 d5 d4 d3 d2 d1 d0 done msel\] from_logic" \
-        ".model from_logic dac_bridge(out_low=0 out_high=$vdd)" \
+        {*}[sensorbench::logic_lines $vdd $image] \
         "" \
         ".control" \
         "set num_threads=1" \
@@ -213,6 +225,26 @@ proc sensorbench::search_deck {settings image} {
         ".endc" \
         ".end"
     return [join $lines "\n"]
+}
+
+# Lines of the logic in Icarus through d_cosim on the sensor's clock LCLK, with
+# the window -100 to +100 and no load, driven by the nets sel, cmp, start and rst_n.
+proc sensorbench::logic_lines {vdd image} {
+    set half [expr {$vdd / 2.0}]
+    set inputs {dsel dpd dwh7 dwh6 dwh5 dwh4 dwh3 dwh2 dwh1 dwh0 dwl7 dwl6 dwl5 dwl4 dwl3 dwl2 dwl1 dwl0}
+    lappend inputs dci7 dci6 dci5 dci4 dci3 dci2 dci1 dci0 dload dcmp dstart drst dclk
+    set outputs {dmsel dwin ddone dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0}
+    return [list \
+        "vlow low 0 0" \
+        "vhigh high 0 $vdd" \
+        "" \
+        "* Logic on the sensor's clock LCLK, CLK inverted: window -100 to +100, no load" \
+        "aadc \[sel low [sensorbench::levels -100 100 0] low cmp start rst_n lclk\] \[$inputs\] to_logic" \
+        ".model to_logic adc_bridge(in_low=$half in_high=$half)" \
+        "alogic \[$inputs\] \[$outputs\] search" \
+        ".model search d_cosim simulation=\"ivlng\" sim_args=\[\"./$image\"\]" \
+        "adac \[dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0 ddone dmsel\] \[d7 d6 d5 d4 d3 d2 d1 d0 done msel\] from_logic" \
+        ".model from_logic dac_bridge(out_low=0 out_high=$vdd)"]
 }
 
 # Deck of the held code: the logic's outputs replaced by fixed levels, the clock low
@@ -301,4 +333,25 @@ proc sensorbench::set_bits {vector} {
 # Control lines that take one operating point and report VOUT under a name.
 proc sensorbench::vout_at {path delta_t name} {
     return [list "alter $path = $delta_t" "op" "let result = v(vout)" "echo RESULT $name \$&result"]
+}
+
+# Control lines of the gain self-test at the trim in the vector trim: VOUT with
+# the code loaded above and below it, under a suffix, then the trim set back.
+proc sensorbench::selftest_control {suffix} {
+    variable selftest_offset
+    set lines {}
+    foreach {side sign} {above + below -} {
+        lappend lines "let trial = trim $sign $selftest_offset" {*}[sensorbench::set_bits trial] \
+            "op" "let result = v(vout)" "echo RESULT vout${suffix}_$side \$&result"
+    }
+    return [concat $lines [sensorbench::set_bits trim]]
+}
+
+# Self-test step from the results of selftest_control: VOUT above less VOUT below.
+proc sensorbench::selftest_step {found suffix trim} {
+    variable selftest_offset
+    if {$trim - $selftest_offset < 0 || $trim + $selftest_offset > 255} {
+        error "sensorbench: trim $trim leaves no room for the self-test's $selftest_offset codes on both sides"
+    }
+    return [expr {[dict get $found vout${suffix}_above] - [dict get $found vout${suffix}_below]}]
 }

@@ -56,6 +56,8 @@ The figures below were made by `signoff run signoff/varith.toml --release` on 20
 | Pair 2: residual, 8 seeds at ΔT = −5, 0, 5 °C (`cal`, own row) | ≤ 0.2 °C | 0.057 | 0.069 | 0.070 | met (stretch 0.1 met in all 72) |
 | Pair 2: code margin, 8 seeds at ΔT = −5, 0, 5 °C (`cal`, own row) | ≥ 1 code | 74 | 69 | 78 | met |
 | Pair 2: VOUT step for one code up (`sense`, own row) | −0.3 to −0.05 V | −0.138 | −0.109 | −0.154 | met |
+| Self-test step, code plus 2 less code minus 2 (`sense`, own rows, both pairs) | −0.80 to −0.35 V | −0.554 | −0.439 | −0.622 | met |
+| Self-test step, 8 seeds, both pairs (`selftest`, own rows) | −0.80 to −0.35 V | −0.519 to −0.592 | −0.383 to −0.464 | −0.584 to −0.666 | met |
 | Pair 2: gain error of a −0.25 °C step (`cal`, own row) | ≤ 10 % | 2.02 | 1.67 | 4.02 | met |
 | Pair 2: hot block ground current (`ground`, own row) | ≤ 0.015 °C | 0.00026 | 0.00031 | 0.00024 | met |
 | Pair 2: model sensitivity against the transistors' (`model`, own row) | ≤ 10 % | 0.85 | 1.65 | 3.34 | met |
@@ -69,7 +71,9 @@ The comparator's offset over 8 mismatch samples, from its extracted layout with 
 
 Before the second pair, the extracted blocks were also run at six crossings of the ranges (slow and hot at both supplies, fast and hot at 1.62 V, fast and cold at 1.98 V, passives against transistors) by `make crossings` on 2026-12-23, with the `decision`, `loop`, `wake` and `powerdown` benches, and `decision` with CLK high for 0.2 and 1 µs there and at the three corners. Every figure with a limit meets it except one: with CLK high for 1 µs at ff, 1.98 V, 85 °C with high resistors and capacitors, VO is 0.057 steps from its settled value at the decision after a ceiling trial (0.0415 with 0.5 µs). The datasheet therefore gives CLK high for 0.2 to 0.5 µs. `doc/crossings.md` keeps the figures and the commands. They were not run again with vr_mux and the second pair, and `make crossings` now also runs the `mux` bench there. The model's transfer curve, a calibration sweep over offsets and temperature differences, and the replay of the hot block's power steps at each corner are in `doc/records.md` (`make records`). `doc/datasheet.md` is the user guide for integrating the sensor.
 
-Five planted faults are `[[fault]]` entries, and the sign-off command reports each caught: `startup_never_fires` (vr_bias's start-up shut-off on the wrong node, row `startup`), `dac_sink_short` (the DAC's reference sink with three of its six series devices, row `dac_span`), `window_unsigned` (the window compared unsigned, row `logic_bench`), `mux_pair_crossed` (pair 2's hot switch on pair 1's hot emitter, row `sensitivity2`, which reads 0 V/°C at tt) in `signoff/varith.toml`, and `pnp_base_open` (the pnp's base strap without contacts, LVS) in `signoff/vr_pnp.toml`.
+Single-defect coverage (`make defects`, extracted cells at tt, 2026-12-24, `doc/defects.md`): of 1015 defects, 476 are flagged by the three test modes (417 by DC-TS, 28 more by DC-TS-CUT, 31 more by the gain self-test) and 16 more by the supply current, 523 move no figure of the specification outside its limit, and no harmful defect goes unflagged, though 15 supply-power shorts are flagged by the supply current alone.
+
+Six planted faults are `[[fault]]` entries, and the sign-off command reports each caught: `startup_never_fires` (vr_bias's start-up shut-off on the wrong node, row `startup`), `dac_sink_short` (the DAC's reference sink with three of its six series devices, row `dac_span`), `window_unsigned` (the window compared unsigned, row `logic_bench`), `mux_pair_crossed` (pair 2's hot switch on pair 1's hot emitter, row `sensitivity2`, which reads 0 V/°C at tt), `gain_source_long` (vr_gain's source resistor 20 µm long in place of 8 µm, row `selftest_step`, which reads −0.313 V at ss_cold; of the other rows only the own `supply_current` also moves, see `doc/datasheet.md`) in `signoff/varith.toml`, and `pnp_base_open` (the pnp's base strap without contacts, LVS) in `signoff/vr_pnp.toml`.
 
 ### Release
 
@@ -106,6 +110,7 @@ You need the sky130A PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code mode
 | `make records` | Runs the `model` bench at tt, ss_cold and ff_hot, then the model's transfer curve, calibration sweep and power-step replay, and writes `doc/records.md` (outside CI, about 3 minutes). |
 | `make plots` | Draws the datasheet's curves in `doc/` from the records and the last `signoff run` of the sensor. |
 | `make flow` | Routes the calibration logic through the stock OpenROAD flow into `build/flow`. `make test` routes it there too and extracts the routed layout with Magic into `build/layout/vr_cal.spice` for the `powerdown` bench. |
+| `make defects` | Puts one single defect at a time into the extracted cells at tt, eight runs at a time, judges each by the tester's modes and the specification's limits, and writes `doc/defects.md` (outside CI, about two hours on 8 cores). |
 | `make unitspread` | Simulates 300 mismatch samples of one DAC unit's current, as a stack of three devices and as one device of the same gate area, and prints each one's spread (outside CI). |
 | `make pictures` | Draws the floorplan and renders the layout pictures. |
 
@@ -127,7 +132,8 @@ The schematics are in `design/*.sch` and are netlisted into `build/` by the Make
 | Bench | Kind | Prints |
 |---|---|---|
 | `cal` | Tcl command | One transient with the logic in Icarus through d_cosim: pair 1 searched from the first `start`, SEL raised while its code is held, and pair 2 searched from a second `start`, both hot pnps at ΔT, ending 2.5 µs after pair 2's `done`. Then each pair's held code with `done` high at ΔT, ΔT ± 0.025 °C and ΔT − 0.25 °C: `residual_c`, `code_margin`, `code`, `drop_error_pct`, the same for pair 2 with the suffix 2 (`residual2_c` and so on), `supply_uw` and `supply_ua` over pair 1's search, `cpu_s`. |
-| `sense` | Tcl command | For each pair, a DC search of the code on VO with `done` low, then with `done` high `sens_v_per_c`, `lsb_step_v` and `noise_c_rms` from `.noise` (pair 2 with the suffix 2), and `isolation_c`, the larger VOUT shift over the sensitivity when the other pair's hot pnp warms by 10 °C. |
+| `sense` | Tcl command | For each pair, a DC search of the code on VO with `done` low, then with `done` high `sens_v_per_c`, `lsb_step_v`, `selftest_step_v` and `noise_c_rms` from `.noise` (pair 2 with the suffix 2), and `isolation_c`, the larger VOUT shift over the sensitivity when the other pair's hot pnp warms by 10 °C. |
+| `selftest` | Tcl command | For each pair, a DC search of the code, the supply current there (`idd_ua`) and the gain self-test's step (`selftest_step_v`, VOUT with the code plus 2 loaded less VOUT with the code minus 2), for the seeded rows. `sense` prints the same step for the nominal rows. |
 | `ground` | Tcl command | `ground_error_c` and `ground2_error_c` for each hot block's ground current in a shared 0.4 Ω. |
 | `pin` | Tcl command | `pin_settle_us`, the time from `done` until the pin, starting at 0 V, stays within 0.01 °C of its held value, and `pin_swap_us`, the time until the pin is within 0.01 °C of pair 2's held value after pair 2's code is loaded with MSEL while pair 1's code was held. |
 | `recovery` | deck | `recovery_step`, the DAC's current error at the decision after a trial that drives VO to its floor, in code steps. |
@@ -156,6 +162,7 @@ Each run of `cal` is one mismatch sample. Its two ngspice runs (the search, then
 | One `model` run inside the release run (eight sharing) | 55.5 s at tt, 79.9 s at ss_cold, 60.0 s at ff_hot |
 | One `flow` run inside the release run (`NUM_CORES` 2) | 94.9 s |
 | The release run, `signoff run signoff/varith.toml --release`, on 8 cores | 1262 s of wall time, 9004 s of CPU |
+| `make defects`, 1015 single defects at tt (eight sharing) | 111 minutes of wall time on 8 cores |
 | The whole CI run (`.ci/run` on a clean clone: tests beside the flow and the routed logic's extraction, then `signoff run` on the eight configurations) | 1503 s of wall time on 8 cores |
 
 The `cal`, `model` and `flow` times are the `cpu_s` figures that each prints, from the kernel's counters for the bench and the simulations it waited for. The first three rows are the means of three rounds on 2026-12-24, each round running one `cal` at tt from each of the three trees side by side on this machine with nothing else running; the range is over the rounds. Rounds of two trees side by side on 2026-12-23 gave 84.5 s for the first tree, so only runs of one round compare. A run that calibrates both pairs takes 1.25 times the one-pair run of the tree before, 0.62 times per pair. Its search runs 178 µs against 88 µs, and KLU solves it in 0.63 times the default solver's CPU. The plan's goal of half a `cal` run is not met and stays in `signoff/pending`, with the analysis in the design review (rows 30, 39 and S2). The kit's models that the sign-off runs load stop at L = 20.2 µm, so the DAC unit of one L=60 device in place of a stack of three L=20 can't be simulated, and one W=1.26 L=20 device of the same gate area has 1.92 times the stack's current spread (`make unitspread`, 300 samples at tt), which the widest-step row can't take.
@@ -167,5 +174,6 @@ The release run's CPU is the user and system time of the `signoff` process and i
 - `doc/design_review.rst` keeps the faults found in the plan and in its changes, their fixes and the runs that cover them.
 - `doc/failures.md` keeps each design failure met, with its cause and fix.
 - `doc/crossings.md` keeps the figures of the crossings run.
+- `doc/defects.md` keeps the single-defect campaign's record, and is written by `make defects`.
 - `doc/records.md` keeps the model's records over corners, and is written by `make records`.
 - `doc/datasheet.md` is the user guide, with its curves drawn by `doc/plots.tcl`.

@@ -82,9 +82,20 @@ When PD falls, the bias starts again on its own and the chain settles within 24 
 
 The test modes of the reference paper (Testing RF Circuits With True Non-Intrusive Built-In Sensors, Section IV) run as follows.
 
-1. Mode DC-TS: with the hot block off, calibrate and read the code. A code outside its window marks a faulty sensor. The calibrated point sits at VREF, and the residual (below) is the distance left.
+1. Mode DC-TS: with the hot block off, calibrate, read the code and, 50 µs after `done`, VOUT. A code outside its window, or VOUT more than 0.15 V from VREF, marks a faulty sensor. A good part's VOUT sits within half a code step of VREF, plus the residual, and within 0.13 V on the widest DAC step at the slowest crossing of the ranges. With the code held, the supply current is a further check. A good part draws 36 to 120 µA at the corners and crossings of the ranges with nominal devices (44 µA at tt), so a current outside 20 to 190 µA marks a faulty part. The top of that window lies just below the specification's 350 µW at 1.8 V.
 2. Mode DC-TS-CUT: turn the hot block on, wait for its temperature to settle (at least 75 µs, five time constants of the model's thermal RC), and calibrate again. The code moves up by the hot pnp's temperature rise times the slope over the LSB, about 9 codes per °C (8.2 at ff_hot to 9.4 at ss_cold). A code that does not move, or moves outside the window you set from the hot block's corners, marks a faulty block.
 3. Mode RF: keep the DC-TS-CUT code (or `load` it back), apply the RF stimulus and read VOUT. A good drop of the hot block's power lowers VOUT by the sensitivity times the temperature drop. The model's replay of the paper's good drops of 0.9 to 1.7 mW gives a VOUT change of −0.11 to −0.27 V over the three corners (`doc/records.md`), well inside VOUT's linear range.
+
+After each calibration, in modes DC-TS and DC-TS-CUT, run the gain self-test. `load` the code plus 2 with the pair's SEL, wait 50 µs and read VOUT, then `load` the code minus 2, wait 50 µs and read VOUT again. The first reading less the second is the self-test step, 4·A·LSB at the pin, and it must lie between −0.80 and −0.35 V. Then `load` the calibrated code back and wait 50 µs before mode RF. The step catches a fault in the chain gain A, which no code-based mode can see, because the code's step per °C does not depend on A. A wrong gain would make mode RF misjudge the hot block by the same factor.
+
+| Self-test step, V | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Nominal devices (rows `selftest_step`, `selftest_step2`) | −0.554 | −0.439 | −0.622 |
+| 8 mismatch seeds, both pairs (rows `selftest_step_seeds`, `selftest_step2_seeds`) | −0.592 to −0.519 | −0.464 to −0.383 | −0.666 to −0.584 |
+
+At the six crossings of the ranges the step with nominal devices lies between −0.461 V (slow, −20 °C, low resistors) and −0.681 V (slow transistors at 85 °C and 1.98 V). The bound of −0.35 V lies about 3.6σ of the seeds' spread (σ up to 0.025 V) beyond the nominal step at ss_cold, and −0.80 V about 4σ beyond the nominal step at the slow hot crossing. The good step spans a factor of 1.5 over the corners, so the self-test catches gross gain faults only. Scaled from the nominal steps, it flags a chain gain below 0.80 of its own corner's at ss_cold, 0.63 at tt and 0.56 at ff_hot, or above 1.82, 1.44 and 1.29. The loads sit two codes on either side of the calibrated one, so that VOUT stays between about 0.47 and 1.27 V, inside its linear range. Eight codes above it, VOUT falls to 0.16 to 0.20 V at the three corners, below the linear range, where the step hardly depends on the gain.
+
+The step also gives the chain's volts per code at the pin. Mode RF's VOUT change divided by a quarter of the step is the hot block's temperature drop in codes, a reading that does not depend on the chain gain and compares with the DC-TS-CUT code step.
 
 ## Characteristics
 
@@ -103,6 +114,8 @@ The figures come from `signoff run signoff/varith.toml --release`, the run of 20
 | Pair 2: residual, 8 seeds at ΔT = −5, 0, +5 °C, °C | `cal` | extracted core | ≤ 0.2 (stretch 0.1) | 0.057 | 0.069 | 0.070 |
 | Pair 2: code margin, 8 seeds at ΔT = −5, 0, +5 °C, codes | `cal` | extracted core | ≥ 1 | 74 | 69 | 78 |
 | Pair 2: VOUT step for one code up, V | `sense` | extracted core | −0.3 to −0.05 | −0.138 | −0.109 | −0.154 |
+| Pair 2: self-test step, V | `sense` | extracted core | −0.80 to −0.35 | −0.554 | −0.439 | −0.622 |
+| Pair 2: self-test step, 8 seeds, smallest and largest, V | `selftest` | extracted core | −0.80 to −0.35 | −0.519, −0.582 | −0.383, −0.462 | −0.599, −0.665 |
 | Pair 2: gain error of a −0.25 °C step, % | `cal` | extracted core | ≤ 10 | 2.02 | 1.67 | 4.02 |
 | Pair 2: hot block's ground current, °C | `ground` | extracted core | ≤ 0.015 | 0.00026 | 0.00031 | 0.00024 |
 | The other pair's hot pnp 10 °C warmer, °C, worse pair | `sense` | extracted core | ≤ 0.01 | 3.7e-9 | 2.2e-9 | 1.0e-8 |
@@ -116,6 +129,8 @@ The figures come from `signoff run signoff/varith.toml --release`, the run of 20
 | Supply current with PD high, µA | `powerdown` | extracted core and routed logic | ≤ 0.1 at tt, ≤ 2 at ff_hot | 0.0075 | | 0.84 |
 | Phase margin of the DAC's reference loop, degrees | `loop` | extracted core | ≥ 45 | 63.1 | 65.0 | 61.2 |
 | VOUT step for one code up, V | `sense` | extracted core | −0.3 to −0.05 | −0.138 | −0.109 | −0.154 |
+| Self-test step, V | `sense` | extracted core | −0.80 to −0.35 | −0.554 | −0.439 | −0.622 |
+| Self-test step, 8 seeds, smallest and largest, V | `selftest` | extracted core | −0.80 to −0.35 | −0.521, −0.592 | −0.406, −0.464 | −0.584, −0.666 |
 | Gain error of a −0.25 °C step, % | `cal` | extracted core | ≤ 10 | 2.02 | 1.67 | 4.02 |
 | Hot block's ground current, °C | `ground` | extracted core | ≤ 0.015 | 0.00026 | 0.00031 | 0.00024 |
 | DAC error after a saturating trial, code steps | `recovery` | extracted DAC and bias | ≤ 0.1 | 0.0072 | 0.0135 | 0.0020 |
@@ -225,7 +240,7 @@ Every row of the specification is built and met in the run above, at every corne
 
 One goal of the plan is not met. A `cal` run that calibrates both pairs at tt takes 78.9 s of CPU against 63.3 s for one pair in the tree before the second pair, the means of three rounds side by side on one machine, where the plan asked for half a run before the second pair came. The CI run with both pairs in every `cal` run took 1503 s on 8 cores, within its 30 minutes. The goal is listed in `signoff/pending`, with the decision at CLK high for 1 µs at one crossing of the ranges, which is why the clock's range above ends at 0.5 µs.
 
-Five planted faults are caught by the sign-off command:
+Six planted faults are caught by the sign-off command:
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -234,5 +249,8 @@ Five planted faults are caught by the sign-off command:
 | `dac_sink_short` | vr_dac's reference sink drawn with three nfets in series in place of six | row `dac_span` of the model |
 | `window_unsigned` | the window compared as unsigned numbers | row `logic_bench` |
 | `mux_pair_crossed` | pair 2's hot switch in vr_mux wired to pair 1's hot emitter, in the schematic and the layout | row `sensitivity2` |
+| `gain_source_long` | vr_gain's source resistor RS drawn 20 µm long in place of 8 µm, in the schematic and the layout, which leaves the chain gain at about 0.7 of its own | row `selftest_step` (−0.313 V at ss_cold) |
 
-Not yet done: the defect coverage of the sensor's own blocks. The crossings of the ranges in `doc/crossings.md` were run on the design before the second pair.
+With `gain_source_long` planted, every row outside the self-test's that the `sense`, `cal`, `model`, `ground`, `pin` and `decision` benches judge still passes at tt, ss_cold and ff_hot with nominal devices, and so does vr_gain's own `gain_stage` (11.9 to 12.1 V/V), except the own row `supply_current` at tt, 45.3 µA against 43. The seeded rows were not run with the fault. That row follows the code rather than the gain, since the fault's code of −6 puts most of the search's trials at VO's ceiling, and with the code held the sensor draws 44.1 µA, as the good part's 44.2 µA.
+
+The coverage of the sensor's own single defects is in `doc/defects.md`, made by `make defects` on 2026-12-24 from the extracted cells at tt. Of 1015 defects, 417 are flagged by mode DC-TS, 28 more by mode DC-TS-CUT, 31 more by the gain self-test and 16 more by the supply current, and 523 are flagged by none and move no figure of the specification outside its limit. No defect that moves a figure outside its limit goes unflagged, and 15 of them (shorts that take the supply power above 350 µW) are flagged by the supply current alone. The crossings of the ranges in `doc/crossings.md` were run on the design before the second pair, and only the `selftest` bench has been run at them since.

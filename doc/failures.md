@@ -121,3 +121,21 @@ With the `dac` deck solved by KLU, the planted fault `dac_sink_short`, whose DAC
 
 ## The planted mux fault voided its run instead of failing it (sense bench)
 With pair 2's hot switch on pair 1's emitter, the `sense` bench stopped at pair 2's sensitivity, because the measure refuses a VOUT that does not rise. The sign-off command counts a run without a value as no change from pass to fail, so the CI run reported the fault as not caught. The bench now prints each pair's sensitivity with its sign, and leaves out only that pair's input-referred noise and the isolation when it is not positive. The fault then reads 0 V/°C on pair 2 at tt. Runs: `.ci/run` on a clean clone on 2026-12-24, and `sense` at tt in a patched copy.
+
+## A one-sided self-test step left VOUT's linear range (selftest bench)
+The first self-test loaded the calibrated code plus 3 and read the step from the calibrated VOUT. At slow transistors, 85 °C and 1.98 V VOUT then reached 0.347 V, at the low end of its linear range, and at ff_hot a gain fault of +44 % moved the step by 12 % only, because the reading started 0.43 V above the floor. The tester now loads the code plus 2 and the code minus 2 and takes the difference, which keeps VOUT between about 0.47 and 1.27 V. Runs: copies of the `sense` deck at tt, ss_cold, ff_hot and two crossings with the code plus −8 to +8.
+
+## A search vector vanished after an operating point (defect campaign)
+The campaign's second search, bounded to the codes around the first trim, read an empty vector at every step. Its vector was made after the first `op`, so it lived in that operating point's plot, which the next `op` replaced. The vector is now made before any analysis, in the constant plot, as `search_control` makes its own. Run: the campaign's trial on three defects.
+
+## The defect list lost its loop variables (defect campaign)
+The first defect list stopped with "missing value to go with key", because `dict with` on a short's entry to count its sites wrote the entry's keys, among them `instance`, over the loop's variables of the same names. The count is now set with `dict set`. Run: the list from the extracted cells at tt.
+
+## Two DAC stacks merged through a port (defect campaign)
+In the test case the two unit stacks that end on the port OUT1 were taken as one, since no other device touches OUT1 and the stack finder treated any net with two stack terminals as inside a stack. Ports are never inside a stack now. Run: `tests/defects.test`.
+
+## The transient calibration read VO while the pin charged (defect campaign)
+The good part's transient gave VO 0.38 V below VREF 4.5 µs after `done`, while the trim matched the DC search. The output switch had just joined VO to the pin's 50 pF, which starts at 0 V and takes up to 50 µs to settle. The transient now gives only the code, and VOUT's error follows from the DC figures and the difference of the codes. Run: the campaign's trial on the good part.
+
+## ngspice outside the sign-off command stopped at ss_cold (defect campaign)
+A copy of the `sense` deck run by hand at ss_cold stopped on "Pclm = -0.001 is not positive" in a DAC device, while the same deck ran under the sign-off command. The command gives ngspice the kit's compatibility mode and turns off the model check. The campaign writes the same settings into its own `.spiceinit` and points SPICE_USERINIT_DIR at it. Run: the deck by hand at ss_cold.

@@ -35,7 +35,7 @@ build/layout/%.gds: layout/%.tcl layout/drawing.tcl
 # Run each block's shortest bench at the crossings of the ranges, then the
 # decision with the shortest and longest clock pulses, outside CI
 CROSSINGS := ss_hot_low,ss_hot_high,ff_hot_low,ff_cold_high,ss_cold_rlow,ff_hot_rhigh
-CROSSING_BENCHES := pnp mux ota gain comp dac startup sense selftest recovery decision loop wake powerdown
+CROSSING_BENCHES := pnp mux ota gain comp dac startup sense recovery decision loop wake powerdown
 crossings: netlists layouts build/layout/vr_cal.spice
 	@mkdir -p build/crossings
 	@status=0; signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) \
@@ -50,8 +50,8 @@ crossings: netlists layouts build/layout/vr_cal.spice
 # and write the record, outside CI
 DEFECTS := build/defects
 defects: netlists layouts
-	signoff sim signoff/varith.toml selftest --corner tt --samples 0 --out $(DEFECTS)/good
-	tclsh benches/defects.tcl $(DEFECTS)/good/spec/selftest/tt $(DEFECTS)/run doc/defects.md -j 8
+	signoff sim signoff/varith.toml sense --corner tt --samples 0 --out $(DEFECTS)/good
+	tclsh benches/defects.tcl $(DEFECTS)/good/spec/sense/tt $(DEFECTS)/run doc/defects.md -j 8
 
 # Run the model over corners from the block benches' figures, outside CI
 records: netlists layouts

@@ -49,7 +49,8 @@ foreach key {er1 er2 vbn} {
 # Average the supply over pair 1's search, with pair 2 biased and unselected
 set supply_a [expr {-[measure::mean_between $time [wrdata::vector $waves i(vdd)] 5e-6 85e-6]}]
 
-# Hold each pair's code with done high and read the pin at its operating points
+# Hold each pair's code with done high, read the pin at its operating points,
+# then run the gain self-test
 set offsets {0 0.025 -0.025 -0.25}
 set steps [lmap offset $offsets {expr {$delta_t + $offset}}]
 set control {}
@@ -58,11 +59,13 @@ dict for {pair plan} $pairs {
     set suffix [dict get $plan suffix]
     lappend control "let vdd = $vdd" "let trim$suffix = [dict get $trims $pair]" \
         {*}[sensorbench::set_bits trim$suffix] "alter vmsel = [expr {[dict get $plan select] * $vdd}]" \
-        {*}[sensorbench::held_points [sensorbench::dtemp_path $netlist [dict get $plan hot]] $steps $suffix]
+        {*}[sensorbench::held_points [sensorbench::dtemp_path $netlist [dict get $plan hot]] $steps $suffix] \
+        "alter [sensorbench::dtemp_path $netlist [dict get $plan hot]] = $delta_t" \
+        {*}[sensorbench::selftest_control $suffix [dict get $trims $pair]]
     foreach index {0 1 2 3} {
         lappend names vout${suffix}_$index
     }
-    lappend names vref${suffix}_0
+    lappend names vref${suffix}_0 vout${suffix}_above vout${suffix}_below
 }
 set deck [sensorbench::hold_deck $settings [dict get $trims 1] {} $control]
 lappend names er1_0 er2_0 vbn_0
@@ -88,6 +91,7 @@ dict for {pair plan} $pairs {
     puts "code_margin${suffix} = [measure::code_margin $trim]"
     puts [format "residual${suffix}_c = %.4f" [measure::residual_c $vout [dict get $held vref${suffix}_0] $sensitivity]]
     puts [format "drop_error${suffix}_pct = %.2f" [measure::drop_error_pct $vout [dict get $held vout${suffix}_3] -0.25 $sensitivity]]
+    puts [format "selftest_step${suffix}_v = %.4f" [sensorbench::selftest_step $held $suffix $trim]]
 }
 puts [format "supply_uw = %.2f" [expr {1e6 * $supply_a * $vdd}]]
 puts [format "supply_ua = %.3f" [expr {1e6 * $supply_a}]]

@@ -184,7 +184,7 @@ foreach {key value} [lrange $argv 3 end] {
 }
 foreach name {header.spice cells.spice} {
     if {![file readable [file join $good $name]]} {
-        error "defects: $good holds no $name; run the selftest bench there first"
+        error "defects: $good holds no $name; run the sense bench there first"
     }
 }
 set header [file normalize [file join $good header.spice]]

@@ -7,8 +7,8 @@ sensorbench::begin sense
 set paths [dict create 1 [sensorbench::dtemp_path $netlist xq_hot] 2 [sensorbench::dtemp_path $netlist xq_hot2]]
 
 # For each pair, find the calibrated trim by a DC search at delta_t, step around
-# it, warm the other pair's hot pnp by 10 C, and integrate the output noise from
-# 10 Hz to 100 kHz
+# it, read the supply and the self-test, warm the other pair's hot pnp by 10 C,
+# and integrate the output noise from 10 Hz to 100 kHz
 # Make the reading before the warming a vector of the constant plot, which every
 # operating point's plot can see
 set control [list "let cool = 0" "alter [dict get $paths 1] = $delta_t" "alter [dict get $paths 2] = $delta_t"]
@@ -20,6 +20,7 @@ foreach {pair other suffix select} [list 1 2 "" 0 2 1 2 $vdd] {
     lappend control {*}[sensorbench::vout_at $path [expr {$delta_t + 0.025}] vout${suffix}_plus]
     lappend control {*}[sensorbench::vout_at $path [expr {$delta_t - 0.025}] vout${suffix}_minus]
     lappend control {*}[sensorbench::vout_at $path $delta_t vout${suffix}_trim] "let cool = v(vout)" \
+        "let result = -i(vdd)" "echo RESULT idd${suffix} \$&result" \
         "let result = v(xsensor.eh$other)" "echo RESULT emitter${suffix}_cool \$&result"
     lappend control "let trial = trim + 1" {*}[sensorbench::set_bits trial] \
         "op" "let result = v(vout)" "echo RESULT vout${suffix}_next \$&result" \
@@ -41,13 +42,18 @@ set isolation {}
 foreach suffix {"" 2} {
     set found [spicerun::results $log [list trim$suffix vout${suffix}_plus vout${suffix}_minus \
         vout${suffix}_trim vout${suffix}_next vout${suffix}_moved onoise${suffix}_total \
-        emitter${suffix}_cool emitter${suffix}_warm vout${suffix}_above vout${suffix}_below]]
+        emitter${suffix}_cool emitter${suffix}_warm vout${suffix}_above vout${suffix}_below idd$suffix]]
     set trim [expr {int([dict get $found trim$suffix])}]
     set sensitivity [measure::slope_v_per_c [dict get $found vout${suffix}_plus] [dict get $found vout${suffix}_minus] 0.025]
     puts "code$suffix = [measure::code $trim]"
     puts [format "sens${suffix}_v_per_c = %.4f" $sensitivity]
     puts [format "lsb_step${suffix}_v = %.6f" [expr {[dict get $found vout${suffix}_next] - [dict get $found vout${suffix}_trim]}]]
-    puts [format "selftest_step${suffix}_v = %.4f" [sensorbench::selftest_step $found $suffix $trim]]
+    puts [format "idd${suffix}_ua = %.2f" [expr {1e6 * [dict get $found idd$suffix]}]]
+    if {[sensorbench::selftest_room $trim]} {
+        puts [format "selftest_step${suffix}_v = %.4f" [sensorbench::selftest_step $found $suffix $trim]]
+    } else {
+        puts "note: trim $trim of pair [expr {$suffix eq "" ? 1 : 2}] leaves no room for the self-test"
+    }
 
     # Print no input-referred figure for a pair whose VOUT does not rise, so
     # that their rows fail for want of a value and its sensitivity by its own

@@ -346,12 +346,12 @@ This table keeps the faults that were found in the Varith plan before the circui
      - The plan's self-test loads the calibrated code plus 8. Eight codes of 0.11 to 0.15 V drive VOUT to 0.16 to 0.20 V at tt, ss_cold and ff_hot, below its linear range (0.35 V at the low end), where the step of −0.68 to −0.70 V hardly depends on the chain gain, so gain errors of −32 % and +100 % read alike.
      - serious
      - The self-test loads the code plus 2 and the code minus 2 and takes the difference of the two readings, 4·A·LSB. VOUT stays between about 0.47 and 1.27 V, and the four codes average the DAC's step errors.
-     - Operating points at the calibrated code plus −8 to +8 in a copy of the ``sense`` deck at three corners. Rows ``selftest_step``, ``selftest_step2`` and their seeded rows. The ``selftest`` bench at the six crossings (``make crossings``).
+     - Operating points at the calibrated code plus −8 to +8 in a copy of the ``sense`` deck at three corners. Rows ``selftest_step``, ``selftest_step2`` and their seeded rows. ``sense`` at the six crossings (``make crossings``).
    * - 42
      - The plan's supply budget of 43 µA at typical holds at the nominal code only. The search's average current depends on where its trials put VO: 42.18 µA at code +2, where most trials sit at the floor, and 45.3 µA at code −6 (the planted fault ``gain_source_long`` at tt), where most sit at the ceiling and the gain stage's load takes 1.5 V. With the code held the sensor draws 44.2 µA at tt. Mismatch moves a good part's code from −11 to +9.
      - minor
      - Not mended. The specification's 350 µW holds with a wide margin (81 µW). The own row ``supply_current`` keeps the plan's budget at the nominal code, and the shortfall is listed in ``signoff/pending``.
-     - ``cal`` at tt, good and with the planted fault. The ``selftest`` bench's ``idd_ua`` over 8 seeds.
+     - ``cal`` at tt, good and with the planted fault. The ``sense`` bench's ``idd_ua`` at the corners and crossings.
      - The self-test's window can't separate a chain-gain fault from a good part at every corner. The good step spans a factor of about 1.5 over the corners and the crossings, so a gain error of −34 % is caught only at ss_cold and one of +44 % only at tt.
      - serious
      - The window is set from every corner, seed and crossing, and the datasheet says which gain errors it catches at each corner. It also gives the self-test's other use: mode RF's VOUT change over a quarter of the step reads the hot block's drop in codes, which does not depend on the chain gain.
@@ -360,11 +360,11 @@ This table keeps the faults that were found in the Varith plan before the circui
      - With the code plus 3, VOUT reaches 0.347 V on slow transistors at 85 °C and 1.98 V, at the low end of its linear range, and at ff_hot a +44 % gain fault moves the step by only 12 %.
      - serious
      - The two-sided step of row 41.
-     - The ``selftest`` bench at the six crossings.
+     - ``sense`` at the six crossings (``make crossings``).
    * - D3
      - A 1 Ω short from VDD to VSS leaves the code, VOUT and the self-test as in the good part while the supply carries 1.8 A, and the campaign's harm rules would have called it harmless.
      - serious
-     - A defect is harmful when the supply power exceeds the specification's 350 µW or the sensitivity leaves 0.5 to 2.0 V/°C, and the tester's supply current with the code held is a fourth test. Its window of 20 to 190 µA lies below 350 µW at 1.8 V and above every good part's reading (36 to 120 µA at the corners and crossings), which includes operating points with the comparator's latch at its metastable point.
+     - A defect is harmful when the supply power exceeds the specification's 350 µW or the sensitivity leaves 0.5 to 2.0 V/°C, and the tester's supply current with the code held is a fourth test. Its window of 20 to 190 µA lies below 350 µW at 1.8 V and above every good part's reading (36 to 133 µA at the corners and crossings), which includes operating points with the comparator's latch at its metastable point.
      - ``tests/defects.test`` (each harm and each flag on both sides of its limit). The campaign's record.
    * - D4
      - The campaign held the hot block's current on in both searches, where the tester calibrates with the hot block off and then on. A short from the hot pnp's base to its collector then read 9 codes for 1 °C and passed, while the tester's order gives no step at all.
@@ -404,5 +404,5 @@ This table keeps the faults that were found in the Varith plan before the circui
    * - D11
      - A separate self-test bench over 8 seeds would double its runs in the planted fault's rerun, and the fault would be caught at one corner only.
      - minor
-     - ``sense`` prints the step for the nominal rows, at which the planted fault ``gain_source_long`` is aimed, and the ``selftest`` bench serves the seeded rows alone.
+     - ``sense`` prints the step for the nominal rows, at which the planted fault ``gain_source_long`` is aimed. The seeded rows read the step at the code of every ``cal`` run, so they add four operating points to each run and no run of their own.
      - The CI run.

@@ -602,8 +602,8 @@ proc defects::write_record {path rows failures total limits} {
         "| Self-test | step outside [defects::shown $selftest_low %.2f] to [defects::shown $selftest_high %.2f] V |" \
         "| IDD | supply current with the code held outside $idd_low to $idd_high µA |" ""
     lappend lines "The supply current is read at an operating point, where the comparator's SR latch can\
-        settle at its metastable point and add about 40 µA (the good part read 44 µA at tt for pair 1 and 84 µA\
-        for pair 2 in one run of the `selftest` bench). The window's top, [expr {$idd_high * 1.8 / 1000.0}] mW at\
+        settle at its metastable point and add about 40 to 90 µA (in one run of the `sense` bench, fast and\
+        cold at 1.98 V, the good part read 40 µA for pair 1 and 133 µA for pair 2). The window's top, [expr {$idd_high * 1.8 / 1000.0}] mW at\
         1.8 V, lies below the specification's $power_max µW and above every good part's reading at the corners\
         and crossings." ""
     lappend lines "A defect is harmful when it moves a figure outside the specification: the sensitivity below\

@@ -335,23 +335,31 @@ proc sensorbench::vout_at {path delta_t name} {
     return [list "alter $path = $delta_t" "op" "let result = v(vout)" "echo RESULT $name \$&result"]
 }
 
-# Control lines of the gain self-test at the trim in the vector trim: VOUT with
-# the code loaded above and below it, under a suffix, then the trim set back.
-proc sensorbench::selftest_control {suffix} {
+# Control lines of the gain self-test at a trim (a vector's name or a number):
+# VOUT with the code loaded above and below it, under a suffix, then the trim
+# set back. A load past either end is held at the end, so that the operating
+# points still solve.
+proc sensorbench::selftest_control {suffix {trim trim}} {
     variable selftest_offset
     set lines {}
     foreach {side sign} {above + below -} {
-        lappend lines "let trial = trim $sign $selftest_offset" {*}[sensorbench::set_bits trial] \
+        lappend lines "let trial = $trim $sign $selftest_offset" "if trial > 255" "let trial = 255" "end" \
+            "if trial < 0" "let trial = 0" "end" {*}[sensorbench::set_bits trial] \
             "op" "let result = v(vout)" "echo RESULT vout${suffix}_$side \$&result"
     }
-    return [concat $lines [sensorbench::set_bits trim]]
+    return [concat $lines [sensorbench::set_bits $trim]]
+}
+
+# Whether a trim leaves the self-test room for its loads on both sides
+proc sensorbench::selftest_room {trim} {
+    variable selftest_offset
+    return [expr {$trim >= $selftest_offset && $trim <= 255 - $selftest_offset}]
 }
 
 # Self-test step from the results of selftest_control: VOUT above less VOUT below.
 proc sensorbench::selftest_step {found suffix trim} {
-    variable selftest_offset
-    if {$trim - $selftest_offset < 0 || $trim + $selftest_offset > 255} {
-        error "sensorbench: trim $trim leaves no room for the self-test's $selftest_offset codes on both sides"
+    if {![sensorbench::selftest_room $trim]} {
+        error "sensorbench: trim $trim leaves no room for the self-test's loads on both sides"
     }
     return [expr {[dict get $found vout${suffix}_above] - [dict get $found vout${suffix}_below]}]
 }

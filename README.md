@@ -57,7 +57,7 @@ The figures below were made by `signoff run signoff/varith.toml --release` on 20
 | Pair 2: code margin, 8 seeds at ΔT = −5, 0, 5 °C (`cal`, own row) | ≥ 1 code | 74 | 69 | 78 | met |
 | Pair 2: VOUT step for one code up (`sense`, own row) | −0.3 to −0.05 V | −0.138 | −0.109 | −0.154 | met |
 | Self-test step, code plus 2 less code minus 2 (`sense`, own rows, both pairs) | −0.80 to −0.35 V | −0.554 | −0.439 | −0.622 | met |
-| Self-test step, 8 seeds, both pairs (`selftest`, own rows) | −0.80 to −0.35 V | −0.519 to −0.592 | −0.383 to −0.464 | −0.584 to −0.666 | met |
+| Self-test step, 8 seeds at ΔT = −5, 0, 5 °C, both pairs (`cal`, own rows) | −0.80 to −0.35 V | −0.519 to −0.592 | −0.383 to −0.464 | −0.584 to −0.666 | met |
 | Pair 2: gain error of a −0.25 °C step (`cal`, own row) | ≤ 10 % | 2.02 | 1.67 | 4.02 | met |
 | Pair 2: hot block ground current (`ground`, own row) | ≤ 0.015 °C | 0.00026 | 0.00031 | 0.00024 | met |
 | Pair 2: model sensitivity against the transistors' (`model`, own row) | ≤ 10 % | 0.85 | 1.65 | 3.34 | met |
@@ -132,8 +132,7 @@ The schematics are in `design/*.sch` and are netlisted into `build/` by the Make
 | Bench | Kind | Prints |
 |---|---|---|
 | `cal` | Tcl command | One transient with the logic in Icarus through d_cosim: pair 1 searched from the first `start`, SEL raised while its code is held, and pair 2 searched from a second `start`, both hot pnps at ΔT, ending 2.5 µs after pair 2's `done`. Then each pair's held code with `done` high at ΔT, ΔT ± 0.025 °C and ΔT − 0.25 °C: `residual_c`, `code_margin`, `code`, `drop_error_pct`, the same for pair 2 with the suffix 2 (`residual2_c` and so on), `supply_uw` and `supply_ua` over pair 1's search, `cpu_s`. |
-| `sense` | Tcl command | For each pair, a DC search of the code on VO with `done` low, then with `done` high `sens_v_per_c`, `lsb_step_v`, `selftest_step_v` and `noise_c_rms` from `.noise` (pair 2 with the suffix 2), and `isolation_c`, the larger VOUT shift over the sensitivity when the other pair's hot pnp warms by 10 °C. |
-| `selftest` | Tcl command | For each pair, a DC search of the code, the supply current there (`idd_ua`) and the gain self-test's step (`selftest_step_v`, VOUT with the code plus 2 loaded less VOUT with the code minus 2), for the seeded rows. `sense` prints the same step for the nominal rows. |
+| `sense` | Tcl command | For each pair, a DC search of the code on VO with `done` low, then with `done` high `sens_v_per_c`, `lsb_step_v`, the supply current `idd_ua`, the gain self-test's `selftest_step_v` (VOUT with the code plus 2 loaded less VOUT with the code minus 2) and `noise_c_rms` from `.noise` (pair 2 with the suffix 2), and `isolation_c`, the larger VOUT shift over the sensitivity when the other pair's hot pnp warms by 10 °C. |
 | `ground` | Tcl command | `ground_error_c` and `ground2_error_c` for each hot block's ground current in a shared 0.4 Ω. |
 | `pin` | Tcl command | `pin_settle_us`, the time from `done` until the pin, starting at 0 V, stays within 0.01 °C of its held value, and `pin_swap_us`, the time until the pin is within 0.01 °C of pair 2's held value after pair 2's code is loaded with MSEL while pair 1's code was held. |
 | `recovery` | deck | `recovery_step`, the DAC's current error at the decision after a trial that drives VO to its floor, in code steps. |

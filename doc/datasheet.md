@@ -82,7 +82,7 @@ When PD falls, the bias starts again on its own and the chain settles within 24 
 
 The test modes of the reference paper (Testing RF Circuits With True Non-Intrusive Built-In Sensors, Section IV) run as follows.
 
-1. Mode DC-TS: with the hot block off, calibrate, read the code and, 50 µs after `done`, VOUT. A code outside its window, or VOUT more than 0.15 V from VREF, marks a faulty sensor. A good part's VOUT sits within half a code step of VREF, plus the residual, and within 0.13 V on the widest DAC step at the slowest crossing of the ranges. With the code held, the supply current is a further check. A good part draws 36 to 120 µA at the corners and crossings of the ranges with nominal devices (44 µA at tt), so a current outside 20 to 190 µA marks a faulty part. The top of that window lies just below the specification's 350 µW at 1.8 V.
+1. Mode DC-TS: with the hot block off, calibrate, read the code and, 50 µs after `done`, VOUT. A code outside its window, or VOUT more than 0.15 V from VREF, marks a faulty sensor. A good part's VOUT sits within half a code step of VREF, plus the residual, and within 0.13 V on the widest DAC step at the slowest crossing of the ranges. With the code held, the supply current is a further check. Operating points of a good part read 36 to 133 µA at the corners and crossings of the ranges with nominal devices (44 µA at tt), so a current outside 20 to 190 µA marks a faulty part. The top of that window lies just below the specification's 350 µW at 1.8 V.
 2. Mode DC-TS-CUT: turn the hot block on, wait for its temperature to settle (at least 75 µs, five time constants of the model's thermal RC), and calibrate again. The code moves up by the hot pnp's temperature rise times the slope over the LSB, about 9 codes per °C (8.2 at ff_hot to 9.4 at ss_cold). A code that does not move, or moves outside the window you set from the hot block's corners, marks a faulty block.
 3. Mode RF: keep the DC-TS-CUT code (or `load` it back), apply the RF stimulus and read VOUT. A good drop of the hot block's power lowers VOUT by the sensitivity times the temperature drop. The model's replay of the paper's good drops of 0.9 to 1.7 mW gives a VOUT change of −0.11 to −0.27 V over the three corners (`doc/records.md`), well inside VOUT's linear range.
 
@@ -91,7 +91,7 @@ After each calibration, in modes DC-TS and DC-TS-CUT, run the gain self-test. `l
 | Self-test step, V | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Nominal devices (rows `selftest_step`, `selftest_step2`) | −0.554 | −0.439 | −0.622 |
-| 8 mismatch seeds, both pairs (rows `selftest_step_seeds`, `selftest_step2_seeds`) | −0.592 to −0.519 | −0.464 to −0.383 | −0.666 to −0.584 |
+| 8 mismatch seeds at ΔT = −5, 0, +5 °C, both pairs (rows `selftest_step_seeds`, `selftest_step2_seeds`) | −0.592 to −0.519 | −0.464 to −0.383 | −0.666 to −0.584 |
 
 At the six crossings of the ranges the step with nominal devices lies between −0.461 V (slow, −20 °C, low resistors) and −0.681 V (slow transistors at 85 °C and 1.98 V). The bound of −0.35 V lies about 3.6σ of the seeds' spread (σ up to 0.025 V) beyond the nominal step at ss_cold, and −0.80 V about 4σ beyond the nominal step at the slow hot crossing. The good step spans a factor of 1.5 over the corners, so the self-test catches gross gain faults only. Scaled from the nominal steps, it flags a chain gain below 0.80 of its own corner's at ss_cold, 0.63 at tt and 0.56 at ff_hot, or above 1.82, 1.44 and 1.29. The loads sit two codes on either side of the calibrated one, so that VOUT stays between about 0.47 and 1.27 V, inside its linear range. Eight codes above it, VOUT falls to 0.16 to 0.20 V at the three corners, below the linear range, where the step hardly depends on the gain.
 
@@ -115,7 +115,7 @@ The figures come from `signoff run signoff/varith.toml --release`, the run of 20
 | Pair 2: code margin, 8 seeds at ΔT = −5, 0, +5 °C, codes | `cal` | extracted core | ≥ 1 | 74 | 69 | 78 |
 | Pair 2: VOUT step for one code up, V | `sense` | extracted core | −0.3 to −0.05 | −0.138 | −0.109 | −0.154 |
 | Pair 2: self-test step, V | `sense` | extracted core | −0.80 to −0.35 | −0.554 | −0.439 | −0.622 |
-| Pair 2: self-test step, 8 seeds, smallest and largest, V | `selftest` | extracted core | −0.80 to −0.35 | −0.519, −0.582 | −0.383, −0.462 | −0.599, −0.665 |
+| Pair 2: self-test step, 8 seeds at ΔT = −5, 0, +5 °C, smallest and largest, V | `cal` | extracted core | −0.80 to −0.35 | −0.519, −0.582 | −0.383, −0.462 | −0.599, −0.665 |
 | Pair 2: gain error of a −0.25 °C step, % | `cal` | extracted core | ≤ 10 | 2.02 | 1.67 | 4.02 |
 | Pair 2: hot block's ground current, °C | `ground` | extracted core | ≤ 0.015 | 0.00026 | 0.00031 | 0.00024 |
 | The other pair's hot pnp 10 °C warmer, °C, worse pair | `sense` | extracted core | ≤ 0.01 | 3.7e-9 | 2.2e-9 | 1.0e-8 |
@@ -130,7 +130,7 @@ The figures come from `signoff run signoff/varith.toml --release`, the run of 20
 | Phase margin of the DAC's reference loop, degrees | `loop` | extracted core | ≥ 45 | 63.1 | 65.0 | 61.2 |
 | VOUT step for one code up, V | `sense` | extracted core | −0.3 to −0.05 | −0.138 | −0.109 | −0.154 |
 | Self-test step, V | `sense` | extracted core | −0.80 to −0.35 | −0.554 | −0.439 | −0.622 |
-| Self-test step, 8 seeds, smallest and largest, V | `selftest` | extracted core | −0.80 to −0.35 | −0.521, −0.592 | −0.406, −0.464 | −0.584, −0.666 |
+| Self-test step, 8 seeds at ΔT = −5, 0, +5 °C, smallest and largest, V | `cal` | extracted core | −0.80 to −0.35 | −0.521, −0.592 | −0.406, −0.464 | −0.584, −0.666 |
 | Gain error of a −0.25 °C step, % | `cal` | extracted core | ≤ 10 | 2.02 | 1.67 | 4.02 |
 | Hot block's ground current, °C | `ground` | extracted core | ≤ 0.015 | 0.00026 | 0.00031 | 0.00024 |
 | DAC error after a saturating trial, code steps | `recovery` | extracted DAC and bias | ≤ 0.1 | 0.0072 | 0.0135 | 0.0020 |
@@ -253,4 +253,4 @@ Six planted faults are caught by the sign-off command:
 
 With `gain_source_long` planted, every row outside the self-test's that the `sense`, `cal`, `model`, `ground`, `pin` and `decision` benches judge still passes at tt, ss_cold and ff_hot with nominal devices, and so does vr_gain's own `gain_stage` (11.9 to 12.1 V/V), except the own row `supply_current` at tt, 45.3 µA against 43. The seeded rows were not run with the fault. That row follows the code rather than the gain, since the fault's code of −6 puts most of the search's trials at VO's ceiling, and with the code held the sensor draws 44.1 µA, as the good part's 44.2 µA.
 
-The coverage of the sensor's own single defects is in `doc/defects.md`, made by `make defects` on 2026-12-24 from the extracted cells at tt. Of 1015 defects, 417 are flagged by mode DC-TS, 28 more by mode DC-TS-CUT, 31 more by the gain self-test and 16 more by the supply current, and 523 are flagged by none and move no figure of the specification outside its limit. No defect that moves a figure outside its limit goes unflagged, and 15 of them (shorts that take the supply power above 350 µW) are flagged by the supply current alone. The crossings of the ranges in `doc/crossings.md` were run on the design before the second pair, and only the `selftest` bench has been run at them since.
+The coverage of the sensor's own single defects is in `doc/defects.md`, made by `make defects` on 2026-12-24 from the extracted cells at tt. Of 1015 defects, 417 are flagged by mode DC-TS, 28 more by mode DC-TS-CUT, 31 more by the gain self-test and 16 more by the supply current, and 523 are flagged by none and move no figure of the specification outside its limit. No defect that moves a figure outside its limit goes unflagged, and 15 of them (shorts that take the supply power above 350 µW) are flagged by the supply current alone. The crossings of the ranges in `doc/crossings.md` were run on the design before the second pair, and only the `sense` bench has been run at them since.

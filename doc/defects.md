@@ -13,7 +13,7 @@ Each defect runs in its own folder. The DC mode searches the code of pair 1 (pai
 | Self-test | step outside −0.80 to −0.35 V |
 | IDD | supply current with the code held outside 20 to 190 µA |
 
-The supply current is read at an operating point, where the comparator's SR latch can settle at its metastable point and add about 40 µA (the good part read 44 µA at tt for pair 1 and 84 µA for pair 2 in one run of the `selftest` bench). The window's top, 0.342 mW at 1.8 V, lies below the specification's 350 µW and above every good part's reading at the corners and crossings.
+The supply current is read at an operating point, where the comparator's SR latch can settle at its metastable point and add about 40 to 90 µA (in one run of the `sense` bench, fast and cold at 1.98 V, the good part read 40 µA for pair 1 and 133 µA for pair 2). The window's top, 0.342 mW at 1.8 V, lies below the specification's 350 µW and above every good part's reading at the corners and crossings.
 
 A defect is harmful when it moves a figure outside the specification: the sensitivity below 0.5 or above 2.0 V/°C (mode RF's linear range), the residual above 0.2 °C, the noise above 0.02 °C rms, the supply power above 350 µW, or the hot block's ground error above 0.015 °C.
 

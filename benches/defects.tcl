@@ -18,12 +18,9 @@ set hot_rise 0.97
 set ground_step 0.71e-3
 set cells_of_pair [dict create 1 {xq_hot ihot 0} 2 {xq_hot2 ihot2 1}]
 
-# Write a file and return its path.
+# Write a file and return its path
 proc write_file {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-    return $path
+    return [sensorbench::write [file dirname $path] [file tail $path] $text]
 }
 
 proc read_file {path} {

@@ -183,14 +183,7 @@ proc defects::spare_stack_devices {cell} {
         dict set stack $index $index
     }
     foreach net $inner {
-        lassign [dict get $ends $net] first second
-        set from [dict get $stack $first]
-        set to [dict get $stack $second]
-        dict for {index label} $stack {
-            if {$label == $from} {
-                dict set stack $index $to
-            }
-        }
+        set stack [defects::relabel $stack {*}[dict get $ends $net]]
     }
 
     # Keep a stack unless every outer net of it, other than VDD, ends a stack kept before
@@ -260,15 +253,21 @@ proc defects::resistor_chains {cell} {
         set two [lindex $devices $second]
         if {[dict get $one model] ne [dict get $two model] || [dict get $one w] ne [dict get $two w]
                 || [dict get $one l] ne [dict get $two l]} continue
-        set from [dict get $chain $first]
-        set to [dict get $chain $second]
-        dict for {index label} $chain {
-            if {$label == $from} {
-                dict set chain $index $to
-            }
-        }
+        set chain [defects::relabel $chain $first $second]
     }
     return $chain
+}
+
+# Give every member of one item's group the label of another item's group.
+proc defects::relabel {labels first second} {
+    set from [dict get $labels $first]
+    set to [dict get $labels $second]
+    dict for {index label} $labels {
+        if {$label == $from} {
+            dict set labels $index $to
+        }
+    }
+    return $labels
 }
 
 # The defect list of the analog instances. Each defect is a dict: name, instance,

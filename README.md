@@ -57,7 +57,7 @@ The figures below were made by `signoff run signoff/varith.toml --release` on 20
 | Pair 2: code margin, 8 seeds at ΔT = −5, 0, 5 °C (`cal`, own row) | ≥ 1 code | 74 | 69 | 78 | met |
 | Pair 2: VOUT step for one code up (`sense`, own row) | −0.3 to −0.05 V | −0.138 | −0.109 | −0.154 | met |
 | Self-test step, code plus 2 less code minus 2 (`sense`, own rows, both pairs) | −0.80 to −0.35 V | −0.554 | −0.439 | −0.622 | met |
-| Self-test step, 8 seeds at ΔT = −5, 0, 5 °C, both pairs (`cal`, own rows) | −0.80 to −0.35 V | −0.519 to −0.592 | −0.383 to −0.464 | −0.584 to −0.666 | met |
+| Self-test step, 8 seeds at ΔT = −5, 0, 5 °C, both pairs (`cal`, own rows) | −0.80 to −0.35 V | −0.518 to −0.611 | −0.383 to −0.493 | −0.584 to −0.666 | met |
 | Pair 2: gain error of a −0.25 °C step (`cal`, own row) | ≤ 10 % | 2.02 | 1.67 | 4.02 | met |
 | Pair 2: hot block ground current (`ground`, own row) | ≤ 0.015 °C | 0.00026 | 0.00031 | 0.00024 | met |
 | Pair 2: model sensitivity against the transistors' (`model`, own row) | ≤ 10 % | 0.85 | 1.65 | 3.34 | met |
@@ -77,7 +77,7 @@ Six planted faults are `[[fault]]` entries, and the sign-off command reports eac
 
 ### Release
 
-The table above is the run with `--release` on 2026-12-24, in the clean clone of this tree that the CI run had just passed in, which ran alone on the machine in 1262 s of wall time and 9004 s of CPU. It refused nothing: every row of the configuration is met, its four planted faults are caught (`window_unsigned` by 33 failed checks, `dac_sink_short` by a half span of 47.5 to 53.0 mV, `startup_never_fires` by 70 µs at every corner, `mux_pair_crossed` by 0 V/°C on pair 2 at every corner), and no item of the configuration stands open. The two items in `signoff/pending` are a goal of the plan (the CPU time of a `cal` run) and a case at a crossing of the ranges outside the datasheet's clock range, so the sign-off command does not judge them, and they stay listed as unmet.
+The table above is the run with `--release` on 2026-12-24, in the clean clone of this tree that the CI run had just passed in (commit "Read the self-test's seeded rows at the code of every cal run"), which ran alone on the machine in 1438 s of wall time and 9704 s of CPU. It refused nothing: every row of the configuration is met, its five planted faults are caught (`window_unsigned` by 33 failed checks, `dac_sink_short` by a half span of 47.5 to 53.0 mV, `startup_never_fires` by 70 µs at every corner, `mux_pair_crossed` by 0 V/°C on pair 2 at every corner, `gain_source_long` by a self-test step of −0.313 V at ss_cold), and no item of the configuration stands open. The three items in `signoff/pending` are a goal of the plan (the CPU time of a `cal` run), a case at a crossing of the ranges outside the datasheet's clock range, and the plan's supply budget, which the own row holds at the nominal code only, so the sign-off command does not judge them, and they stay listed as unmet.
 
 ## Layout
 
@@ -131,7 +131,7 @@ The schematics are in `design/*.sch` and are netlisted into `build/` by the Make
 
 | Bench | Kind | Prints |
 |---|---|---|
-| `cal` | Tcl command | One transient with the logic in Icarus through d_cosim: pair 1 searched from the first `start`, SEL raised while its code is held, and pair 2 searched from a second `start`, both hot pnps at ΔT, ending 2.5 µs after pair 2's `done`. Then each pair's held code with `done` high at ΔT, ΔT ± 0.025 °C and ΔT − 0.25 °C: `residual_c`, `code_margin`, `code`, `drop_error_pct`, the same for pair 2 with the suffix 2 (`residual2_c` and so on), `supply_uw` and `supply_ua` over pair 1's search, `cpu_s`. |
+| `cal` | Tcl command | One transient with the logic in Icarus through d_cosim: pair 1 searched from the first `start`, SEL raised while its code is held, and pair 2 searched from a second `start`, both hot pnps at ΔT, ending 2.5 µs after pair 2's `done`. Then each pair's held code with `done` high at ΔT, ΔT ± 0.025 °C and ΔT − 0.25 °C, and the gain self-test's loads at ΔT: `residual_c`, `code_margin`, `code`, `drop_error_pct`, `selftest_step_v`, the same for pair 2 with the suffix 2 (`residual2_c` and so on), `supply_uw` and `supply_ua` over pair 1's search, `cpu_s`. |
 | `sense` | Tcl command | For each pair, a DC search of the code on VO with `done` low, then with `done` high `sens_v_per_c`, `lsb_step_v`, the supply current `idd_ua`, the gain self-test's `selftest_step_v` (VOUT with the code plus 2 loaded less VOUT with the code minus 2) and `noise_c_rms` from `.noise` (pair 2 with the suffix 2), and `isolation_c`, the larger VOUT shift over the sensitivity when the other pair's hot pnp warms by 10 °C. |
 | `ground` | Tcl command | `ground_error_c` and `ground2_error_c` for each hot block's ground current in a shared 0.4 Ω. |
 | `pin` | Tcl command | `pin_settle_us`, the time from `done` until the pin, starting at 0 V, stays within 0.01 °C of its held value, and `pin_swap_us`, the time until the pin is within 0.01 °C of pair 2's held value after pair 2's code is loaded with MSEL while pair 1's code was held. |
@@ -160,13 +160,13 @@ Each run of `cal` is one mismatch sample. Its two ngspice runs (the search, then
 | The 75 `cal` runs inside the release run (eight sharing) | 62.2 to 100.1 s |
 | One `model` run inside the release run (eight sharing) | 55.5 s at tt, 79.9 s at ss_cold, 60.0 s at ff_hot |
 | One `flow` run inside the release run (`NUM_CORES` 2) | 94.9 s |
-| The release run, `signoff run signoff/varith.toml --release`, on 8 cores | 1262 s of wall time, 9004 s of CPU |
+| The release run, `signoff run signoff/varith.toml --release`, on 8 cores | 1438 s of wall time, 9704 s of CPU (1262 s and 9004 s before the self-test) |
 | `make defects`, 1015 single defects at tt (eight sharing) | 111 minutes of wall time on 8 cores |
-| The whole CI run (`.ci/run` on a clean clone: tests beside the flow and the routed logic's extraction, then `signoff run` on the eight configurations) | 1503 s of wall time on 8 cores |
+| The whole CI run (`.ci/run` on a clean clone: tests beside the flow and the routed logic's extraction, then `signoff run` on the eight configurations) | 1637 s of wall time on 8 cores |
 
 The `cal`, `model` and `flow` times are the `cpu_s` figures that each prints, from the kernel's counters for the bench and the simulations it waited for. The first three rows are the means of three rounds on 2026-12-24, each round running one `cal` at tt from each of the three trees side by side on this machine with nothing else running; the range is over the rounds. Rounds of two trees side by side on 2026-12-23 gave 84.5 s for the first tree, so only runs of one round compare. A run that calibrates both pairs takes 1.25 times the one-pair run of the tree before, 0.62 times per pair. Its search runs 178 µs against 88 µs, and KLU solves it in 0.63 times the default solver's CPU. The plan's goal of half a `cal` run is not met and stays in `signoff/pending`, with the analysis in the design review (rows 30, 39 and S2). The kit's models that the sign-off runs load stop at L = 20.2 µm, so the DAC unit of one L=60 device in place of a stack of three L=20 can't be simulated, and one W=1.26 L=20 device of the same gate area has 1.92 times the stack's current spread (`make unitspread`, 300 samples at tt), which the widest-step row can't take.
 
-The release run's CPU is the user and system time of the `signoff` process and its children. The CI run's time is from `.ci/run` on a clean clone of this tree on 2026-12-24 (before the last README and datasheet edits), at a 31-character folder path with an empty HOME, on this machine with nothing else running; it ended with all eight configurations at SIGNOFF PASS and 224 tests passed. `make test` runs the tests beside the flow, which saves about two minutes. A machine with two cores was not tried, and it would need several times as long.
+The release run's CPU is the user and system time of the `signoff` process and its children. The CI run's time is from `.ci/run` on a clean clone of this tree on 2026-12-24 (before the last README and datasheet edits), at a 31-character folder path with an empty HOME, on this machine with nothing else running; it ended with all eight configurations at SIGNOFF PASS, the five planted faults of the sensor caught, and 241 tests passed. The run before it, with the seeded self-test rows in a bench of their own, took about 36 minutes. `make test` runs the tests beside the flow, which saves about two minutes. A machine with two cores was not tried, and it would need several times as long.
 
 ## Documents
 

@@ -91,7 +91,7 @@ After each calibration, in modes DC-TS and DC-TS-CUT, run the gain self-test. `l
 | Self-test step, V | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Nominal devices (rows `selftest_step`, `selftest_step2`) | −0.554 | −0.439 | −0.622 |
-| 8 mismatch seeds at ΔT = −5, 0, +5 °C, both pairs (rows `selftest_step_seeds`, `selftest_step2_seeds`) | −0.592 to −0.519 | −0.464 to −0.383 | −0.666 to −0.584 |
+| 8 mismatch seeds at ΔT = −5, 0, +5 °C, both pairs (rows `selftest_step_seeds`, `selftest_step2_seeds`) | −0.611 to −0.518 | −0.493 to −0.383 | −0.666 to −0.584 |
 
 At the six crossings of the ranges the step with nominal devices lies between −0.461 V (slow, −20 °C, low resistors) and −0.681 V (slow transistors at 85 °C and 1.98 V). The bound of −0.35 V lies about 3.6σ of the seeds' spread (σ up to 0.025 V) beyond the nominal step at ss_cold, and −0.80 V about 4σ beyond the nominal step at the slow hot crossing. The good step spans a factor of 1.5 over the corners, so the self-test catches gross gain faults only. Scaled from the nominal steps, it flags a chain gain below 0.80 of its own corner's at ss_cold, 0.63 at tt and 0.56 at ff_hot, or above 1.82, 1.44 and 1.29. The loads sit two codes on either side of the calibrated one, so that VOUT stays between about 0.47 and 1.27 V, inside its linear range. Eight codes above it, VOUT falls to 0.16 to 0.20 V at the three corners, below the linear range, where the step hardly depends on the gain.
 
@@ -115,7 +115,7 @@ The figures come from `signoff run signoff/varith.toml --release`, the run of 20
 | Pair 2: code margin, 8 seeds at ΔT = −5, 0, +5 °C, codes | `cal` | extracted core | ≥ 1 | 74 | 69 | 78 |
 | Pair 2: VOUT step for one code up, V | `sense` | extracted core | −0.3 to −0.05 | −0.138 | −0.109 | −0.154 |
 | Pair 2: self-test step, V | `sense` | extracted core | −0.80 to −0.35 | −0.554 | −0.439 | −0.622 |
-| Pair 2: self-test step, 8 seeds at ΔT = −5, 0, +5 °C, smallest and largest, V | `cal` | extracted core | −0.80 to −0.35 | −0.519, −0.582 | −0.383, −0.462 | −0.599, −0.665 |
+| Pair 2: self-test step, 8 seeds at ΔT = −5, 0, +5 °C, smallest and largest, V | `cal` | extracted core | −0.80 to −0.35 | −0.518, −0.611 | −0.383, −0.492 | −0.595, −0.665 |
 | Pair 2: gain error of a −0.25 °C step, % | `cal` | extracted core | ≤ 10 | 2.02 | 1.67 | 4.02 |
 | Pair 2: hot block's ground current, °C | `ground` | extracted core | ≤ 0.015 | 0.00026 | 0.00031 | 0.00024 |
 | The other pair's hot pnp 10 °C warmer, °C, worse pair | `sense` | extracted core | ≤ 0.01 | 3.7e-9 | 2.2e-9 | 1.0e-8 |
@@ -130,7 +130,7 @@ The figures come from `signoff run signoff/varith.toml --release`, the run of 20
 | Phase margin of the DAC's reference loop, degrees | `loop` | extracted core | ≥ 45 | 63.1 | 65.0 | 61.2 |
 | VOUT step for one code up, V | `sense` | extracted core | −0.3 to −0.05 | −0.138 | −0.109 | −0.154 |
 | Self-test step, V | `sense` | extracted core | −0.80 to −0.35 | −0.554 | −0.439 | −0.622 |
-| Self-test step, 8 seeds at ΔT = −5, 0, +5 °C, smallest and largest, V | `cal` | extracted core | −0.80 to −0.35 | −0.521, −0.592 | −0.406, −0.464 | −0.584, −0.666 |
+| Self-test step, 8 seeds at ΔT = −5, 0, +5 °C, smallest and largest, V | `cal` | extracted core | −0.80 to −0.35 | −0.519, −0.605 | −0.406, −0.493 | −0.584, −0.666 |
 | Gain error of a −0.25 °C step, % | `cal` | extracted core | ≤ 10 | 2.02 | 1.67 | 4.02 |
 | Hot block's ground current, °C | `ground` | extracted core | ≤ 0.015 | 0.00026 | 0.00031 | 0.00024 |
 | DAC error after a saturating trial, code steps | `recovery` | extracted DAC and bias | ≤ 0.1 | 0.0072 | 0.0135 | 0.0020 |
@@ -238,7 +238,7 @@ The method and the test modes follow Testing RF Circuits With True Non-Intrusive
 
 Every row of the specification is built and met in the run above, at every corner it names, with the stretch goals for the residual (0.1 °C) and the noise (0.01 °C) met too. The own rows of the project are met as well.
 
-One goal of the plan is not met. A `cal` run that calibrates both pairs at tt takes 78.9 s of CPU against 63.3 s for one pair in the tree before the second pair, the means of three rounds side by side on one machine, where the plan asked for half a run before the second pair came. The CI run with both pairs in every `cal` run took 1503 s on 8 cores, within its 30 minutes. The goal is listed in `signoff/pending`, with the decision at CLK high for 1 µs at one crossing of the ranges, which is why the clock's range above ends at 0.5 µs.
+One goal of the plan is not met. A `cal` run that calibrates both pairs at tt takes 78.9 s of CPU against 63.3 s for one pair in the tree before the second pair, the means of three rounds side by side on one machine, where the plan asked for half a run before the second pair came. The CI run with both pairs and the gain self-test in every `cal` run took 1637 s on 8 cores, within its 30 minutes. The goal is listed in `signoff/pending`, with the decision at CLK high for 1 µs at one crossing of the ranges, which is why the clock's range above ends at 0.5 µs.
 
 Six planted faults are caught by the sign-off command:
 

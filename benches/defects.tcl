@@ -78,10 +78,10 @@ proc dc_figures {log suffix vdd} {
         residual_c [expr {abs($vout - $sensorbench::vref) / $shown}] \
         power_uw [expr {1e6 * $vdd * [dict get $found idd$suffix]}] \
         ground_c [expr {abs([dict get $found vout${suffix}_ground] - $vout) / $shown}]]
-    if {$trim < $sensorbench::selftest_offset || $trim > 255 - $sensorbench::selftest_offset} {
-        dict set figures selftest_step 0
-    } else {
+    if {[sensorbench::selftest_room $trim]} {
         dict set figures selftest_step [sensorbench::selftest_step $found $suffix $trim]
+    } else {
+        dict set figures selftest_step 0
     }
     return $figures
 }

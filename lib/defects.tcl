@@ -318,22 +318,18 @@ proc defects::list_all {cells instances {dac vr_dac}} {
                 if {$role in {b body}} continue
                 if {$role eq "c" && [string match sky130_fd_pr__pnp_* $model]} continue
                 set own [defects::global $instance $net]
+                set where "[dict get $device name] $role"
                 switch -- $role {
                     d - s {
-                        # A cut anywhere along a stack stops the same current
-                        if {[dict exists $stacks $index]} {
-                            set key [list $name stack [dict get $stacks $index]]
-                            if {![dict exists $opens $key]} {
-                                dict set opens $key [dict create kind open instance $name cell $cellname \
-                                    device [dict get $device name] role $role sites 0 \
-                                    where "stack of [dict get $device name]"]
-                            }
-                            dict set opens $key sites [expr {[dict get $opens $key sites] + 1}]
-                            continue
-                        }
                         set other [defects::global $instance [lindex $nets [expr {$role eq "d" ? 2 : 0}]]]
                         set key [list $name $model $size ds $own $other \
                             [defects::global $instance [lindex $nets 1]] [defects::global $instance [lindex $nets 3]]]
+
+                        # A cut anywhere along a stack stops the same current
+                        if {[dict exists $stacks $index]} {
+                            set key [list $name stack [dict get $stacks $index]]
+                            set where "stack of [dict get $device name]"
+                        }
                     }
                     g {
                         set key [list $name $model $size g $own \
@@ -349,8 +345,7 @@ proc defects::list_all {cells instances {dac vr_dac}} {
                 }
                 if {![dict exists $opens $key]} {
                     dict set opens $key [dict create kind open instance $name cell $cellname \
-                        device [dict get $device name] role $role sites 0 \
-                        where "[dict get $device name] $role"]
+                        device [dict get $device name] role $role sites 0 where $where]
                 }
                 dict set opens $key sites [expr {[dict get $opens $key sites] + 1}]
             }

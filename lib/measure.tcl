@@ -114,8 +114,8 @@ proc measure::drop_error_pct {vout_start vout_end step sensitivity} {
     return [expr {100.0 * abs($gain / $sensitivity - 1.0)}]
 }
 
-# Input-referred rms noise in degrees from an output noise density (V/sqrt(Hz))
-# integrated between two frequencies, over the sensitivity.
+# Rms noise in degrees: the output noise density (V/sqrt(Hz)) integrated
+# between two frequencies, divided by the DC sensitivity (V/degree).
 proc measure::noise_c_rms {frequencies densities from to sensitivity} {
     if {[llength $frequencies] != [llength $densities] || [llength $frequencies] < 2} {
         error "noise_c_rms: need two equal lists of at least two points"

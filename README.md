@@ -22,7 +22,7 @@ The figures below were made by `signoff run signoff/varith.toml --release` on 20
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | Sensitivity (`sense`) | ≥ 0.5 V/°C | 1.244 | 1.035 | 1.286 | met |
-| Noise, 10 Hz to 100 kHz (`sense`) | ≤ 0.02 °C rms | 0.0064 | 0.0064 | 0.0064 | met (stretch 0.01 met) |
+| Pin noise over the sensitivity, 10 Hz to 100 kHz (`sense`) | ≤ 0.02 °C rms | 0.0064 | 0.0064 | 0.0064 | met (pin figure under the stretch's 0.01) |
 | Residual, nominal devices (`cal`) | ≤ 0.2 °C | 0.024 | 0.065 | 0.025 | met |
 | Residual, 8 seeds at ΔT = −5, 0, 5 °C (`cal`) | ≤ 0.2 °C | 0.068 | 0.059 | 0.072 | met (stretch 0.1 met in all 72) |
 | Code margin, 8 seeds at ΔT = −5, 0, 5 °C (`cal`) | ≥ 1 code | 72 | 70 | 76 | met |
@@ -51,7 +51,7 @@ The figures below were made by `signoff run signoff/varith.toml --release` on 20
 | DAC half span as the model takes it (`model`, own row) | 20 to 30 mV | 25.6 | 23.4 | 29.0 | met |
 | Model code against the transistors' (`model`, own row) | ≤ 3 codes | 0 | 2 | 1 | met |
 | Pair 2: sensitivity (`sense`, own row) | ≥ 0.5 V/°C | 1.244 | 1.035 | 1.286 | met |
-| Pair 2: noise (`sense`, own row) | ≤ 0.02 °C rms | 0.0064 | 0.0064 | 0.0064 | met (stretch 0.01 met) |
+| Pair 2: pin noise over the sensitivity, 10 Hz to 100 kHz (`sense`, own row) | ≤ 0.02 °C rms | 0.0064 | 0.0064 | 0.0064 | met (pin figure under the stretch's 0.01) |
 | Pair 2: residual, nominal devices (`cal`, own row) | ≤ 0.2 °C | 0.025 | 0.065 | 0.026 | met |
 | Pair 2: residual, 8 seeds at ΔT = −5, 0, 5 °C (`cal`, own row) | ≤ 0.2 °C | 0.057 | 0.069 | 0.070 | met (stretch 0.1 met in all 72) |
 | Pair 2: code margin, 8 seeds at ΔT = −5, 0, 5 °C (`cal`, own row) | ≥ 1 code | 74 | 69 | 78 | met |

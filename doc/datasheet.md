@@ -104,12 +104,12 @@ The figures come from `signoff run signoff/varith.toml --release`, the run of 20
 | Figure | Bench | Source | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | Sensitivity, V/°C | `sense` | extracted core | ≥ 0.5 | 1.244 | 1.035 | 1.286 |
-| Noise, 10 Hz to 100 kHz, °C rms | `sense` | extracted core | ≤ 0.02 (stretch 0.01) | 0.0064 | 0.0064 | 0.0064 |
+| Pin noise over the sensitivity, 10 Hz to 100 kHz, °C rms | `sense` | extracted core | ≤ 0.02 (stretch 0.01) | 0.0064 | 0.0064 | 0.0064 |
 | Residual, nominal devices, °C | `cal` | extracted core | ≤ 0.2 | 0.024 | 0.065 | 0.025 |
 | Residual, 8 seeds at ΔT = −5, 0, +5 °C, °C | `cal` | extracted core | ≤ 0.2 (stretch 0.1) | 0.068 | 0.059 | 0.072 |
 | Code margin to the nearer end, 8 seeds at ΔT = −5, 0, +5 °C, codes | `cal` | extracted core | ≥ 1 | 72 | 70 | 76 |
 | Pair 2: sensitivity, V/°C | `sense` | extracted core | ≥ 0.5 | 1.244 | 1.035 | 1.286 |
-| Pair 2: noise, 10 Hz to 100 kHz, °C rms | `sense` | extracted core | ≤ 0.02 (stretch 0.01) | 0.0064 | 0.0064 | 0.0064 |
+| Pair 2: pin noise over the sensitivity, 10 Hz to 100 kHz, °C rms | `sense` | extracted core | ≤ 0.02 (stretch 0.01) | 0.0064 | 0.0064 | 0.0064 |
 | Pair 2: residual, nominal devices, °C | `cal` | extracted core | ≤ 0.2 | 0.025 | 0.065 | 0.026 |
 | Pair 2: residual, 8 seeds at ΔT = −5, 0, +5 °C, °C | `cal` | extracted core | ≤ 0.2 (stretch 0.1) | 0.057 | 0.069 | 0.070 |
 | Pair 2: code margin, 8 seeds at ΔT = −5, 0, +5 °C, codes | `cal` | extracted core | ≥ 1 | 74 | 69 | 78 |
@@ -153,7 +153,7 @@ The figures come from `signoff run signoff/varith.toml --release`, the run of 20
 
 In the 8 mismatch seeds at three corners, the code at ΔT = 0 lay between −7 and +9 for pair 1 and between −11 and +7 for pair 2. The plan's 3σ input offset of 4.8 mV is about 24 codes, so a mode DC-TS window of −24 to +24 is a starting point until you set one from your own population.
 
-The noise is an estimate from `.noise` at the calibrated point with the clock stopped, since ngspice has no periodic noise analysis. The comparator's offset over 8 mismatch samples, from its extracted layout with 5 pF on each input, lies within −2.75 to +2.25 mV at the three corners (σ of 1.6 to 1.9 mV; row `comp_offset` of `signoff run signoff/vr_comp.toml` in the CI run of 2026-12-23), against the plan's 5 mV σ budget, and it is included in the residual.
+The noise is an estimate from `.noise` at the calibrated point with the clock stopped, since ngspice has no periodic noise analysis. It is VOUT's noise with the 50 pF and 10 MΩ load, integrated from 10 Hz to 100 kHz and divided by the DC sensitivity. The load's pole near 20 kHz filters it, so it lies below the input-referred noise and rises with a lighter load. The comparator's offset over 8 mismatch samples, from its extracted layout with 5 pF on each input, lies within −2.75 to +2.25 mV at the three corners (σ of 1.6 to 1.9 mV; row `comp_offset` of `signoff run signoff/vr_comp.toml` in the CI run of 2026-12-23), against the plan's 5 mV σ budget, and it is included in the residual.
 
 ### Model
 
@@ -236,7 +236,7 @@ The method and the test modes follow Testing RF Circuits With True Non-Intrusive
 
 ## Status
 
-Every row of the specification is built and met in the run above, at every corner it names, with the stretch goals for the residual (0.1 °C) and the noise (0.01 °C) met too. The own rows of the project are met as well.
+Every row of the specification is built and met in the run above, at every corner it names, with the residual's stretch goal (0.1 °C) met too. For the noise's stretch goal, the pin figure of the characteristics lies under the stretch's 0.01 °C. The own rows of the project are met as well.
 
 One goal of the plan is not met. A `cal` run that calibrates both pairs at tt takes 78.9 s of CPU against 63.3 s for one pair in the tree before the second pair, the means of three rounds side by side on one machine, where the plan asked for half a run before the second pair came. The CI run with both pairs and the gain self-test in every `cal` run took 1637 s on 8 cores, within its 30 minutes. The goal is listed in `signoff/pending`, with the decision at CLK high for 1 µs at one crossing of the ranges, which is why the clock's range above ends at 0.5 µs.
 

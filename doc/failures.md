@@ -120,7 +120,7 @@ To hold the model bench's CPU with the second pair, its copy of the DAC deck was
 With the `dac` deck solved by KLU, the planted fault `dac_sink_short`, whose DAC carries twice its current, failed gmin and source stepping at the first code and then ran for over 5 minutes in its transient operating point. The default solver had found that point in every earlier run of the fault. The `dac` deck keeps the default solver, and the other decks keep KLU. Run: the fault's rerun in `signoff run signoff/varith.toml` on 2026-12-24.
 
 ## The planted mux fault voided its run instead of failing it (sense bench)
-With pair 2's hot switch on pair 1's emitter, the `sense` bench stopped at pair 2's sensitivity, because the measure refuses a VOUT that does not rise. The sign-off command counts a run without a value as no change from pass to fail, so the CI run reported the fault as not caught. The bench now prints each pair's sensitivity with its sign, and leaves out only that pair's input-referred noise and the isolation when it is not positive. The fault then reads 0 V/°C on pair 2 at tt. Runs: `.ci/run` on a clean clone on 2026-12-24, and `sense` at tt in a patched copy.
+With pair 2's hot switch on pair 1's emitter, the `sense` bench stopped at pair 2's sensitivity, because the measure refuses a VOUT that does not rise. The sign-off command counts a run without a value as no change from pass to fail, so the CI run reported the fault as not caught. The bench now prints each pair's sensitivity with its sign, and leaves out only that pair's noise figure and the isolation when it is not positive. The fault then reads 0 V/°C on pair 2 at tt. Runs: `.ci/run` on a clean clone on 2026-12-24, and `sense` at tt in a patched copy.
 
 ## A one-sided self-test step left VOUT's linear range (gain self-test)
 The first self-test loaded the calibrated code plus 3 and read the step from the calibrated VOUT. At slow transistors, 85 °C and 1.98 V VOUT then reached 0.347 V, at the low end of its linear range, and at ff_hot a gain fault of +44 % moved the step by 12 % only, because the reading started 0.43 V above the floor. The tester now loads the code plus 2 and the code minus 2 and takes the difference, which keeps VOUT between about 0.47 and 1.27 V. Runs: copies of the `sense` deck at tt, ss_cold, ff_hot and two crossings with the code plus −8 to +8.
